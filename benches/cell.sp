@@ -1,0 +1,106 @@
+* CITAR cell bench: one puf_cell with line drives and column load, seven reads
+* ==============================================================================
+* cell.sp   One cell and its column, seven reads
+* ==============================================================================
+* Reads in order: B from a clean start, A, B again, T1, T0, 0x0101 and
+* 0x0303. The line sources stand in for the sequencer and the drivers.
+
+.option method=gear reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* supply and line sources
+* ------------------------------------------------------------------------------
+VDD   vdd  0  {vdd}
+.include $ROOT/tests/cases/cell_lines.spice
+.include $ROOT/benches/cell_fixture.spice
+
+* ------------------------------------------------------------------------------
+* measurement
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(xdut.q) v(xdut.qb) v(pre) v(wl) v(resp) v(vdd)
+tran 0.1n 1400n 0 5n
+
+let supply = v(vdd)[0]
+let half = supply/2
+let split = abs(v(xdut.q) - v(xdut.qb))
+let reads = 7
+let bit = vector(reads)
+let read_bit = vector(reads)
+let decide = vector(reads)
+let low_rise = vector(reads)
+
+let k = 0
+while k lt reads
+  let t_start = k*200n
+  let t_eval = t_start + 100n
+  let t_wl = t_start + 150n
+  let t_end = t_start + 200n
+  let t_before_wl = t_wl - 1n
+  let t_capture = t_end - 1n
+
+  meas tran q_now find v(xdut.q) at=$&t_before_wl
+  meas tran qb_now find v(xdut.qb) at=$&t_before_wl
+  let bit[k] = q_now gt qb_now
+  meas tran resp_now find v(resp) at=$&t_capture
+  let read_bit[k] = resp_now gt half
+
+  let t_pre = -1
+  meas tran t_pre when v(pre)=half rise=1 from=$&t_start to=$&t_wl
+  let t_split = -1
+  let split_level = 0.8*supply
+  meas tran t_split when split=split_level rise=1 from=$&t_eval to=$&t_wl
+  if t_pre lt 0 | t_split lt 0
+    echo "cell bench: read $&k did not resolve before WL"
+    quit 1
+  end
+  let decide[k] = t_split - t_pre
+
+  let low_before = q_now
+  if bit[k]
+    let low_before = qb_now
+  end
+  let t_read_end = t_end - 0.5n
+  if bit[k]
+    meas tran low_max max v(xdut.qb) from=$&t_wl to=$&t_read_end
+  else
+    meas tran low_max max v(xdut.q) from=$&t_wl to=$&t_read_end
+  end
+  let low_rise[k] = low_max - low_before
+  let k = k + 1
+end
+
+* figures
+let response_b = bit[0]
+let response_a = bit[1]
+let history = bit[2] eq bit[0]
+let test_one = bit[3]
+let test_zero = bit[4]
+let read_ok = 1
+let k = 0
+while k lt reads
+  if read_bit[k] ne bit[k]
+    let read_ok = 0
+  end
+  let k = k + 1
+end
+let decide_a_ns = decide[1]*1e9
+let decide_b_ns = decide[0]*1e9
+let resolve_ns = vecmax(decide)*1e9
+let low_node_mv = vecmax(low_rise)*1e3
+let low_node_one_branch_mv = low_rise[5]*1e3
+
+echo "response_a = $&response_a"
+echo "response_b = $&response_b"
+echo "history = $&history"
+echo "test_one = $&test_one"
+echo "test_zero = $&test_zero"
+echo "read_ok = $&read_ok"
+echo "decide_a_ns = $&decide_a_ns"
+echo "decide_b_ns = $&decide_b_ns"
+echo "resolve_ns = $&resolve_ns"
+echo "low_node_mv = $&low_node_mv"
+echo "low_node_one_branch_mv = $&low_node_one_branch_mv"
+.endc
+.end

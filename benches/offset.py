@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# offset.py   Offset bench of puf_cell, mismatch off
+# ==============================================================================
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from citar.offset import (inject, measure_challenge, measure_footer, measure_signs, offset_sigma,
+                          worst_ratio)
+from citar.spice import kit_mismatch
+
+CHALLENGES = {"a": 0x0F0F, "b": 0x0FF0}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist = folder / "cell_injected.spice"
+    netlist.write_text(inject(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    table = kit_mismatch()
+
+    trips, sigmas = {}, {}
+    for name, challenge in CHALLENGES.items():
+        trip, sensitivities, figures = measure_challenge(folder, header, netlist, challenge, vdd)
+        trips[name] = trip
+        sigmas[name] = offset_sigma(sensitivities, challenge, table)
+        print(f"trip_{name}_na = {trip * 1e9:.4f}")
+        print(f"sigma_{name}_na = {sigmas[name] * 1e9:.4f}")
+        print(f"ratio_{name} = {abs(trip) / sigmas[name]:.5f}")
+        print(f"probe_{name}_ns = {(figures['t_probe'] - 20e-9) * 1e9:.4f}")
+        for role, (per_threshold, per_factor) in sensitivities.items():
+            print(f"weight_{name}_{role}_na_per_mv = {per_threshold * 1e9 * 1e-3:.5f}")
+            print(f"weight_{name}_{role}_na_per_pct = {per_factor * 1e9 * 1e-2:.5f}")
+    print(f"ratio = {worst_ratio(trips, sigmas):.5f}")
+
+    signs = measure_signs(folder, header, netlist, vdd)
+    print(f"sign_nmos = {signs['sign_nmos']:.0f}")
+    print(f"sign_pmos = {signs['sign_pmos']:.0f}")
+    print(f"vg_fraction = {measure_footer(folder, header, netlist, vdd):.5f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,202 @@
+* CITAR row bench: row 0 of the macro at 20 MHz with the sequencer acting
+* ==============================================================================
+* row.sp   One row, every block in transistors, sequencer in Icarus
+* ==============================================================================
+* The sequencer reads A, B and 0xF00F on row 0, then runs test mode (T1, T0).
+* It runs in Icarus through d_cosim. Its outputs reach the macro through
+* 500 ohm and 100 ps edges, and RESP returns through a VDD/2 threshold.
+
+.option method=gear reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* supply, clock and reset
+* ------------------------------------------------------------------------------
+VDD   vdd      0  {vdd}
+VCLK  clk_src  0  PULSE(0 {vdd} 25n 100p 100p 24.9n 50n)
+RCLK  clk_src  clk  500
+XLCLK clk      0  cparasitic C=5f
+VRST  rst_src  0  PWL(0 0 110n 0 110.1n {vdd})
+RRST  rst_src  rst  500
+XLRST rst      0  cparasitic C=5f
+
+* ------------------------------------------------------------------------------
+* sequencer
+* ------------------------------------------------------------------------------
+.model half_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model pin_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++                         t_rise=100p t_fall=100p)
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/row_host.vvp"] delay=100p
+
+ATESTER [clk rst] [clk_d rst_d] half_in
+ARESP   [resp15 resp14 resp13 resp12 resp11 resp10 resp9 resp8 resp7 resp6 resp5 resp4 resp3 resp2 resp1 resp0]
++       [resp_d15 resp_d14 resp_d13 resp_d12 resp_d11 resp_d10 resp_d9 resp_d8 resp_d7 resp_d6 resp_d5 resp_d4 resp_d3 resp_d2 resp_d1 resp_d0] half_in
+AHOST   [clk_d rst_d resp_d15 resp_d14 resp_d13 resp_d12 resp_d11 resp_d10 resp_d9 resp_d8 resp_d7 resp_d6 resp_d5 resp_d4 resp_d3 resp_d2 resp_d1 resp_d0]
++       [ch_d15 ch_d14 ch_d13 ch_d12 ch_d11 ch_d10 ch_d9 ch_d8 ch_d7 ch_d6 ch_d5 ch_d4 ch_d3 ch_d2 ch_d1 ch_d0 cen_d row_d2 row_d1 row_d0 eval_d read_d oe_d
++        ra_d15 ra_d14 ra_d13 ra_d12 ra_d11 ra_d10 ra_d9 ra_d8 ra_d7 ra_d6 ra_d5 ra_d4 ra_d3 ra_d2 ra_d1 ra_d0
++        rb_d15 rb_d14 rb_d13 rb_d12 rb_d11 rb_d10 rb_d9 rb_d8 rb_d7 rb_d6 rb_d5 rb_d4 rb_d3 rb_d2 rb_d1 rb_d0
++        rc_d15 rc_d14 rc_d13 rc_d12 rc_d11 rc_d10 rc_d9 rc_d8 rc_d7 rc_d6 rc_d5 rc_d4 rc_d3 rc_d2 rc_d1 rc_d0
++        pass_d fail_d15 fail_d14 fail_d13 fail_d12 fail_d11 fail_d10 fail_d9 fail_d8 fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 done_d] host
+
+* macro pins through the sequencer's output impedance
+APINS   [ch_d15 ch_d14 ch_d13 ch_d12 ch_d11 ch_d10 ch_d9 ch_d8 ch_d7 ch_d6 ch_d5 ch_d4 ch_d3 ch_d2 ch_d1 ch_d0 cen_d row_d2 row_d1 row_d0 eval_d read_d oe_d]
++       [ch_s15 ch_s14 ch_s13 ch_s12 ch_s11 ch_s10 ch_s9 ch_s8 ch_s7 ch_s6 ch_s5 ch_s4 ch_s3 ch_s2 ch_s1 ch_s0 cen_s a2_s a1_s a0_s eval_s read_s oe_s] pin_out
+RCH0   ch_s0   ch0   500
+RCH1   ch_s1   ch1   500
+RCH2   ch_s2   ch2   500
+RCH3   ch_s3   ch3   500
+RCH4   ch_s4   ch4   500
+RCH5   ch_s5   ch5   500
+RCH6   ch_s6   ch6   500
+RCH7   ch_s7   ch7   500
+RCH8   ch_s8   ch8   500
+RCH9   ch_s9   ch9   500
+RCH10  ch_s10  ch10  500
+RCH11  ch_s11  ch11  500
+RCH12  ch_s12  ch12  500
+RCH13  ch_s13  ch13  500
+RCH14  ch_s14  ch14  500
+RCH15  ch_s15  ch15  500
+RCEN   cen_s cen 500
+RA2    a2_s a2 500
+RA1    a1_s a1 500
+RA0    a0_s a0 500
+REVAL  eval_s eval 500
+RREAD  read_s read 500
+ROE    oe_s oe 500
+
+* results kept by the sequencer, for reading at the end
+AOBS    [ra_d15 ra_d14 ra_d13 ra_d12 ra_d11 ra_d10 ra_d9 ra_d8 ra_d7 ra_d6 ra_d5 ra_d4 ra_d3 ra_d2 ra_d1 ra_d0
++        rb_d15 rb_d14 rb_d13 rb_d12 rb_d11 rb_d10 rb_d9 rb_d8 rb_d7 rb_d6 rb_d5 rb_d4 rb_d3 rb_d2 rb_d1 rb_d0
++        rc_d15 rc_d14 rc_d13 rc_d12 rc_d11 rc_d10 rc_d9 rc_d8 rc_d7 rc_d6 rc_d5 rc_d4 rc_d3 rc_d2 rc_d1 rc_d0
++        pass_d done_d]
++       [ra15 ra14 ra13 ra12 ra11 ra10 ra9 ra8 ra7 ra6 ra5 ra4 ra3 ra2 ra1 ra0
++        rb15 rb14 rb13 rb12 rb11 rb10 rb9 rb8 rb7 rb6 rb5 rb4 rb3 rb2 rb1 rb0
++        rc15 rc14 rc13 rc12 rc11 rc10 rc9 rc8 rc7 rc6 rc5 rc4 rc3 rc2 rc1 rc0
++        pass done] pin_out
+
+* ------------------------------------------------------------------------------
+* macro row under test
+* ------------------------------------------------------------------------------
+.include $ROOT/spice/citar_row.spice
+
+XROW ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15
++    cen a0 a1 a2 eval read oe
++    resp0 resp1 resp2 resp3 resp4 resp5 resp6 resp7 resp8 resp9 resp10 resp11 resp12 resp13 resp14 resp15
++    vdd 0 citar_row
+
+XLRESP0  resp0   0 cparasitic C=20f
+XLRESP1  resp1   0 cparasitic C=20f
+XLRESP2  resp2   0 cparasitic C=20f
+XLRESP3  resp3   0 cparasitic C=20f
+XLRESP4  resp4   0 cparasitic C=20f
+XLRESP5  resp5   0 cparasitic C=20f
+XLRESP6  resp6   0 cparasitic C=20f
+XLRESP7  resp7   0 cparasitic C=20f
+XLRESP8  resp8   0 cparasitic C=20f
+XLRESP9  resp9   0 cparasitic C=20f
+XLRESP10 resp10  0 cparasitic C=20f
+XLRESP11 resp11  0 cparasitic C=20f
+XLRESP12 resp12  0 cparasitic C=20f
+XLRESP13 resp13  0 cparasitic C=20f
+XLRESP14 resp14  0 cparasitic C=20f
+XLRESP15 resp15  0 cparasitic C=20f
+
+* ------------------------------------------------------------------------------
+* measurement
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(xrow.xcell0.q) v(xrow.xcell0.qb) v(xrow.xcell1.q) v(xrow.xcell1.qb) v(xrow.xcell2.q) v(xrow.xcell2.qb) v(xrow.xcell3.q) v(xrow.xcell3.qb) v(xrow.xcell4.q) v(xrow.xcell4.qb) v(xrow.xcell5.q) v(xrow.xcell5.qb) v(xrow.xcell6.q) v(xrow.xcell6.qb) v(xrow.xcell7.q) v(xrow.xcell7.qb) v(xrow.xcell8.q) v(xrow.xcell8.qb) v(xrow.xcell9.q) v(xrow.xcell9.qb) v(xrow.xcell10.q) v(xrow.xcell10.qb) v(xrow.xcell11.q) v(xrow.xcell11.qb) v(xrow.xcell12.q) v(xrow.xcell12.qb) v(xrow.xcell13.q) v(xrow.xcell13.qb) v(xrow.xcell14.q) v(xrow.xcell14.qb) v(xrow.xcell15.q) v(xrow.xcell15.qb)
+save v(eval) v(vdd) i(vdd) v(done) v(pass) v(ra0) v(rb0) v(rc0) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3) v(ra4) v(rb4) v(rc4) v(ra5) v(rb5) v(rc5) v(ra6) v(rb6) v(rc6) v(ra7) v(rb7) v(rc7) v(ra8) v(rb8) v(rc8) v(ra9) v(rb9) v(rc9) v(ra10) v(rb10) v(rc10) v(ra11) v(rb11) v(rc11) v(ra12) v(rb12) v(rc12) v(ra13) v(rb13) v(rc13) v(ra14) v(rb14) v(rc14) v(ra15) v(rb15) v(rc15)
+tran 0.1n 1800n 0 0.5n
+
+let supply = v(vdd)[0]
+let half = supply/2
+let power = -v(vdd)*i(vdd)
+let done_at = -1
+meas tran done_at when v(done)=half rise=1
+if done_at lt 0
+  echo "row bench: the sequencer never finished"
+  quit 1
+end
+let t_end = done_at + 20n
+
+* the three reads start 100 ns before their EVAL edges
+let t_eval = vector(5)
+let edge = 0
+let k = 0
+while k lt 5
+  let edge = k + 1
+  let t_found = -1
+  meas tran t_found when v(eval)=half rise=$&edge
+  if t_found lt 0
+    echo "row bench: EVAL edge $&edge missing"
+    quit 1
+  end
+  let t_eval[k] = t_found
+  let k = k + 1
+end
+
+* columns that captured the state their cell resolved to
+let columns = vector(3)
+let split_min = 10
+let k = 0
+while k lt 3
+  let t_sample = t_eval[k] + 49n
+  let good = 0
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran q_now find v(xrow.xcell$column.q) at=$&t_sample
+    meas tran qb_now find v(xrow.xcell$column.qb) at=$&t_sample
+    if k eq 0
+      meas tran captured find v(ra$column) at=$&t_end
+    end
+    if k eq 1
+      meas tran captured find v(rb$column) at=$&t_end
+    end
+    if k eq 2
+      meas tran captured find v(rc$column) at=$&t_end
+    end
+    let resolved = abs(q_now - qb_now)
+    if resolved lt split_min
+      let split_min = resolved
+    end
+    let state = q_now gt qb_now
+    let read_back = captured gt half
+    if state eq read_back
+      if resolved gt 0.8*supply
+        let good = good + 1
+      end
+    end
+  end
+  let columns[k] = good
+  let k = k + 1
+end
+let columns_ok = vecmin(columns)
+let columns_a = columns[0]
+let columns_b = columns[1]
+let columns_c = columns[2]
+
+meas tran pass_level find v(pass) at=$&t_end
+let test_ok = pass_level gt half
+
+* energy over the B read (8 challenge bits change) and the 0xF00F read (16)
+let t_from = t_eval[1] - 100n
+let t_to = t_eval[1] + 100n
+meas tran energy_b integ power from=$&t_from to=$&t_to
+let t_from = t_eval[2] - 100n
+let t_to = t_eval[2] + 100n
+meas tran energy_c integ power from=$&t_from to=$&t_to
+let energy_per_bit = energy_b/16*1e12
+let energy_full_change_pj = energy_c/16*1e12
+let split_min_v = split_min
+
+echo "columns_ok = $&columns_ok"
+echo "columns_a = $&columns_a"
+echo "columns_b = $&columns_b"
+echo "columns_c = $&columns_c"
+echo "test_ok = $&test_ok"
+echo "energy_per_bit = $&energy_per_bit"
+echo "energy_full_change_pj = $&energy_full_change_pj"
+echo "split_min_v = $&split_min_v"
+.endc
+.end

@@ -1,0 +1,148 @@
+// ==============================================================================
+// citar_seq.sv   Read and test-mode sequencer of the CITAR macro
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module citar_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // requests
+    input  logic        start_read,
+    input  logic        start_test,
+    input  logic [15:0] request_challenge,
+    input  logic [2:0]  request_row,
+    output logic        busy,
+
+    // macro pins
+    output logic [15:0] CH,
+    output logic        CEN,
+    output logic [2:0]  ROW,
+    output logic        EVAL,
+    output logic        READ,
+    output logic        OE,
+    input  logic [15:0] RESP,
+
+    // results
+    output logic [15:0] response,
+    output logic        response_valid,
+    output logic [15:0] test_fail,
+    output logic        test_pass,
+    output logic        test_done
+);
+
+    // ==========================================================================
+    // Constants and state
+    // ==========================================================================
+
+    localparam logic [15:0] TEST_ONE  = 16'hFF01;
+    localparam logic [15:0] TEST_ZERO = 16'h01FF;
+
+    typedef enum logic [2:0] {
+        PHASE_IDLE,
+        PHASE_PRECHARGE,
+        PHASE_CONFIGURE,
+        PHASE_EVALUATE,
+        PHASE_READ
+    } phase_t;
+
+    phase_t      phase;
+    phase_t      phase_next;
+    logic        test_active;
+    logic        test_second;
+
+    // ==========================================================================
+    // Phase sequence
+    // ==========================================================================
+
+    // A test request wins over a read request in the same cycle.
+    always_comb begin
+        phase_next = phase;
+        case (phase)
+            PHASE_IDLE:      if (start_read || start_test) phase_next = PHASE_PRECHARGE;
+            PHASE_PRECHARGE: phase_next = PHASE_CONFIGURE;
+            PHASE_CONFIGURE: phase_next = PHASE_EVALUATE;
+            PHASE_EVALUATE:  phase_next = PHASE_READ;
+            PHASE_READ:      if (test_active && !test_second) phase_next = PHASE_PRECHARGE;
+                             else                             phase_next = PHASE_IDLE;
+            default:         phase_next = PHASE_IDLE;
+        endcase
+    end
+
+    // ==========================================================================
+    // Registers
+    // ==========================================================================
+
+    // Macro controls are decoded from phase_next into flops, so every pin
+    // changes on the rising edge and none can glitch.
+    //
+    // CEN is dropped for every PRECHARGE and while idle. A stack node inside
+    // the cell keeps a charge set by the previous challenge unless each
+    // enabled switch is turned on afresh in every read.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase          <= PHASE_IDLE;
+            busy           <= 1'b0;
+            EVAL           <= 1'b0;
+            READ           <= 1'b0;
+            OE             <= 1'b0;
+            CH             <= 16'h0000;
+            CEN            <= 1'b0;
+            ROW            <= 3'd0;
+            response       <= 16'h0000;
+            response_valid <= 1'b0;
+            test_active    <= 1'b0;
+            test_second    <= 1'b0;
+            test_fail      <= 16'h0000;
+            test_pass      <= 1'b0;
+            test_done      <= 1'b0;
+        end else begin
+            phase          <= phase_next;
+            busy           <= (phase_next != PHASE_IDLE);
+            CEN            <= (phase_next == PHASE_CONFIGURE) || (phase_next == PHASE_EVALUATE)
+                              || (phase_next == PHASE_READ);
+            EVAL           <= (phase_next == PHASE_EVALUATE) || (phase_next == PHASE_READ);
+            READ           <= (phase_next == PHASE_READ);
+            OE             <= (phase_next == PHASE_READ);
+            response_valid <= 1'b0;
+
+            case (phase)
+                // edge that starts PRECHARGE of a new request
+                PHASE_IDLE: begin
+                    if (start_test) begin
+                        CH          <= TEST_ONE;
+                        ROW         <= request_row;
+                        test_active <= 1'b1;
+                        test_second <= 1'b0;
+                        test_fail   <= 16'h0000;
+                        test_pass   <= 1'b0;
+                        test_done   <= 1'b0;
+                    end else if (start_read) begin
+                        CH  <= request_challenge;
+                        ROW <= request_row;
+                    end
+                end
+
+                // edge that ends READ, and starts PRECHARGE of T0 in test mode
+                PHASE_READ: begin
+                    response       <= RESP;
+                    response_valid <= 1'b1;
+                    if (test_active && !test_second) begin
+                        CH          <= TEST_ZERO;
+                        test_fail   <= ~RESP;
+                        test_second <= 1'b1;
+                    end else if (test_active) begin
+                        test_fail   <= test_fail | RESP;
+                        test_pass   <= ((test_fail | RESP) == 16'h0000);
+                        test_done   <= 1'b1;
+                        test_active <= 1'b0;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
