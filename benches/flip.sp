@@ -20,23 +20,25 @@ VDD   vdd  0  {vdd}
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(xdut.q) v(xdut.qb) v(seval) v(pre) v(vdd)
+save v(xdut.q) v(xdut.qb) v(pre) v(vdd)
 
-* conditions: nominal first, then the extremes
-let supplies = ( 1.2, 1.08, 1.32, 1.08, 1.32, 1.08, 1.32, 1.2, 1.2 )
-let temperatures = ( 27, -20, -20, 85, 85, 27, 27, -20, 85 )
+* conditions: nominal first, then the extremes; the last two are at 1.2 V
+compose supplies values 1.2 1.08 1.32 1.08 1.32 1.08 1.32 1.2 1.2
+compose temperatures values 27 (-20) (-20) 85 85 27 27 (-20) 85
 let conditions = length(supplies)
-let bit_a = vector(conditions)
-let bit_b = vector(conditions)
-let pre_delay = vector(conditions)
-let drawn = vector(conditions)
-let response_ok = 1
 let k = 0
 let supply = 0
 let temperature = 0
-let half = 0
-let t_in = 0
-let t_out = 0
+let nominal_a = 0
+let nominal_b = 0
+let flip_a = 0
+let flip_b = 0
+let resolved = 1
+let drawn_first = 0
+let drawn_now = 0
+let mismatch_kept = 1
+let fall_cold = 0
+let fall_hot = 0
 
 while k lt conditions
   let supply = supplies[k]
@@ -51,58 +53,67 @@ while k lt conditions
   meas tran qb_a find v(xdut.qb) at=149n
   meas tran q_b find v(xdut.q) at=349n
   meas tran qb_b find v(xdut.qb) at=349n
-  let bit_a[k] = q_a gt qb_a
-  let bit_b[k] = q_b gt qb_b
-  if abs(q_a - qb_a) lt 0.8*supply | abs(q_b - qb_b) lt 0.8*supply
-    let response_ok = 0
+  let now_a = q_a gt qb_a
+  let now_b = q_b gt qb_b
+  if abs(q_a - qb_a) lt 0.8*supply
+    let resolved = 0
+  end
+  if abs(q_b - qb_b) lt 0.8*supply
+    let resolved = 0
   end
 
-  let t_in = -1
-  let t_out = -1
-  meas tran t_in when v(seval)=half rise=1 from=100n to=140n
-  meas tran t_out when v(pre)=half rise=1 from=100n to=140n
-  if t_in lt 0 | t_out lt 0
-    echo "flip bench: PRE did not rise at condition $&k"
+  * common-mode fall of read A, a time set by the devices alone
+  let common = (v(xdut.q) + v(xdut.qb))/2
+  let level = 0.8*supply
+  let t_pre = -1
+  let t_common = -1
+  meas tran t_pre when v(pre)=half rise=1 from=100n to=140n
+  meas tran t_common when common=level fall=1 from=100n to=140n
+  if t_pre lt 0 | t_common lt 0
+    echo "flip bench: read A did not start at condition $&k"
     quit 1
   end
-  let pre_delay[k] = t_out - t_in
-  let drawn[k] = @n.xdut.xl0.xmni.nsg13_lv_nmos[delvto]
+
+  let drawn_now = @n.xdut.xl0.xmni.nsg13_lv_nmos[delvto]
+  if k eq 0
+    let nominal_a = now_a
+    let nominal_b = now_b
+    let drawn_first = drawn_now
+  else
+    if now_a ne nominal_a
+      let flip_a = 1
+    end
+    if now_b ne nominal_b
+      let flip_b = 1
+    end
+    if drawn_now ne drawn_first
+      let mismatch_kept = 0
+    end
+  end
+  if k eq 7
+    let fall_cold = t_common - t_pre
+  end
+  if k eq 8
+    let fall_hot = t_common - t_pre
+  end
   let k = k + 1
 end
 
 * figures
-let flip_a = 0
-let flip_b = 0
-let k = 1
-while k lt conditions
-  if bit_a[k] ne bit_a[0]
-    let flip_a = 1
-  end
-  if bit_b[k] ne bit_b[0]
-    let flip_b = 1
-  end
-  let k = k + 1
-end
 let flipped = (flip_a + flip_b)/2
-let mismatch_kept = 1
-if vecmax(drawn) ne vecmin(drawn)
-  let mismatch_kept = 0
-end
-let pre_delay_cold_ps = pre_delay[7]*1e12
-let pre_delay_hot_ps = pre_delay[8]*1e12
-let temperature_effect_ps = pre_delay_hot_ps - pre_delay_cold_ps
-let response_a = bit_a[0]
-let response_b = bit_b[0]
+let fall_cold_ps = fall_cold*1e12
+let fall_hot_ps = fall_hot*1e12
+let temperature_effect_ps = abs(fall_hot_ps - fall_cold_ps)
 
 echo "flipped = $&flipped"
 echo "flip_a = $&flip_a"
 echo "flip_b = $&flip_b"
-echo "response_a = $&response_a"
-echo "response_b = $&response_b"
-echo "resolved = $&response_ok"
+echo "response_a = $&nominal_a"
+echo "response_b = $&nominal_b"
+echo "resolved = $&resolved"
 echo "mismatch_kept = $&mismatch_kept"
-echo "pre_delay_cold_ps = $&pre_delay_cold_ps"
-echo "pre_delay_hot_ps = $&pre_delay_hot_ps"
+echo "fall_cold_ps = $&fall_cold_ps"
+echo "fall_hot_ps = $&fall_hot_ps"
 echo "temperature_effect_ps = $&temperature_effect_ps"
 .endc
 .end
