@@ -2,7 +2,8 @@
 # Makefile   Builds netlists and logic, runs tests and sign-off
 # ==============================================================================
 
-PDK     ?= ihp-sg13g2
+# the machine's default kit may be another one; the cell is drawn on this one
+PDK     := ihp-sg13g2
 export PDK
 PYTHON  ?= python3
 XSCHEM  := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -22,6 +23,7 @@ build/netlist/puf_cell.spice: $(CELL_SCHEMATICS) cells/xschemrc
 	mkdir -p build/netlist "$(HOME)/.xschem"
 	$(XSCHEM) -o build/netlist -N puf_cell.spice cells/puf_cell/puf_cell.sch
 	grep -q '^\.subckt puf_cell ' $@
+	! grep -q 'IS MISSING' $@ || { rm -f $@; echo 'xschem did not find every symbol' >&2; exit 1; }
 
 # regenerate the committed schematics and vectors from their generators
 schematics:
@@ -54,7 +56,7 @@ signoff: all
 
 # one whole row at typical, with the sequencer acting, printing the responses
 row: all
-	signoff sim signoff/citar.toml row --corner tt --samples 0
+	signoff sim signoff/citar.toml row --corner tt --samples 2
 
 clean:
 	rm -rf build

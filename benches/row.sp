@@ -6,7 +6,7 @@
 * It runs in Icarus through d_cosim. Its outputs reach the macro through
 * 500 ohm and 100 ps edges, and RESP returns through a VDD/2 threshold.
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * ------------------------------------------------------------------------------
 * supply, clock and reset
@@ -145,16 +145,16 @@ while k lt 3
   let t_sample = t_eval[k] + 49n
   let good = 0
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran q_now find v(xrow.xcell$column.q) at=$&t_sample
-    meas tran qb_now find v(xrow.xcell$column.qb) at=$&t_sample
+    meas tran q_now find v(xrow.xcell{$column}.q) at=$&t_sample
+    meas tran qb_now find v(xrow.xcell{$column}.qb) at=$&t_sample
     if k eq 0
-      meas tran captured find v(ra$column) at=$&t_end
+      meas tran captured find v(ra{$column}) at=$&t_end
     end
     if k eq 1
-      meas tran captured find v(rb$column) at=$&t_end
+      meas tran captured find v(rb{$column}) at=$&t_end
     end
     if k eq 2
-      meas tran captured find v(rc$column) at=$&t_end
+      meas tran captured find v(rc{$column}) at=$&t_end
     end
     let resolved = abs(q_now - qb_now)
     if resolved lt split_min

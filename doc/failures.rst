@@ -28,3 +28,20 @@ sequencer holds CEN low in PRECHARGE and raises it in CONFIGURE, so every
 enabled switch is turned on afresh in every read, in equal numbers on the two
 sides. With the fix, all three readings of B agreed in 40 of 40 instances at
 tt, fs and ss_cold. The cell bench keeps the case as the row ``history``.
+
+2. Disabled columns still carried history on the PMOS side
+----------------------------------------------------------
+
+With C gated by CEN and CB held at not CH, 1 of 40 instances at tt still read
+B differently after A than from a clean start. The node between the inverter
+PMOS and the PMOS switch of a disabled column floats while its switch is off.
+It sat at 1.20 V after a clean start but at 0.70 to 0.90 V in the columns
+that A had enabled, and at 1.30 V in columns whose CB had just risen. When
+the opposite node falls during EVALUATE, the inverter PMOS turns on and
+charges that node, and the gate charge it draws differs with the node's
+start. Only cells within a few millivolts of balance were moved.
+
+The fix gates CB with CEN as well, CB = not CH and CEN. In PRECHARGE every
+PMOS switch is on and every such node is pulled to VDD through Q or QB. The
+cost is that every read now raises 16 challenge lines, whatever the previous
+challenge was. With the fix, 200 of 200 instances at tt agreed.
