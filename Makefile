@@ -10,7 +10,7 @@ XSCHEM  := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memor
 
 CELL_SCHEMATICS := $(wildcard cells/puf_cell/*.sch cells/puf_cell/*.sym)
 
-.PHONY: all netlist rtl schematics stimulus lint test signoff row clean
+.PHONY: all netlist rtl schematics netlists stimulus lint test signoff row clean
 
 all: netlist rtl
 
@@ -25,9 +25,12 @@ build/netlist/puf_cell.spice: $(CELL_SCHEMATICS) cells/xschemrc
 	grep -q '^\.subckt puf_cell ' $@
 	! grep -q 'IS MISSING' $@ || { rm -f $@; echo 'xschem did not find every symbol' >&2; exit 1; }
 
-# regenerate the committed schematics and vectors from their generators
+# regenerate the committed schematics, netlists and line sources
 schematics:
 	$(PYTHON) cells/puf_cell/make_schematic.py
+
+netlists:
+	for generator in spice/generators/make_*.py; do $(PYTHON) $$generator || exit 1; done
 
 stimulus:
 	$(PYTHON) benches/make_stimulus.py

@@ -1,9 +1,10 @@
-* CITAR cell bench: one puf_cell with line drives and column load, seven reads
+* CITAR cell bench: one puf_cell with line drives and column load, ten read slots
 * ==============================================================================
-* cell.sp   One cell and its column, seven reads
+* cell.sp   One cell and its column, reads and history
 * ==============================================================================
-* Reads in order: B from a clean start, A, B again, T1, T0, 0x0101 and
-* 0x0303. The line sources stand in for the sequencer and the drivers.
+* Slots in order: B from a clean start, A, B again, A and T1 on another row,
+* B again, T1, T0, 0x0101 and 0x0303. The line sources stand in for the
+* sequencer and the drivers.
 
 .option method=gear reltol=1e-4
 
@@ -20,19 +21,23 @@ VDD   vdd  0  {vdd}
 .control
 set num_threads=1
 save v(xdut.q) v(xdut.qb) v(pre) v(wl) v(resp) v(vdd)
-tran 0.1n 1400n 0 5n
+tran 0.1n 2000n 0 5n
 
 let supply = v(vdd)[0]
 let half = supply/2
 let split = abs(v(xdut.q) - v(xdut.qb))
-let reads = 7
-let bit = vector(reads)
-let read_bit = vector(reads)
-let decide = vector(reads)
-let low_rise = vector(reads)
+let reads = 10
+let bit = vector(reads)*0
+let read_bit = vector(reads)*0
+let decide = vector(reads)*0
+let low_rise = vector(reads)*0
 
+* slots 3 and 4 read another row, so this cell is not measured there
+compose own_slots values 0 1 2 5 6 7 8 9
+let slot = 0
 let k = 0
-while k lt reads
+while slot lt length(own_slots)
+  let k = own_slots[slot]
   let t_start = k*200n
   let t_eval = t_start + 100n
   let t_wl = t_start + 150n
@@ -68,32 +73,35 @@ while k lt reads
     meas tran low_max max v(xdut.q) from=$&t_wl to=$&t_read_end
   end
   let low_rise[k] = low_max - low_before
-  let k = k + 1
+  let slot = slot + 1
 end
 
 * figures
 let response_b = bit[0]
 let response_a = bit[1]
 let history = bit[2] eq bit[0]
-let test_one = bit[3]
-let test_zero = bit[4]
+let history_rows = bit[5] eq bit[0]
+let test_one = bit[6]
+let test_zero = bit[7]
 let read_ok = 1
-let k = 0
-while k lt reads
+let slot = 0
+while slot lt length(own_slots)
+  let k = own_slots[slot]
   if read_bit[k] ne bit[k]
     let read_ok = 0
   end
-  let k = k + 1
+  let slot = slot + 1
 end
 let decide_a_ns = decide[1]*1e9
 let decide_b_ns = decide[0]*1e9
 let resolve_ns = vecmax(decide)*1e9
 let low_node_mv = vecmax(low_rise)*1e3
-let low_node_one_branch_mv = low_rise[5]*1e3
+let low_node_one_branch_mv = low_rise[8]*1e3
 
 echo "response_a = $&response_a"
 echo "response_b = $&response_b"
 echo "history = $&history"
+echo "history_rows = $&history_rows"
 echo "test_one = $&test_one"
 echo "test_zero = $&test_zero"
 echo "read_ok = $&read_ok"

@@ -4,29 +4,30 @@
 * Included by the cell and flip benches after their line sources, which drive
 * sc0 to sc15, scb0 to scb15, seval, sread and soe. Each line reaches the cell
 * through a source impedance that gives the edge of its own driver block
-* (challenge lines about 1 ns, PRE 150 ps, WL 0.5 ns), so that a sampled run
+* (true lines 0.3 ns, complement lines 1 ns, PRE 150 ps, WL 0.5 ns), so that a sampled run
 * stays short. The row bench runs the driver blocks themselves.
 
 * ------------------------------------------------------------------------------
 * line drives
 * ------------------------------------------------------------------------------
-* challenge lines, 1.5 kohm into 290 fF of the rest of the array and wire
-RC0   sc0   c0   1.5k
-RC1   sc1   c1   1.5k
-RC2   sc2   c2   1.5k
-RC3   sc3   c3   1.5k
-RC4   sc4   c4   1.5k
-RC5   sc5   c5   1.5k
-RC6   sc6   c6   1.5k
-RC7   sc7   c7   1.5k
-RC8   sc8   c8   1.5k
-RC9   sc9   c9   1.5k
-RC10  sc10  c10  1.5k
-RC11  sc11  c11  1.5k
-RC12  sc12  c12  1.5k
-RC13  sc13  c13  1.5k
-RC14  sc14  c14  1.5k
-RC15  sc15  c15  1.5k
+* true lines of the row, 3 kohm into 40 fF of wire and the other 15 cells
+* complement lines of the array, 1.5 kohm into 290 fF
+RC0   sc0   c0   3k
+RC1   sc1   c1   3k
+RC2   sc2   c2   3k
+RC3   sc3   c3   3k
+RC4   sc4   c4   3k
+RC5   sc5   c5   3k
+RC6   sc6   c6   3k
+RC7   sc7   c7   3k
+RC8   sc8   c8   3k
+RC9   sc9   c9   3k
+RC10  sc10  c10  3k
+RC11  sc11  c11  3k
+RC12  sc12  c12  3k
+RC13  sc13  c13  3k
+RC14  sc14  c14  3k
+RC15  sc15  c15  3k
 RCB0  scb0  cb0  1.5k
 RCB1  scb1  cb1  1.5k
 RCB2  scb2  cb2  1.5k
@@ -44,22 +45,22 @@ RCB13 scb13 cb13 1.5k
 RCB14 scb14 cb14 1.5k
 RCB15 scb15 cb15 1.5k
 
-XLC0   c0   0 cparasitic C=290f
-XLC1   c1   0 cparasitic C=290f
-XLC2   c2   0 cparasitic C=290f
-XLC3   c3   0 cparasitic C=290f
-XLC4   c4   0 cparasitic C=290f
-XLC5   c5   0 cparasitic C=290f
-XLC6   c6   0 cparasitic C=290f
-XLC7   c7   0 cparasitic C=290f
-XLC8   c8   0 cparasitic C=290f
-XLC9   c9   0 cparasitic C=290f
-XLC10  c10  0 cparasitic C=290f
-XLC11  c11  0 cparasitic C=290f
-XLC12  c12  0 cparasitic C=290f
-XLC13  c13  0 cparasitic C=290f
-XLC14  c14  0 cparasitic C=290f
-XLC15  c15  0 cparasitic C=290f
+XLC0   c0   0 cparasitic C=40f
+XLC1   c1   0 cparasitic C=40f
+XLC2   c2   0 cparasitic C=40f
+XLC3   c3   0 cparasitic C=40f
+XLC4   c4   0 cparasitic C=40f
+XLC5   c5   0 cparasitic C=40f
+XLC6   c6   0 cparasitic C=40f
+XLC7   c7   0 cparasitic C=40f
+XLC8   c8   0 cparasitic C=40f
+XLC9   c9   0 cparasitic C=40f
+XLC10  c10  0 cparasitic C=40f
+XLC11  c11  0 cparasitic C=40f
+XLC12  c12  0 cparasitic C=40f
+XLC13  c13  0 cparasitic C=40f
+XLC14  c14  0 cparasitic C=40f
+XLC15  c15  0 cparasitic C=40f
 XLCB0  cb0  0 cparasitic C=290f
 XLCB1  cb1  0 cparasitic C=290f
 XLCB2  cb2  0 cparasitic C=290f

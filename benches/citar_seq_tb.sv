@@ -11,6 +11,7 @@ module citar_seq_tb;
     // ==========================================================================
 
     localparam realtime     PERIOD    = 50.0;
+    localparam realtime     SETTLE    = 1.0;
     localparam logic [15:0] TEST_ONE  = 16'hFF01;
     localparam logic [15:0] TEST_ZERO = 16'h01FF;
     localparam int          SEED      = 20240611;
@@ -89,30 +90,38 @@ module citar_seq_tb;
     // Edge monitors
     // ==========================================================================
 
-    realtime     last_rise      = -1.0;
-    realtime     cen_rise       = -1.0;
-    realtime     cen_fall       = -1.0;
-    realtime     eval_rise      = -1.0;
-    realtime     read_rise      = -1.0;
-    realtime     read_fall      = -1.0;
-    realtime     capture_time   = -1.0;
-    realtime     ch_time        = -1.0;
-    realtime     row_time       = -1.0;
-    int          ch_changes     = 0;
-    int          ch_changes_old = 0;
-    logic [15:0] ch_old         = 16'h0000;
-    logic [2:0]  row_old        = 3'd0;
-    int          off_edge       = 0;
-    int          cen_off_edge   = 0;
+    realtime     last_rise       = -1.0;
+    realtime     last_fall       = -1.0;
+    realtime     cen_rise        = -1.0;
+    realtime     cen_fall        = -1.0;
+    realtime     eval_rise       = -1.0;
+    realtime     read_rise       = -1.0;
+    realtime     read_fall       = -1.0;
+    realtime     capture_time    = -1.0;
+    realtime     ch_time         = -1.0;
+    realtime     row_time        = -1.0;
+    int          ch_changes      = 0;
+    int          ch_changes_old  = 0;
+    int          row_changes     = 0;
+    int          row_changes_old = 0;
+    logic [15:0] ch_old          = 16'h0000;
+    logic [2:0]  row_old         = 3'd0;
+    int          off_edge        = 0;
+    int          cen_off_edge    = 0;
+    int          ch_off_edge     = 0;
+    int          row_off_edge    = 0;
 
     // Sampled ahead of the flop updates, so these hold CH and ROW as they
     // were just before the latest rising edge.
     always @(posedge clk) begin
-        last_rise      = $realtime;
-        ch_old         = CH;
-        row_old        = ROW;
-        ch_changes_old = ch_changes;
+        last_rise       = $realtime;
+        ch_old          = CH;
+        row_old         = ROW;
+        ch_changes_old  = ch_changes;
+        row_changes_old = row_changes;
     end
+
+    always @(negedge clk) last_fall = $realtime;
 
     always @(posedge CEN)            cen_rise     = $realtime;
     always @(negedge CEN)            cen_fall     = $realtime;
@@ -121,14 +130,37 @@ module citar_seq_tb;
     always @(negedge READ)           read_fall    = $realtime;
     always @(posedge response_valid) capture_time = $realtime;
 
+    // CH and ROW may only change on the falling edge half a period into
+    // PRECHARGE, with CEN low since the rising edge before it. Busy with CEN
+    // low marks PRECHARGE.
+    function automatic bit precharge_fall();
+        return $realtime == last_fall && $realtime - last_rise == PERIOD / 2
+               && busy === 1'b1 && CEN === 1'b0 && EVAL === 1'b0 && cen_fall <= last_rise;
+    endfunction
+
     always @(CH) begin
         if (rst_n === 1'b1) begin
             ch_changes++;
             ch_time = $realtime;
+            if (!precharge_fall()) begin
+                ch_off_edge++;
+                $display("FAIL  %0.1f ns  CH changed away from the falling edge inside PRECHARGE",
+                         $realtime);
+            end
         end
     end
 
-    always @(ROW) if (rst_n === 1'b1) row_time = $realtime;
+    always @(ROW) begin
+        if (rst_n === 1'b1) begin
+            row_changes++;
+            row_time = $realtime;
+            if (!precharge_fall()) begin
+                row_off_edge++;
+                $display("FAIL  %0.1f ns  ROW changed away from the falling edge inside PRECHARGE",
+                         $realtime);
+            end
+        end
+    end
 
     always @(CEN) begin
         if (rst_n === 1'b1 && $realtime != last_rise) begin
@@ -137,7 +169,7 @@ module citar_seq_tb;
         end
     end
 
-    always @(CH, ROW, EVAL, READ, OE, busy, response, response_valid,
+    always @(EVAL, READ, OE, busy, response, response_valid,
              test_fail, test_pass, test_done) begin
         if (rst_n === 1'b1 && $realtime != last_rise) begin
             off_edge++;
@@ -170,28 +202,42 @@ module citar_seq_tb;
         logic [15:0] previous;
         int          changes_before;
         int          changes_applied;
+        int          row_changes_before;
+        int          row_changes_applied;
         realtime     precharge_start;
         realtime     configure_start;
         realtime     evaluate_start;
         realtime     read_start;
         realtime     read_end;
 
-        previous        = ch_old;
-        changes_before  = ch_changes_old;
-        precharge_start = last_rise;
+        previous           = ch_old;
+        changes_before     = ch_changes_old;
+        row_changes_before = row_changes_old;
+        precharge_start    = last_rise;
+
+        // CH and ROW are loaded on this falling edge, so the PRECHARGE checks
+        // wait until they have settled.
+        #SETTLE;
         expect_pins({label, " PRECHARGE"}, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
         check(response_valid === chained, {label, " PRECHARGE: strobe only after a chained read"});
         check(CH === challenge, $sformatf("%s PRECHARGE: CH = %h, expected %h", label, CH, challenge));
         check(ROW === row, $sformatf("%s PRECHARGE: ROW = %0d, expected %0d", label, ROW, row));
         if (challenge != previous) begin
             check(ch_changes == changes_before + 1, {label, ": CH changes once"});
-            check(ch_time == precharge_start, {label, ": CH changes at the start of PRECHARGE"});
+            check(ch_time == precharge_start + PERIOD / 2,
+                  {label, ": CH changes at the falling edge inside PRECHARGE"});
         end else begin
             check(ch_changes == changes_before, {label, ": CH holds for a repeated challenge"});
         end
-        if (row != row_old)
-            check(row_time == precharge_start, {label, ": ROW changes at the start of PRECHARGE"});
-        changes_applied = ch_changes;
+        if (row != row_old) begin
+            check(row_changes == row_changes_before + 1, {label, ": ROW changes once"});
+            check(row_time == precharge_start + PERIOD / 2,
+                  {label, ": ROW changes at the falling edge inside PRECHARGE"});
+        end else begin
+            check(row_changes == row_changes_before, {label, ": ROW holds for a repeated row"});
+        end
+        changes_applied     = ch_changes;
+        row_changes_applied = row_changes;
         if (chained) check(cen_fall == precharge_start, {label, ": CEN falls at the start of PRECHARGE"});
 
         @(negedge clk);
@@ -201,6 +247,7 @@ module citar_seq_tb;
         check(cen_rise == configure_start, {label, ": CEN rises at the start of CONFIGURE"});
         check(CH === challenge && ROW === row, {label, " CONFIGURE: CH and ROW held"});
         check(ch_changes == changes_applied, {label, ": CH holds at the start of CONFIGURE"});
+        check(row_changes == row_changes_applied, {label, ": ROW holds into CONFIGURE"});
 
         @(negedge clk);
         evaluate_start = last_rise;
@@ -208,6 +255,9 @@ module citar_seq_tb;
         check(eval_rise == evaluate_start, {label, ": EVAL rises at the start of EVALUATE"});
         check(cen_rise == configure_start, {label, ": CEN stays up into EVALUATE"});
         check(evaluate_start - configure_start == PERIOD, {label, " CONFIGURE lasts one period"});
+        check(CH === challenge && ROW === row && ch_changes == changes_applied
+              && row_changes == row_changes_applied,
+              {label, " EVALUATE: CH and ROW held"});
 
         @(negedge clk);
         read_start = last_rise;
@@ -216,7 +266,8 @@ module citar_seq_tb;
         check(read_start - evaluate_start == PERIOD, {label, " EVALUATE lasts one period"});
         check(response_valid === 1'b0, {label, " READ: no strobe yet"});
         check(cen_rise == configure_start, {label, ": CEN stays up into READ"});
-        check(CH === challenge && ROW === row && ch_changes == changes_applied,
+        check(CH === challenge && ROW === row && ch_changes == changes_applied
+              && row_changes == row_changes_applied,
               {label, " READ: CH and ROW held since PRECHARGE"});
 
         @(negedge clk);
@@ -230,10 +281,12 @@ module citar_seq_tb;
         check(response === expected,
               $sformatf("%s: response = %h, expected %h", label, response, expected));
 
-        // The next PRECHARGE of a chained read owns this edge, CH included.
+        // The next PRECHARGE of a chained read owns this falling edge, so CH
+        // and ROW are checked only after the last read.
         if (last) begin
             check(CH === challenge && ROW === row, {label, ": CH and ROW stay applied"});
-            check(ch_changes == changes_applied, {label, ": no other CH change"});
+            check(ch_changes == changes_applied && row_changes == row_changes_applied,
+                  {label, ": no other CH or ROW change"});
         end
     endtask
 
@@ -344,8 +397,8 @@ module citar_seq_tb;
         run_read("read A", 16'h0F0F, 3'd0);
         idle_cycles("read A", 2);
         run_read("read B", 16'h0FF0, 3'd0);
-        run_read("read C", 16'hF00F, 3'd0);
-        run_read("repeat C", 16'hF00F, 3'd0);
+        run_read("read C", 16'h0101, 3'd0);
+        run_read("repeat C", 16'h0101, 3'd0);
 
         // random reads over all rows
         for (int index = 0; index < 12; index++) begin
@@ -383,15 +436,18 @@ module citar_seq_tb;
         rst_n = 1'b0;
         #1 check_known("reset during a read");
         expect_pins("reset during a read", 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
-        check(CH === 16'h0000 && response_valid === 1'b0, "reset during a read: reset values");
+        check(CH === 16'h0000 && ROW === 3'd0 && response_valid === 1'b0,
+              "reset during a read: reset values");
         @(negedge clk);
         rst_n = 1'b1;
         idle_cycles("after second reset", 2);
         check_known("after second reset");
         run_read("read after reset", 16'h0F0F, 3'd4);
 
-        check(off_edge == 0, "every output changes on a rising clock edge");
+        check(off_edge == 0, "every output but CH and ROW changes on a rising clock edge");
         check(cen_off_edge == 0, "CEN changes only on rising clock edges");
+        check(ch_off_edge == 0, "CH changes only at the falling edge inside PRECHARGE");
+        check(row_off_edge == 0, "ROW changes only at the falling edge inside PRECHARGE");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1);

@@ -2,7 +2,7 @@
 * ==============================================================================
 * row.sp   One row, every block in transistors, sequencer in Icarus
 * ==============================================================================
-* The sequencer reads A, B and 0xF00F on row 0, then runs test mode (T1, T0).
+* The sequencer reads A, B and 0x0101 on row 0, then runs test mode (T1, T0).
 * It runs in Icarus through d_cosim. Its outputs reach the macro through
 * 500 ohm and 100 ps edges, and RESP returns through a VDD/2 threshold.
 
@@ -11,7 +11,9 @@
 * ------------------------------------------------------------------------------
 * supply, clock and reset
 * ------------------------------------------------------------------------------
-VDD   vdd      0  {vdd}
+* The supply ramps up from zero with every node at rest, because the operating
+* point of 16 cross-coupled cells fails to converge for some mismatch draws.
+VDD   vdd      0  PWL(0 0 20n {vdd})
 VCLK  clk_src  0  PULSE(0 {vdd} 25n 100p 100p 24.9n 50n)
 RCLK  clk_src  clk  500
 XLCLK clk      0  cparasitic C=5f
@@ -108,9 +110,9 @@ XLRESP15 resp15  0 cparasitic C=20f
 set num_threads=1
 save v(xrow.xcell0.q) v(xrow.xcell0.qb) v(xrow.xcell1.q) v(xrow.xcell1.qb) v(xrow.xcell2.q) v(xrow.xcell2.qb) v(xrow.xcell3.q) v(xrow.xcell3.qb) v(xrow.xcell4.q) v(xrow.xcell4.qb) v(xrow.xcell5.q) v(xrow.xcell5.qb) v(xrow.xcell6.q) v(xrow.xcell6.qb) v(xrow.xcell7.q) v(xrow.xcell7.qb) v(xrow.xcell8.q) v(xrow.xcell8.qb) v(xrow.xcell9.q) v(xrow.xcell9.qb) v(xrow.xcell10.q) v(xrow.xcell10.qb) v(xrow.xcell11.q) v(xrow.xcell11.qb) v(xrow.xcell12.q) v(xrow.xcell12.qb) v(xrow.xcell13.q) v(xrow.xcell13.qb) v(xrow.xcell14.q) v(xrow.xcell14.qb) v(xrow.xcell15.q) v(xrow.xcell15.qb)
 save v(eval) v(vdd) i(vdd) v(done) v(pass) v(ra0) v(rb0) v(rc0) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3) v(ra4) v(rb4) v(rc4) v(ra5) v(rb5) v(rc5) v(ra6) v(rb6) v(rc6) v(ra7) v(rb7) v(rc7) v(ra8) v(rb8) v(rc8) v(ra9) v(rb9) v(rc9) v(ra10) v(rb10) v(rc10) v(ra11) v(rb11) v(rc11) v(ra12) v(rb12) v(rc12) v(ra13) v(rb13) v(rc13) v(ra14) v(rb14) v(rc14) v(ra15) v(rb15) v(rc15)
-tran 0.1n 1800n 0 0.5n
+tran 0.1n 1800n 0 0.5n uic
 
-let supply = v(vdd)[0]
+let supply = vecmax(v(vdd))
 let half = supply/2
 let power = -v(vdd)*i(vdd)
 let done_at = -1
@@ -179,7 +181,7 @@ let columns_c = columns[2]
 meas tran pass_level find v(pass) at=$&t_end
 let test_ok = pass_level gt half
 
-* energy over the B read (8 challenge bits change) and the 0xF00F read (16)
+* energy over the B read, and over the 0x0101 read, which raises 14 complement lines
 let t_from = t_eval[1] - 100n
 let t_to = t_eval[1] + 100n
 meas tran energy_b integ power from=$&t_from to=$&t_to
@@ -187,7 +189,7 @@ let t_from = t_eval[2] - 100n
 let t_to = t_eval[2] + 100n
 meas tran energy_c integ power from=$&t_from to=$&t_to
 let energy_per_bit = energy_b/16*1e12
-let energy_full_change_pj = energy_c/16*1e12
+let energy_one_branch_pj = energy_c/16*1e12
 let split_min_v = split_min
 
 echo "columns_ok = $&columns_ok"
@@ -196,7 +198,7 @@ echo "columns_b = $&columns_b"
 echo "columns_c = $&columns_c"
 echo "test_ok = $&test_ok"
 echo "energy_per_bit = $&energy_per_bit"
-echo "energy_full_change_pj = $&energy_full_change_pj"
+echo "energy_one_branch_pj = $&energy_one_branch_pj"
 echo "split_min_v = $&split_min_v"
 .endc
 .end

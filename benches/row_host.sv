@@ -32,7 +32,7 @@ module row_host (
 
     localparam logic [15:0] CHALLENGE_A = 16'h0F0F;
     localparam logic [15:0] CHALLENGE_B = 16'h0FF0;
-    localparam logic [15:0] CHALLENGE_C = 16'hF00F;
+    localparam logic [15:0] CHALLENGE_C = 16'h0101;
     localparam logic [2:0]  BENCH_ROW   = 3'd0;
 
     typedef enum logic [2:0] {

@@ -103,3 +103,123 @@ A second reading of the plan gave one case.
        through the bit line to equal Q just before WL rises
      - rows ``read_ok`` and ``low_node`` of the cell bench
      - yes
+
+3. Review of the challenge enable
+---------------------------------
+
+Simulation of the first cell showed that a response depended on the previous
+challenge (Design failures, sections 1 and 2). The fix added the challenge
+enable CEN, and that change was reviewed in the same way by a reviewer who
+had no part in it and got only the specification and the changed plan. The
+reviewer built a one-cell simulation of their own and reported the cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - Array-wide true lines rise in unselected rows on every read of
+       another row. With the footer off, their virtual ground and stack
+       nodes stay near VDD - Vtn, and B read after four reads of other rows
+       moved in 2 of 39 instances
+     - high
+     - A row gate per row, C = CG and RSEL, and ROW changed on the falling
+       clock edge inside PRECHARGE
+     - row ``history_rows`` of the cell bench (B after two reads of
+       another row equals B from a clean start); the sequencer testbench's
+       ROW checks
+     - yes
+   * - No sign-off row sees a sequencer that holds CEN high or raises it
+       with EVAL
+     - medium
+     - The sequencer testbench checks CEN in every phase, at reset and on
+       every edge, and runs in the test suite. The planted logic fault and
+       the model's CEN check come with the sequencer bench around the model
+     - ``tests/test_sequencer.py``; row ``logic_bench`` later
+     - testbench yes, sign-off row pending
+   * - The energy target of 0.6 pJ per bit is broken by the extra line
+       rises (estimate 0.73 pJ)
+     - medium
+     - Measured instead of estimated
+     - row ``energy`` (0.41 pJ per bit at tt before the row gate)
+     - yes
+   * - After 10 to 20 us of idle, a read with a 0.5 ns maximum step and
+       default tolerances ignored a +-60 mV offset
+     - medium
+     - Every bench runs with reltol 1e-4, and the offset bench steps at
+       0.2 ns at most through EVALUATE. No bench idles that long yet
+     - rows ``sign_nmos`` and ``sign_pmos``; idle reads not yet covered
+     - partly
+   * - The CPU budget grows with the added reads
+     - low
+     - Sampled benches drive the cell through source impedances, and the
+       measured times are recorded
+     - bench times in the README
+     - yes
+   * - The 0.15/1.0 um access device adds about 31 fF to WL, so the 0.5 ns
+       WL edge may be missed with the plan's driver
+     - low
+     - WL driver 1.7/3.4 um. The WL edge on the real load has not been
+       measured alone; the row bench reads correctly at tt and ss_cold
+     - row bench
+     - partly
+
+4. Review of the row gates
+--------------------------
+
+The row gates and the falling-edge ROW register were reviewed in the same
+way, by a second reviewer with the specification and the changed plan only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - Ten cell reads instead of five: about 12,900 CPU seconds in all, over
+       100 minutes on a machine with 2 cores
+     - medium
+     - Measured times recorded. The ten reads stay, because the history
+       reads are what catch the faults above
+     - bench times in the README
+     - no, open for 2-core machines
+   * - Test mode cannot prove the 128 row gates. A true line of row 3 stuck
+       at 0 on bit 12 passes T1 and T0, yet every cell of the row then reads
+       0 for any challenge that uses bit 12
+     - medium
+     - Per-row test challenges of two against one, where each line decides
+       the result (for example L0 and L1 against R0 reads 0)
+     - not built
+     - no, listed in the pending list
+   * - CH and CEN changed on the same rising edge, so CG could pulse (T1 to
+       T0 on one row)
+     - low
+     - CH registered on the falling edge with ROW, while CEN is low
+     - sequencer testbench
+     - yes
+   * - The energy row no longer reads the worst case. A one-against-one
+       challenge raises 14 complement lines
+     - low
+     - The row bench's third read is 0x0101 and prints its energy
+     - row bench figure ``energy_one_branch_pj``
+     - yes
+   * - The plan's tables still show C = CH and no CEN
+     - low
+     - The README holds the ports, blocks and phases as built
+     - README
+     - yes
+   * - The stated reason (every stack node starts each read from the same
+       state) was wrong, although the result holds: VG floats in PRECHARGE
+       and CONFIGURE charges it from below
+     - low
+     - Reason restated in the driver's comment and in the design failures
+     - rows ``history`` and ``history_rows``
+     - yes

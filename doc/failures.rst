@@ -26,7 +26,10 @@ charge of about 0.06 fC is near 0.15 of the mismatch signal.
 The fix is a challenge enable CEN. The drivers make C = CH and CEN, and the
 sequencer holds CEN low in PRECHARGE and raises it in CONFIGURE, so every
 enabled switch is turned on afresh in every read, in equal numbers on the two
-sides. With the fix, all three readings of B agreed in 40 of 40 instances at
+sides. VG and the stack nodes still float in PRECHARGE, but CONFIGURE then
+charges them from below through the newly enabled switches. In the second
+review's one-cell runs (tt, and ss at -20 C and 1.08 V), a VG start of 0 V
+or 0.3 V left VG within 2 mV at PRE rise. With the fix, all three readings of B agreed in 40 of 40 instances at
 tt, fs and ss_cold. The cell bench keeps the case as the row ``history``.
 
 2. Disabled columns still carried history on the PMOS side
@@ -45,3 +48,23 @@ The fix gates CB with CEN as well, CB = not CH and CEN. In PRECHARGE every
 PMOS switch is on and every such node is pulled to VDD through Q or QB. The
 cost is that every read now raises 16 challenge lines, whatever the previous
 challenge was. With the fix, 200 of 200 instances at tt agreed.
+
+3. Unselected rows were pumped by the reads of other rows
+---------------------------------------------------------
+
+A review of the CEN change worked this case. The true challenge lines ran
+over the whole array, so every read of another row raised them in rows whose
+PRE stays low. There the NMOS switch connects the stack node to Q at VDD, and
+with the footer off the virtual ground charges to about VDD - Vtn and stays.
+B read after four reads of other rows put every enabled stack node at
+1.00 V instead of 0.87 V at PRE rise and moved 2 of 39 instances. The cell
+bench reproduced it: with the true lines raised in every row, 1 of 40
+instances at tt read B differently after two reads of another row.
+
+The fix is a row gate at the end of each row, C = CG and RSEL, where CG is
+the gated challenge trunk and RSEL the decoded row select. The true lines of
+an unselected row stay low. The sequencer changes ROW on the falling clock
+edge in the middle of PRECHARGE, when CEN and every CG line are already
+low, so a newly selected row sees no pulse on its true lines. The cell bench
+keeps the case as the row ``history_rows``, which 40 of 40 instances met at
+tt with the fix.

@@ -51,6 +51,8 @@ module citar_seq (
     phase_t      phase_next;
     logic        test_active;
     logic        test_second;
+    logic [15:0] challenge_accepted;
+    logic [2:0]  row_accepted;
 
     // ==========================================================================
     // Phase sequence
@@ -74,29 +76,29 @@ module citar_seq (
     // Registers
     // ==========================================================================
 
-    // Macro controls are decoded from phase_next into flops, so every pin
-    // changes on the rising edge and none can glitch.
+    // Macro controls other than CH and ROW are decoded from phase_next into
+    // flops, so they change on the rising edge and cannot glitch.
     //
     // CEN is dropped for every PRECHARGE and while idle. A stack node inside
     // the cell keeps a charge set by the previous challenge unless each
     // enabled switch is turned on afresh in every read.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase          <= PHASE_IDLE;
-            busy           <= 1'b0;
-            EVAL           <= 1'b0;
-            READ           <= 1'b0;
-            OE             <= 1'b0;
-            CH             <= 16'h0000;
-            CEN            <= 1'b0;
-            ROW            <= 3'd0;
-            response       <= 16'h0000;
-            response_valid <= 1'b0;
-            test_active    <= 1'b0;
-            test_second    <= 1'b0;
-            test_fail      <= 16'h0000;
-            test_pass      <= 1'b0;
-            test_done      <= 1'b0;
+            phase              <= PHASE_IDLE;
+            busy               <= 1'b0;
+            EVAL               <= 1'b0;
+            READ               <= 1'b0;
+            OE                 <= 1'b0;
+            CEN                <= 1'b0;
+            challenge_accepted <= 16'h0000;
+            row_accepted       <= 3'd0;
+            response           <= 16'h0000;
+            response_valid     <= 1'b0;
+            test_active        <= 1'b0;
+            test_second        <= 1'b0;
+            test_fail          <= 16'h0000;
+            test_pass          <= 1'b0;
+            test_done          <= 1'b0;
         end else begin
             phase          <= phase_next;
             busy           <= (phase_next != PHASE_IDLE);
@@ -111,16 +113,16 @@ module citar_seq (
                 // edge that starts PRECHARGE of a new request
                 PHASE_IDLE: begin
                     if (start_test) begin
-                        CH          <= TEST_ONE;
-                        ROW         <= request_row;
-                        test_active <= 1'b1;
-                        test_second <= 1'b0;
-                        test_fail   <= 16'h0000;
-                        test_pass   <= 1'b0;
-                        test_done   <= 1'b0;
+                        challenge_accepted <= TEST_ONE;
+                        row_accepted       <= request_row;
+                        test_active        <= 1'b1;
+                        test_second        <= 1'b0;
+                        test_fail          <= 16'h0000;
+                        test_pass          <= 1'b0;
+                        test_done          <= 1'b0;
                     end else if (start_read) begin
-                        CH  <= request_challenge;
-                        ROW <= request_row;
+                        challenge_accepted <= request_challenge;
+                        row_accepted       <= request_row;
                     end
                 end
 
@@ -129,9 +131,9 @@ module citar_seq (
                     response       <= RESP;
                     response_valid <= 1'b1;
                     if (test_active && !test_second) begin
-                        CH          <= TEST_ZERO;
-                        test_fail   <= ~RESP;
-                        test_second <= 1'b1;
+                        challenge_accepted <= TEST_ZERO;
+                        test_fail          <= ~RESP;
+                        test_second        <= 1'b1;
                     end else if (test_active) begin
                         test_fail   <= test_fail | RESP;
                         test_pass   <= ((test_fail | RESP) == 16'h0000);
@@ -142,6 +144,25 @@ module citar_seq (
 
                 default: ;
             endcase
+        end
+    end
+
+    // ==========================================================================
+    // Challenge and row select
+    // ==========================================================================
+
+    // CH and ROW are loaded on the falling edge inside PRECHARGE, half a
+    // period after CEN has dropped. The macro gates every challenge line with
+    // CEN (CG = CH AND CEN) and the row select, so a change on the rising
+    // edge that drops CEN could pulse a line while CEN is still high inside
+    // the drivers.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            CH  <= 16'h0000;
+            ROW <= 3'd0;
+        end else if (phase == PHASE_PRECHARGE) begin
+            CH  <= challenge_accepted;
+            ROW <= row_accepted;
         end
     end
 

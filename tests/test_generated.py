@@ -33,3 +33,12 @@ def test_cell_has_104_devices():
     dummies = text.count("{puf_cell/puf_dummy.sym}")
     assert (columns, dummies) == (16, 4)
     assert devices(text) + columns * devices(column) + dummies * devices(dummy) == 104
+
+
+def test_spice_netlists_match_generators(tmp_path):
+    blocks = {"make_pre_tree.py": "pre_tree.spice", "make_row_decoder.py": "row_decoder.spice",
+              "make_row_gate.py": "row_gate.spice", "make_row_load.py": "row_load.spice",
+              "make_citar_row.py": "citar_row.spice"}
+    for generator, netlist in blocks.items():
+        subprocess.run([sys.executable, str(ROOT / "spice/generators" / generator), str(tmp_path)], check=True)
+        assert (tmp_path / netlist).read_text() == (ROOT / "spice" / netlist).read_text(), netlist

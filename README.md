@@ -9,26 +9,30 @@ Each cell is a pair of cross-coupled arrays of eight challenge-gated inverters w
 The macro and the sequencer that runs it are shown below.
 
 ```
- CH[15:0], CEN -> chal_driver x16 -> C[15:0], CB[15:0] (whole array) -----+
-                                                                          v
- ROW[2:0], EVAL, READ -> row_decoder -> PRE_IN[7:0] -> pre_tree x8 -> PRE[r][15:0]
-                                     -> WL[7:0] -------------------> puf_cell 8 x 16
-                                     -> BLPRE_B (column pre-charge)       |
-                                                                     BL[15:0], BLB[15:0]
- OE ------------------------------------------------> read_buffer x16 <---+
-                                                            |
-                                                       RESP[15:0] -> citar_seq (SystemVerilog)
+ CH[15:0], CEN -> chal_driver x16 -> CB[15:0] (whole array) --------------------+
+                                  -> CG[15:0] -> row_gate x8 -> C[r][15:0] ----+
+ ROW[2:0], EVAL, READ -> row_decoder -> RSEL[7:0] ---^                          v
+                                     -> PRE_IN[7:0] -> pre_tree x8 -> PRE[r][15:0]
+                                     -> WL[7:0] ----------------------> puf_cell 8 x 16
+                                     -> BLPRE_B (column pre-charge)          |
+                                                                        BL[15:0], BLB[15:0]
+ OE ---------------------------------------------------> read_buffer x16 <---+
+                                                               |
+                                                          RESP[15:0] -> citar_seq (SystemVerilog)
 ```
 
 | block | file | contents |
 |---|---|---|
 | puf_cell | cells/puf_cell/*.sch (xschem) | 16 inverter columns, 2 pre-charge PMOS, 2 access NMOS, 4 dummy columns, 104 devices |
-| chal_driver | spice/chal_driver.spice | C = CH and CEN, CB = not CH and CEN, tapered to drive about 300 fF |
+| chal_driver | spice/chal_driver.spice | CG = CH and CEN to the row gates, CB = not CH and CEN across the array (about 300 fF) |
+| row_gate | spice/row_gate.spice | C = CG and RSEL for the 16 cells of one row, so the true lines of unselected rows stay low |
 | pre_tree | spice/pre_tree.spice | H-tree of buffers, one root to 16 PRE leaves, equal wire to each |
-| row_decoder | spice/row_decoder.spice | 3 to 8 decode gated by EVAL and READ, WL drivers, column pre-charge control |
+| row_decoder | spice/row_decoder.spice | 3 to 8 decode, row selects for the row gates, PRE_IN and WL gated by EVAL and READ, column pre-charge control |
 | read_buffer | spice/read_buffer.spice | bit-line pre-charge and tristate buffer from BL to RESP |
 | row_load | spice/row_load.spice | the 7 unselected rows as kit devices on the bit and challenge lines |
 | citar_row | spice/citar_row.spice | row 0 with every block above, for the row bench |
+
+The regular netlists (pre_tree, row_decoder, row_gate, row_load, citar_row) and the cell's xschem views are written by the generators in spice/generators/ and cells/puf_cell/, and a test checks that the committed files equal what the generators write.
 | citar_seq | rtl/citar_seq.sv | four-phase sequencer, response capture and test mode |
 
 ## 2. Ports and timing
@@ -40,7 +44,7 @@ The macro's digital inputs are full-swing CMOS at VDD.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CH[15:0] | in | challenge. CH[7:0] enable left inverters L0 to L7, CH[15:8] enable right inverters R0 to R7 |
 | CEN | in | challenge enable. Low in PRECHARGE, when every NMOS challenge switch is off and every PMOS challenge switch on |
-| ROW[2:0] | in | row address |
+| ROW[2:0] | in | row address. Changes only in PRECHARGE, while CEN is low |
 | EVAL | in | high in EVALUATE and READ. Raises PRE of the addressed row |
 | READ | in | high in READ. Raises WL of the addressed row and releases the column pre-charge |
 | OE | in | enables the read buffers onto RESP |
@@ -55,7 +59,7 @@ The sequencer changes its outputs on the rising clock edge. The phases of one re
 | EVALUATE | held | 1 | 1 | 0 | 0 |
 | READ | held | 1 | 1 | 1 | 1 |
 
-RESP is captured on the edge that ends READ. Test mode reads T1 = 0xFF01 and then T0 = 0x01FF on the addressed row, and every column must read 1 and then 0.
+ROW changes on the falling clock edge in the middle of PRECHARGE, after CEN has fallen, so a newly selected row sees no pulse on its true lines. RESP is captured on the edge that ends READ. Test mode reads T1 = 0xFF01 and then T0 = 0x01FF on the addressed row, and every column must read 1 and then 0.
 
 ## 3. Results
 
