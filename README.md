@@ -42,7 +42,7 @@ The macro's digital inputs are full-swing CMOS at VDD.
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| CH[15:0] | in | challenge. CH[7:0] enable left inverters L0 to L7, CH[15:8] enable right inverters R0 to R7 |
+| CH[15:0] | in | challenge. CH[7:0] enable left inverters L0 to L7, CH[15:8] enable right inverters R0 to R7. Changes only in PRECHARGE, while CEN is low |
 | CEN | in | challenge enable. Low in PRECHARGE, when every NMOS challenge switch is off and every PMOS challenge switch on |
 | ROW[2:0] | in | row address. Changes only in PRECHARGE, while CEN is low |
 | EVAL | in | high in EVALUATE and READ. Raises PRE of the addressed row |
@@ -50,16 +50,16 @@ The macro's digital inputs are full-swing CMOS at VDD.
 | OE | in | enables the read buffers onto RESP |
 | RESP[15:0] | out, tristate | response of the addressed row. Bit j is 1 when node Q of column j is high |
 
-The sequencer changes its outputs on the rising clock edge. The phases of one read are listed below.
+The sequencer changes CEN, EVAL, READ and OE on the rising clock edge, and CH and ROW on the falling edge in the middle of PRECHARGE, after CEN has fallen. No true line can then pulse when the challenge or the row changes. The phases of one read are listed below.
 
-| phase | CH | CEN | EVAL | READ | OE |
+| phase | CH, ROW | CEN | EVAL | READ | OE |
 |---|---|---|---|---|---|
-| PRECHARGE | new challenge | 0 | 0 | 0 | 0 |
+| PRECHARGE | new values 25 ns into the phase | 0 | 0 | 0 | 0 |
 | CONFIGURE | held | 1 | 0 | 0 | 0 |
 | EVALUATE | held | 1 | 1 | 0 | 0 |
 | READ | held | 1 | 1 | 1 | 1 |
 
-ROW changes on the falling clock edge in the middle of PRECHARGE, after CEN has fallen, so a newly selected row sees no pulse on its true lines. RESP is captured on the edge that ends READ. Test mode reads T1 = 0xFF01 and then T0 = 0x01FF on the addressed row, and every column must read 1 and then 0.
+RESP is captured on the edge that ends READ. Test mode reads T1 = 0xFF01 and then T0 = 0x01FF on the addressed row, and every column must read 1 and then 0.
 
 ## 3. Results
 
