@@ -21,7 +21,7 @@ VDD   vdd  0  {vdd}
 .control
 set num_threads=1
 save v(xdut.q) v(xdut.qb) v(pre) v(wl) v(resp) v(vdd)
-tran 0.1n 2000n 0 5n
+tran 0.1n 2000n 0 0.5n
 
 let supply = v(vdd)[0]
 let half = supply/2

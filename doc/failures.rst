@@ -68,3 +68,14 @@ edge in the middle of PRECHARGE, when CEN and every CG line are already
 low, so a newly selected row sees no pulse on its true lines. The cell bench
 keeps the case as the row ``history_rows``, which 40 of 40 instances met at
 tt with the fix.
+
+4. A sampled run stopped with a time step too small
+---------------------------------------------------
+
+In the first full sign-off run, 1 of the 1,000 cell-bench runs (ss_cold,
+instance 73) stopped 0.9 ns after PRE rose with "timestep too small" at a
+true line, so its corner could not be judged. The cell bench had let the
+solver take steps of up to 5 ns to save time. With a maximum step of 0.5 ns,
+the same instance ran through, and so did it with the trapezoidal method or
+a 1 Tohm shunt on every node. The cell bench now steps at 0.5 ns at most,
+which roughly doubles its run time.
