@@ -6,7 +6,7 @@
 * B again, T1, T0, 0x0101 and 0x0303. The line sources stand in for the
 * sequencer and the drivers.
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * supply and line sources
@@ -21,7 +21,7 @@ VDD   vdd  0  {vdd}
 .control
 set num_threads=1
 save v(xdut.q) v(xdut.qb) v(pre) v(wl) v(resp) v(vdd)
-tran 0.1n 2000n 0 0.5n
+tran 0.1n 2000n 0 5n
 
 let supply = v(vdd)[0]
 let half = supply/2

@@ -69,13 +69,16 @@ low, so a newly selected row sees no pulse on its true lines. The cell bench
 keeps the case as the row ``history_rows``, which 40 of 40 instances met at
 tt with the fix.
 
-4. A sampled run stopped with a time step too small
----------------------------------------------------
+4. Sampled runs stopped with a time step too small
+--------------------------------------------------
 
 In the first full sign-off run, 1 of the 1,000 cell-bench runs (ss_cold,
-instance 73) stopped 0.9 ns after PRE rose with "timestep too small" at a
-true line, so its corner could not be judged. The cell bench had let the
-solver take steps of up to 5 ns to save time. With a maximum step of 0.5 ns,
-the same instance ran through, and so did it with the trapezoidal method or
-a 1 Tohm shunt on every node. The cell bench now steps at 0.5 ns at most,
-which roughly doubles its run time.
+instance 73) stopped 0.9 ns after PRE rose with "timestep too small", so its
+corner could not be judged. A maximum step of 0.5 ns instead of 5 ns cured
+that instance, but in the next run instance 137 at ss_cold stopped in the
+same way. Both stop while the stack nodes and VG float in PRECHARGE and
+CONFIGURE, held only by subthreshold conduction, which leaves the matrix
+nearly singular. The cell bench now adds a 1 Tohm shunt from every node to
+ground (rshunt), which draws 1 pA at 1 V, well below the subthreshold
+currents that hold those nodes. Both instances then ran through with steps of
+up to 5 ns and gave the same responses as with 0.5 ns steps.
