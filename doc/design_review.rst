@@ -64,8 +64,9 @@ in CI now.
    * - The energy estimate left out the drivers and leakage
      - medium
      - Itemised budget, energy measured over the B read after A and printed
-       for a read where all 16 bits change
-     - rows ``energy`` and the row bench's ``energy_full_change_pj``
+       for the read that raises the most lines (with CEN every read raises
+       all 16 line pairs afresh; 0x0101 raises 14 complement lines)
+     - rows ``energy`` and the row bench's ``energy_one_branch_pj``
      - yes
    * - The footer budget measured VG from the wrong start
      - low

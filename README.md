@@ -31,9 +31,9 @@ The macro and the sequencer that runs it are shown below.
 | read_buffer | spice/read_buffer.spice | bit-line pre-charge and tristate buffer from BL to RESP |
 | row_load | spice/row_load.spice | the 7 unselected rows as kit devices on the bit and challenge lines |
 | citar_row | spice/citar_row.spice | row 0 with every block above, for the row bench |
+| citar_seq | rtl/citar_seq.sv | four-phase sequencer, response capture and test mode |
 
 The regular netlists (pre_tree, row_decoder, row_gate, row_load, citar_row) and the cell's xschem views are written by the generators in spice/generators/ and cells/puf_cell/, and a test checks that the committed files equal what the generators write.
-| citar_seq | rtl/citar_seq.sv | four-phase sequencer, response capture and test mode |
 
 ## 2. Ports and timing
 
@@ -63,7 +63,79 @@ RESP is captured on the edge that ends READ. Test mode reads T1 = 0xFF01 and the
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 467f0e9, on 2026-12-23 (signoff 1.6c, ngspice 45, ihp-sg13g2). Every figure is on the schematic: the cell is not drawn yet, so nothing here is extracted. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C), sf and fs (1.2 V, 27 C). The verdict of that run was SIGNOFF OPEN: every row that was measured is met, and the rows in section 3.3 are not built yet.
+
+### 3.1 Rows of the specification
+
+| row | bench | limit | figure (worst) | where | status |
+|---|---|---|---|---|---|
+| ratio_a | cell, 200 instances | 0.40 to 0.60 | 0.455 | ss_cold | met |
+| ratio_b | cell, 200 instances | 0.40 to 0.60 | 0.455 | ss_cold | met |
+| ratio_a_tight (stretch) | cell | 0.45 to 0.55 | 0.455 | ss_cold | met |
+| ratio_b_tight (stretch) | cell | 0.45 to 0.55 | 0.455 | ss_cold | met |
+| test_one | cell | 1 in every instance | 1 in 1000 of 1000 | all corners | met |
+| test_zero | cell | 0 in every instance | 0 in 1000 of 1000 | all corners | met |
+| offset | offset, mismatch off | at most 0.2 | 0.00045 | ss_cold | met |
+| flips | flip, 200 instances | at most 0.10 | 0.0375 | tt | met |
+| function_tt | row, 2 instances | 16 columns | 16 | tt | met |
+| function | row, 2 instances | 16 columns | 16 in all 10 runs | all corners | met |
+| test_mode | row | 1 | 1 in all 10 runs | all corners | met |
+| energy | row | at most 1.0 pJ per bit | 0.287 pJ | tt, instance 1 | met |
+| hd_model, agreement, intra_hd_model | model, agree | | not measured | | pending |
+| logic_bench, logic_reset | sequencer bench | | not measured | | pending |
+| flow_setup, flow_hold, flow_route | flow | | not measured | | pending |
+
+The offset row is near zero because the schematic is exactly symmetric: the trip current of the bisection is 0.3 nA against a mismatch sigma of 949 nA at tt, and 0.3 nA is the step of the bisection. The drawn cell will bring the real figure.
+
+### 3.2 The project's own rows
+
+| row | bench | limit | figure (worst) | where | status |
+|---|---|---|---|---|---|
+| history (B after A equals B clean) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
+| history_rows (B after two reads of other rows) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
+| read_ok (bit line value equals Q before WL, every read including 0x0101 and 0x0303) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
+| low_node (rise of the low node when WL opens) | cell | at most 150 mV | 117.9 mV | ff_hot, instance 120 | met |
+| resolve (PRE at 50% to a split of 0.8 VDD) | cell | at most 20 ns | 6.09 ns | ss_cold, instance 184 | met |
+| sign_nmos (left NMOS 30 mV high reads 1) | offset | 1 | 1 | all corners | met |
+| sign_pmos (left PMOS 30 mV high reads 0) | offset | 0 | 0 | all corners | met |
+| footer (VG over VDD, 0xFFFF) | offset | at most 0.1 | 0.0205 | ff_hot | met |
+| flip_resolved | flip | 1 | 1 in 200 of 200 | tt | met |
+| flip_mismatch_kept | flip | 1 | 1 in 200 of 200 | tt | met |
+| flip_temperature (fall time moves between -20 C and 85 C) | flip | at least 1 ps | 2.7 ps | tt, instance 40 | met |
+| fault precharge_buffer (extra buffer pair on the right pre-charge PMOS) | offset | must fail offset | caught: 1.37 at ff_hot, all 5 corners outside | | met |
+
+Mean '1' ratio of the cell bench at each corner (200 instances each):
+
+| corner | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| challenge A | 0.470 | 0.455 | 0.480 | 0.475 | 0.470 |
+| challenge B | 0.470 | 0.455 | 0.490 | 0.465 | 0.475 |
+
+Energy of the row bench, in pJ per response bit, over the B read (row `energy`) and over the 0x0101 read, which raises the most lines (14 complement lines and 2 true lines), instance 1 and 2:
+
+| corner | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| B read | 0.287, 0.280 | 0.239, 0.240 | 0.351, 0.353 | 0.280, 0.285 | 0.286, 0.281 |
+| 0x0101 read | 0.359, 0.364 | 0.312, 0.308 | 0.435, 0.433 | 0.361, 0.357 | 0.360, 0.364 |
+
+The specification sets energy at tt; the other corners are printed for information.
+
+### 3.3 Not built or not met
+
+signoff/pending lists each item with its reason, and CI prints it. Not built yet: the real-number model and its model bench, the agree bench, the noise estimate, the sequencer bench around the model and its reset test, the OpenROAD flow of the sequencer, the drawn cell with its DRC, LVS and extraction (so no row is judged on the extracted cell), faults 2 to 4, the runs at the crossings of the ranges, the datasheet, and per-row test challenges that find a stuck true line. Not met: the CPU budget on a machine with 2 cores (section 3.4).
+
+### 3.4 Bench CPU time
+
+Each bench run is one single-threaded ngspice process, and signoff ran 8 of them at once on the 8 processors of the CI machine. The times are the sums of each run's time, taken from its deck and log files of the same CI run.
+
+| bench | runs | CPU time |
+|---|---|---|
+| cell | 1000 (200 at each of 5 corners) | 5,305 s |
+| row | 10 (2 at each of 5 corners) | 4,873 s |
+| flip | 200 (tt, 9 conditions each) | 2,237 s |
+| offset | 5 (one at each corner) | 316 s |
+| fault precharge_buffer | offset bench on the patched copy | 60 s (wall) |
+| all | | about 12,800 s; the spec check took 1,927 s of wall time |
 
 ## 4. Use
 
