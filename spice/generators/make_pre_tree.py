@@ -15,13 +15,8 @@ from netlist import Netlist
 # widths in um: leaf N, leaf P, branch N, branch P, root N, root P, root input N and P
 wln, wlp, wbn, wbp, wrn, wrp = 1.1, 2.2, 1.2, 2.4, 2.0, 4.0
 RAN, RAP = 0.3, 0.6
-def fmt(w): return f"w={w:.2f}u"
 N = Netlist(__file__, "pre_tree", "PRE buffer tree, one root to 16 leaves")
-a, title = N.add, N.title
-def dev(name, d, g, s, kind, w, cmt):
-    b = "VDD" if kind == "p" else "VSS"
-    model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
-    a(f"{name:<12s} {d:<8s} {g:<8s} {s:<4s} {b:<4s} {model}  {fmt(w)}  l=0.13u  ng=1  m=1   $ {cmt}")
+a, title, dev = N.add, N.title, N.mos
 a("")
 a(".subckt pre_tree IN " + " ".join(f"P{k}" for k in range(16)) + " VDD VSS")
 a("")

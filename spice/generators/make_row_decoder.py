@@ -14,13 +14,7 @@ from netlist import Netlist
 
 p = dict(wl_n=1.7, wl_p=3.4, bl_n=0.8, bl_p=1.6, dl=0.8, ndelay=4, pre_n=0.5, pre_p=1.0)
 N = Netlist(__file__, "row_decoder", "Row select, word lines and bit-line pre-charge control")
-a, title = N.add, N.title
-def dev(name, d, g, s, kind, w, cmt="", l=0.13):
-    b = "VDD" if kind == "p" else "VSS"
-    model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
-    line = f"{name:<14s} {d:<10s} {g:<10s} {s:<10s} {b:<4s} {model}  w={w:.2f}u  l={l:.2f}u  ng=1  m=1"
-    if cmt: line += f"   $ {cmt}"
-    a(line)
+a, title, dev = N.add, N.title, N.mos
 def inv(tag, out_, in_, wn, wp, cmt="", l=0.13):
     dev(f"XMP_{tag}", out_, in_, "VDD", "p", wp, cmt, l)
     dev(f"XMN_{tag}", out_, in_, "VSS", "n", wn, cmt, l)
@@ -79,16 +73,10 @@ for r in range(8):
     inv(f"ROW{r}", f"row{r}", f"row_b{r}", 0.30, 0.60, "2 NAND2 gates")
     inv(f"RSEL{r}", f"RSEL{r}", f"row_b{r}", 0.60, 1.20, "16 row-gate inputs and 320 um")
     a("")
-    dev(f"XMP_PRE{r}A", f"pre_b{r}", "eval", "VDD", "p", 0.30, "drives PRE_IN inverter")
-    dev(f"XMP_PRE{r}B", f"pre_b{r}", f"row{r}", "VDD", "p", 0.30, "drives PRE_IN inverter")
-    dev(f"XMN_PRE{r}A", f"pre_b{r}", "eval", f"pre{r}_s", "n", 0.30, "drives PRE_IN inverter")
-    dev(f"XMN_PRE{r}B", f"pre{r}_s", f"row{r}", "VSS", "n", 0.30, "drives PRE_IN inverter")
+    nand2(f"PRE{r}", f"pre_b{r}", "eval", f"row{r}", 0.30, 0.30, "drives PRE_IN inverter")
     inv(f"PRE{r}", f"PRE_IN{r}", f"pre_b{r}", p["pre_n"], p["pre_p"], "pre_tree root and route")
     a("")
-    dev(f"XMP_WL{r}A", f"wl_b{r}", "wl_en", "VDD", "p", 0.80, "drives WL inverter")
-    dev(f"XMP_WL{r}B", f"wl_b{r}", f"row{r}", "VDD", "p", 0.80, "drives WL inverter")
-    dev(f"XMN_WL{r}A", f"wl_b{r}", "wl_en", f"wl{r}_s", "n", 0.80, "drives WL inverter")
-    dev(f"XMN_WL{r}B", f"wl{r}_s", f"row{r}", "VSS", "n", 0.80, "drives WL inverter")
+    nand2(f"WL{r}", f"wl_b{r}", "wl_en", f"row{r}", 0.80, 0.80, "drives WL inverter")
     inv(f"WL{r}", f"WL{r}", f"wl_b{r}", p["wl_n"], p["wl_p"], "0.5 ns on 120 fF at ss_cold")
 a("")
 a(".ends row_decoder")

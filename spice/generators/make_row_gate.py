@@ -12,13 +12,7 @@ folder (default: spice/ of this repository).
 from netlist import Netlist
 
 N = Netlist(__file__, "row_gate", "Per-row gate of the true challenge lines")
-a, title = N.add, N.title
-
-
-def dev(name, drain, gate, source, kind, width, comment):
-    bulk = "VDD" if kind == "p" else "VSS"
-    model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
-    a(f"{name:<12s} {drain:<8s} {gate:<6s} {source:<8s} {bulk:<4s} {model}  w={width:.2f}u  l=0.13u  ng=1  m=1   $ {comment}")
+a, title, dev = N.add, N.title, N.mos
 
 
 a("")

@@ -13,12 +13,6 @@ from netlist import Netlist
 
 N = Netlist(__file__, "row_load", "Unselected rows of the array, lumped per line")
 a, title = N.add, N.title
-def mos(name, d, g, s, kind, w, l, m, cmt=""):
-    b = "VDD" if kind == "p" else "VSS"
-    model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
-    line = f"{name:<11s} {d:<9s} {g:<5s} {s:<9s} {b:<4s} {model}  w={w:.2f}u  l={l:.2f}u  ng=1  m={m:<4d}"
-    if cmt: line = line.rstrip() + f"   $ {cmt}"
-    a(line.rstrip())
 def cap(name, n, c, cmt=""):
     line = f"{name:<11s} {n:<9s} {'VSS':<5s} cparasitic  C={c}"
     if cmt: line += f"   $ {cmt}"
@@ -39,22 +33,22 @@ title("Bit lines")
 for side in ("BL", "BLB"):
     for k in range(16):
         n = f"{side}{k}"
-        mos(f"XMA_{n}", n, "VSS", "VDD", "n", 0.15, 1.0, 7, "7 access devices, off")
+        N.mos(f"XMA_{n}", n, "VSS", "VDD", "n", 0.15, "7 access devices, off", l=1.0, m=7)
         cap(f"XCW_{n}", n, "9f", "90 um of bit line")
     a("")
 title("Gated challenge trunks")
 a("* Each trunk runs down the row ends to the row gates. Those of the 7")
 a("* unselected rows see RSEL low, so only their input gates load the trunk.")
 for k in range(16):
-    mos(f"XMGP_CG{k}", "VDD", f"CG{k}", "VDD", "p", 0.30, 0.13, 7, "7 row-gate PMOS inputs")
-    mos(f"XMGN_CG{k}", "VDD", f"CG{k}", f"cg_stack{k}", "n", 0.30, 0.13, 7, "7 row-gate NMOS inputs")
+    N.mos(f"XMGP_CG{k}", "VDD", f"CG{k}", "VDD", "p", 0.30, "7 row-gate PMOS inputs", l=0.13, m=7)
+    N.mos(f"XMGN_CG{k}", "VDD", f"CG{k}", f"cg_stack{k}", "n", 0.30, "7 row-gate NMOS inputs", l=0.13, m=7)
     cap(f"XCW_CG{k}", f"CG{k}", "10f", "100 um of trunk")
 a("")
 title("Complement challenge lines")
 for k in range(16):
     f = k == 0
-    mos(f"XMS_CB{k}", "VDD", f"CB{k}", f"cb_stack{k}", "p", 0.15, 0.13, 112, "112 challenge switches")
-    mos(f"XMI_CB{k}", f"cb_stack{k}", "VDD", "VDD", "p", 0.15, 0.13, 112, "inverter PMOS, input high")
+    N.mos(f"XMS_CB{k}", "VDD", f"CB{k}", f"cb_stack{k}", "p", 0.15, "112 challenge switches", l=0.13, m=112)
+    N.mos(f"XMI_CB{k}", f"cb_stack{k}", "VDD", "VDD", "p", 0.15, "inverter PMOS, input high", l=0.13, m=112)
     cap(f"XCW_CB{k}", f"CB{k}", "200f", "1.3 mm of challenge line")
 a("")
 a(".ends row_load")

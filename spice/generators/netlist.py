@@ -27,6 +27,13 @@ class Netlist:
         self.add("* " + text)
         self.add("* " + "-" * 78)
 
+    def mos(self, name, d, g, s, kind, w, cmt="", l=0.13, m=1):
+        """One kit MOSFET of the low-voltage family, bulk at its rail, sizes in um."""
+        bulk = "VDD" if kind == "p" else "VSS"
+        model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
+        line = f"{name:<14s} {d:<10s} {g:<10s} {s:<10s} {bulk:<4s} {model}  w={w:.2f}u  l={l:.2f}u  ng=1  m={m}"
+        self.add(line + (f"   $ {cmt}" if cmt else ""))
+
     def write(self):
         folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1]
         (folder / f"{self.block}.spice").write_text("\n".join(self.lines) + "\n")
