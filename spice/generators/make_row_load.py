@@ -46,7 +46,6 @@ for k in range(16):
 a("")
 title("Complement challenge lines")
 for k in range(16):
-    f = k == 0
     N.mos(f"XMS_CB{k}", "VDD", f"CB{k}", f"cb_stack{k}", "p", 0.15, "112 challenge switches", l=0.13, m=112)
     N.mos(f"XMI_CB{k}", f"cb_stack{k}", "VDD", "VDD", "p", 0.15, "inverter PMOS, input high", l=0.13, m=112)
     cap(f"XCW_CB{k}", f"CB{k}", "200f", "1.3 mm of challenge line")
