@@ -1,18 +1,20 @@
 # ==============================================================================
-# Makefile   Builds netlists and logic, runs tests and sign-off
+# Makefile   Builds netlists, layout and logic, runs tests and sign-off
 # ==============================================================================
 
 # the machine's default kit may be another one; the cell is drawn on this one
 PDK     := ihp-sg13g2
 export PDK
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM  := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
 CELL_SCHEMATICS := $(wildcard cells/puf_cell/*.sch cells/puf_cell/*.sym)
 
-.PHONY: all netlist rtl schematics netlists stimulus lint test signoff row clean
+.PHONY: all netlist layout rtl stimulus plots lint test signoff row crossings clean
 
-all: netlist rtl
+all: netlist layout rtl
 
 # ------------------------------------------------------------------------------
 # netlists from xschem
@@ -25,13 +27,21 @@ build/netlist/puf_cell.spice: $(CELL_SCHEMATICS) cells/xschemrc
 	grep -q '^\.subckt puf_cell ' $@
 	! grep -q 'IS MISSING' $@ || { rm -f $@; echo 'xschem did not find every symbol' >&2; exit 1; }
 
-# regenerate the committed schematics, netlists and line sources
-schematics:
-	$(PYTHON) cells/puf_cell/make_schematic.py
+# ------------------------------------------------------------------------------
+# layout of the cell, drawn by its Magic script
+# ------------------------------------------------------------------------------
+layout: build/layout/puf_cell.gds
 
-netlists:
-	for generator in spice/generators/make_*.py; do $(PYTHON) $$generator || exit 1; done
+build/layout/puf_cell.gds: cells/puf_cell/puf_cell.tcl
+	mkdir -p build/layout
+	$(MAGIC) cells/puf_cell/puf_cell.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	test -s $@
 
+# committed picture of the layout, redrawn on request
+plots: build/layout/puf_cell.gds
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/puf_cell.gds doc/puf_cell_layout.png
+
+# line sources of the cell and flip benches, committed in tests/cases
 stimulus:
 	$(PYTHON) benches/make_stimulus.py
 
@@ -60,6 +70,22 @@ signoff: all
 # one whole row at typical, with the sequencer acting, printing the responses
 row: all
 	signoff sim signoff/citar.toml row --corner tt --samples 2
+	$(PYTHON) benches/row_words.py build/signoff/citar.sim.row/spec/row
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := ff_low_hot ff_high_cold ss_high_hot ss_low_hot sf_low_cold sf_high_hot \
+             fs_low_cold fs_high_hot ss_passives_fast ff_passives_slow
+
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    for bench in cell:40 offset:0 row:2; do \
+	        signoff sim signoff/crossings/crossings.toml $${bench%:*} --corner $$corner --samples $${bench#*:} \
+	            > build/crossings/$$corner.$${bench%:*}.txt 2>&1 || exit 1; \
+	        cp -r build/signoff/crossings.sim.$${bench%:*}/spec build/crossings/$$corner.$${bench%:*}; \
+	    done; \
+	done
+	$(PYTHON) benches/crossings_table.py build/crossings $(CROSSINGS)
 
 clean:
 	rm -rf build

@@ -1,11 +1,10 @@
-* CITAR cell bench: one puf_cell with line drives and column load, ten read slots
+* CITAR cell bench: one puf_cell with line drives and column load, eleven read slots
 * ==============================================================================
 * cell.sp   One cell and its column, reads and history
 * ==============================================================================
-* Slots in order: B from a clean start, A, B again, A and T1 on another row,
-* B again, T1, T0, 0x0101 and 0x0303. The line sources stand in for the
-* sequencer and the drivers.
 
+* Keep reltol at 1e-4. Looser settings held one instance metastable past WL
+* and flipped another (Design failures, section 5).
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -21,19 +20,20 @@ VDD   vdd  0  {vdd}
 .control
 set num_threads=1
 save v(xdut.q) v(xdut.qb) v(pre) v(wl) v(resp) v(vdd)
-tran 0.1n 2000n 0 5n
+tran 0.1n 2200n 0 5n
 
 let supply = v(vdd)[0]
 let half = supply/2
 let split = abs(v(xdut.q) - v(xdut.qb))
-let reads = 10
+let reads = 11
 let bit = vector(reads)*0
 let read_bit = vector(reads)*0
 let decide = vector(reads)*0
 let low_rise = vector(reads)*0
 
-* slots 3 and 4 read another row, so this cell is not measured there
-compose own_slots values 0 1 2 5 6 7 8 9
+* slots: B clean, A, B, A and T1 on another row, B, T1, T0, B after test
+* mode, 0x0101, 0x0303; slots 3 and 4 do not read this cell
+compose own_slots values 0 1 2 5 6 7 8 9 10
 let slot = 0
 let k = 0
 while slot lt length(own_slots)
@@ -83,6 +83,7 @@ let history = bit[2] eq bit[0]
 let history_rows = bit[5] eq bit[0]
 let test_one = bit[6]
 let test_zero = bit[7]
+let history_test = bit[8] eq bit[0]
 let read_ok = 1
 let slot = 0
 while slot lt length(own_slots)
@@ -96,12 +97,13 @@ let decide_a_ns = decide[1]*1e9
 let decide_b_ns = decide[0]*1e9
 let resolve_ns = vecmax(decide)*1e9
 let low_node_mv = vecmax(low_rise)*1e3
-let low_node_one_branch_mv = low_rise[8]*1e3
+let low_node_one_branch_mv = low_rise[9]*1e3
 
 echo "response_a = $&response_a"
 echo "response_b = $&response_b"
 echo "history = $&history"
 echo "history_rows = $&history_rows"
+echo "history_test = $&history_test"
 echo "test_one = $&test_one"
 echo "test_zero = $&test_zero"
 echo "read_ok = $&read_ok"

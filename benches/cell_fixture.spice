@@ -1,11 +1,8 @@
 * ==============================================================================
 * cell_fixture.spice   Line drives and column load around one cell
 * ==============================================================================
-* Included by the cell and flip benches after their line sources, which drive
-* sc0 to sc15, scb0 to scb15, seval, sread and soe. Each line reaches the cell
-* through a source impedance that gives the edge of its own driver block
-* (true lines 0.3 ns, complement lines 1 ns, PRE 150 ps, WL 0.5 ns), so that a sampled run
-* stays short. The row bench runs the driver blocks themselves.
+* Each source impedance gives the edge of the driver block it stands for
+* (true lines 0.3 ns, complement lines 1 ns, PRE 150 ps, WL 0.5 ns).
 
 * ------------------------------------------------------------------------------
 * line drives

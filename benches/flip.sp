@@ -2,10 +2,9 @@
 * ==============================================================================
 * flip.sp   Response flips over supply and temperature, same instance
 * ==============================================================================
-* Reads A and B at 1.2 V and 27 C, then at each corner and edge of the
-* supply and temperature ranges. Mismatch is drawn once for the run and
-* kept across alterparam and reset, which the bench checks on one device.
 
+* benches/flip.py runs this deck with the cell's netlist, and puts the path of
+* one inverter NMOS, found by its nets, in place of PROBE_DEVICE.
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -74,7 +73,7 @@ while k lt conditions
     quit 1
   end
 
-  let drawn_now = @n.xdut.xl0.xmni.nsg13_lv_nmos[delvto]
+  let drawn_now = PROBE_DEVICE[delvto]
   if k eq 0
     let nominal_a = now_a
     let nominal_b = now_b

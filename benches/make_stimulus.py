@@ -2,30 +2,21 @@
 # ==============================================================================
 # make_stimulus.py   Writes the line sources of the cell benches
 # ==============================================================================
-"""Writes the PWL line sources that stand in for the sequencer and the
-challenge drivers in the cell and flip benches. Run from the repository root;
-the output goes to tests/cases/.
-
-Each read is four phases of one 50 ns cycle. CEN is low in PRECHARGE, so
-C = CH and CEN and row select is low and CB = not CH and CEN is low: every
-NMOS switch is off and every PMOS switch on. CEN rises at the start of
-CONFIGURE, EVAL (PRE) rises for EVALUATE, and READ (WL, column pre-charge off)
-and OE rise for READ. While another row is read, this cell's true lines, PRE
-and WL stay low and only the array-wide complement lines move.
-Levels are written as {vdd}, so alterparam moves them with the supply.
-"""
-
 from pathlib import Path
 
 PHASE_NS = 50
 LINE_EDGE_NS = 0.5
 CONTROL_EDGE_NS = 0.1
 
+# Each read is four 50 ns phases. While another row is read, this cell's true
+# lines, PRE and WL stay low and only the array-wide complement lines move.
+# Levels are written as {vdd}, so alterparam moves them with the supply.
+
 # (label, challenge, read of this cell's own row)
 CELL_READS = [("B", 0x0FF0, True), ("A", 0x0F0F, True), ("B", 0x0FF0, True),
               ("A on another row", 0x0F0F, False), ("T1 on another row", 0xFF01, False),
               ("B", 0x0FF0, True), ("T1", 0xFF01, True), ("T0", 0x01FF, True),
-              ("one branch", 0x0101, True), ("two branches", 0x0303, True)]
+              ("B after test mode", 0x0FF0, True), ("one branch", 0x0101, True), ("two branches", 0x0303, True)]
 FLIP_READS = [("A", 0x0F0F, True), ("B", 0x0FF0, True)]
 
 #                  CEN EVAL READ OE

@@ -4,12 +4,14 @@
 # ==============================================================================
 import os
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from citar.offset import (inject, measure_challenge, measure_footer, measure_signs, offset_sigma,
-                          worst_ratio)
+from citar.finder import find_cell
+from citar.offset import (cell_capacitors, inject, matching, measure_challenge, measure_footer,
+                          measure_signs, offset_sigma, worst_ratio)
 from citar.spice import kit_mismatch
 
 CHALLENGES = {"a": 0x0F0F, "b": 0x0FF0}
@@ -19,25 +21,42 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cell = find_cell(text)
     netlist = folder / "cell_injected.spice"
-    netlist.write_text(inject(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    netlist.write_text(inject(text))
     table = kit_mismatch()
 
+    # wiring capacitance of the drawn cell
+    pre_coupling, q_excess, q_total, qb_total = matching(cell_capacitors(text))
+    print(f"pre_q_less_pre_qb_af = {pre_coupling * 1e18:.2f}")
+    print(f"q_less_qb_af = {q_excess * 1e18:.2f}")
+    print(f"q_wiring_ff = {q_total * 1e15:.4f}")
+    print(f"qb_wiring_ff = {qb_total * 1e15:.4f}")
+
+    # trip current and sigma, each challenge
     trips, sigmas = {}, {}
     for name, challenge in CHALLENGES.items():
-        trip, sensitivities, figures = measure_challenge(folder, header, netlist, challenge, vdd)
+        trip, probe_list, sensitivities, figures = measure_challenge(folder, header, netlist, cell,
+                                                                     challenge, vdd)
         trips[name] = trip
-        sigmas[name] = offset_sigma(sensitivities, challenge, table)
+        sigmas[name] = offset_sigma(sensitivities, probe_list, table)
         print(f"trip_{name}_na = {trip * 1e9:.4f}")
         print(f"sigma_{name}_na = {sigmas[name] * 1e9:.4f}")
         print(f"ratio_{name} = {abs(trip) / sigmas[name]:.5f}")
         print(f"probe_{name}_ns = {(figures['t_probe'] - 20e-9) * 1e9:.4f}")
-        for role, (per_threshold, per_factor) in sensitivities.items():
-            print(f"weight_{name}_{role}_na_per_mv = {per_threshold * 1e9 * 1e-3:.5f}")
-            print(f"weight_{name}_{role}_na_per_pct = {per_factor * 1e9 * 1e-2:.5f}")
+
+        by_role = defaultdict(list)
+        for probe in probe_list:
+            by_role[(probe.role, probe.side)].append(sensitivities[probe.name])
+        for (role, side), values in sorted(by_role.items()):
+            per_threshold = sum(value[0] for value in values) / len(values)
+            per_factor = sum(value[1] for value in values) / len(values)
+            print(f"weight_{name}_{role}_{side}_na_per_mv = {per_threshold * 1e9 * 1e-3:.5f}")
+            print(f"weight_{name}_{role}_{side}_na_per_pct = {per_factor * 1e9 * 1e-2:.5f}")
     print(f"ratio = {worst_ratio(trips, sigmas):.5f}")
 
-    signs = measure_signs(folder, header, netlist, vdd)
+    signs = measure_signs(folder, header, netlist, cell, vdd)
     print(f"sign_nmos = {signs['sign_nmos']:.0f}")
     print(f"sign_pmos = {signs['sign_pmos']:.0f}")
     print(f"vg_fraction = {measure_footer(folder, header, netlist, vdd):.5f}")

@@ -2,11 +2,10 @@
 * ==============================================================================
 * row.sp   One row, every block in transistors, sequencer in Icarus
 * ==============================================================================
-* The sequencer reads A, B and 0x0101 on row 0, then runs test mode (T1, T0).
-* It runs in Icarus through d_cosim. Its outputs reach the macro through
-* 500 ohm and 100 ps edges, and RESP returns through a VDD/2 threshold.
 
-.option method=gear reltol=1e-4 klu
+* The 1 Tohm shunt and the 2 ns maximum step left every column, test mode and
+* response unchanged against 0.5 ns without shunt (Design failures, section 5).
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * supply, clock and reset
@@ -110,7 +109,7 @@ XLRESP15 resp15  0 cparasitic C=20f
 set num_threads=1
 save v(xrow.xcell0.q) v(xrow.xcell0.qb) v(xrow.xcell1.q) v(xrow.xcell1.qb) v(xrow.xcell2.q) v(xrow.xcell2.qb) v(xrow.xcell3.q) v(xrow.xcell3.qb) v(xrow.xcell4.q) v(xrow.xcell4.qb) v(xrow.xcell5.q) v(xrow.xcell5.qb) v(xrow.xcell6.q) v(xrow.xcell6.qb) v(xrow.xcell7.q) v(xrow.xcell7.qb) v(xrow.xcell8.q) v(xrow.xcell8.qb) v(xrow.xcell9.q) v(xrow.xcell9.qb) v(xrow.xcell10.q) v(xrow.xcell10.qb) v(xrow.xcell11.q) v(xrow.xcell11.qb) v(xrow.xcell12.q) v(xrow.xcell12.qb) v(xrow.xcell13.q) v(xrow.xcell13.qb) v(xrow.xcell14.q) v(xrow.xcell14.qb) v(xrow.xcell15.q) v(xrow.xcell15.qb)
 save v(eval) v(vdd) i(vdd) v(done) v(pass) v(ra0) v(rb0) v(rc0) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3) v(ra4) v(rb4) v(rc4) v(ra5) v(rb5) v(rc5) v(ra6) v(rb6) v(rc6) v(ra7) v(rb7) v(rc7) v(ra8) v(rb8) v(rc8) v(ra9) v(rb9) v(rc9) v(ra10) v(rb10) v(rc10) v(ra11) v(rb11) v(rc11) v(ra12) v(rb12) v(rc12) v(ra13) v(rb13) v(rc13) v(ra14) v(rb14) v(rc14) v(ra15) v(rb15) v(rc15)
-tran 0.1n 1800n 0 0.5n uic
+tran 0.1n 1800n 0 2n uic
 
 let supply = vecmax(v(vdd))
 let half = supply/2
@@ -181,16 +180,30 @@ let columns_c = columns[2]
 meas tran pass_level find v(pass) at=$&t_end
 let test_ok = pass_level gt half
 
-* energy over the B read, and over the 0x0101 read, which raises 14 complement lines
+* energy of a whole read, from its PRECHARGE edge to the next read's; B
+* changes 8 challenge bits, 0x0101 raises 14 complement lines
 let t_from = t_eval[1] - 100n
-let t_to = t_eval[1] + 100n
+let t_to = t_eval[2] - 100n
 meas tran energy_b integ power from=$&t_from to=$&t_to
 let t_from = t_eval[2] - 100n
-let t_to = t_eval[2] + 100n
+let t_to = t_eval[3] - 100n
 meas tran energy_c integ power from=$&t_from to=$&t_to
 let energy_per_bit = energy_b/16*1e12
 let energy_one_branch_pj = energy_c/16*1e12
 let split_min_v = split_min
+
+* captured responses as 16-bit words, bit j from column j
+let response_a_word = 0
+let response_b_word = 0
+let response_c_word = 0
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran captured find v(ra{$column}) at=$&t_end
+  let response_a_word = response_a_word + (captured gt half)*2^{$column}
+  meas tran captured find v(rb{$column}) at=$&t_end
+  let response_b_word = response_b_word + (captured gt half)*2^{$column}
+  meas tran captured find v(rc{$column}) at=$&t_end
+  let response_c_word = response_c_word + (captured gt half)*2^{$column}
+end
 
 echo "columns_ok = $&columns_ok"
 echo "columns_a = $&columns_a"
@@ -200,5 +213,8 @@ echo "test_ok = $&test_ok"
 echo "energy_per_bit = $&energy_per_bit"
 echo "energy_one_branch_pj = $&energy_one_branch_pj"
 echo "split_min_v = $&split_min_v"
+echo "response_a_word = $&response_a_word"
+echo "response_b_word = $&response_b_word"
+echo "response_0101_word = $&response_c_word"
 .endc
 .end

@@ -1,20 +1,11 @@
 # ==============================================================================
 # offset.py   Systematic offset of the cell against its mismatch sigma
 # ==============================================================================
-"""Offset of the PUF cell in units of its own mismatch offset sigma.
-
-A differential current injected into Q and out of QB from the start of
-EVALUATE is bisected until the decision flips, with mismatch off. That trip
-current is the systematic offset. With the trip current applied, each device
-role is moved by a small threshold and current-factor step through `alter`,
-and Q - QB is read at the moment the common mode falls through VDD/2. A run
-with a known extra current scales those readings to current, and the kit's
-Pelgrom coefficients weight them into the offset sigma.
-"""
 
 import math
 from dataclasses import dataclass
 
+from citar.finder import read_subcircuits, size
 from citar.spice import device_sigmas, run_deck
 
 INJECTION = "IINJ QB Q PWL(0 0 {tinj} 0 {tinj+10p} {iinj})"
@@ -22,79 +13,99 @@ PHASE = 50e-9
 PRE_AT = 20e-9
 SETTLE = 25e-9
 
+# The sensitivity runs stop this long after the probe time, since the reading
+# is taken there and the rest of the decision is not needed.
+PROBE_MARGIN = 0.3e-9
+
+# A 1 ns maximum step moved the sigma by 0.05% against 0.2 ns, at two thirds
+# of the run time; the decision itself is stepped by the error control.
+MAX_STEP = "1n"
+
 
 @dataclass(frozen=True)
-class Role:
-    name:   str
-    side:   str      # "enabled", "disabled" or "cell"
-    device: str      # instance inside a column, or inside the cell
-    kind:   str
-    width:  float
-    length: float
-
-
-ROLES = [
-    Role("inverter_nmos",          "enabled",  "xmni", "nmos", 0.15e-6, 0.13e-6),
-    Role("switch_nmos",            "enabled",  "xmns", "nmos", 0.15e-6, 0.13e-6),
-    Role("inverter_pmos",          "enabled",  "xmpi", "pmos", 0.15e-6, 0.13e-6),
-    Role("switch_pmos",            "enabled",  "xmps", "pmos", 0.15e-6, 0.13e-6),
-    Role("footer",                 "enabled",  "xmf",  "nmos", 0.30e-6, 0.13e-6),
-    Role("disabled_inverter_nmos", "disabled", "xmni", "nmos", 0.15e-6, 0.13e-6),
-    Role("disabled_switch_nmos",   "disabled", "xmns", "nmos", 0.15e-6, 0.13e-6),
-    Role("disabled_inverter_pmos", "disabled", "xmpi", "pmos", 0.15e-6, 0.13e-6),
-    Role("disabled_switch_pmos",   "disabled", "xmps", "pmos", 0.15e-6, 0.13e-6),
-    Role("disabled_footer",        "disabled", "xmf",  "nmos", 0.30e-6, 0.13e-6),
-    Role("precharge",              "cell",     "xmpq", "pmos", 0.15e-6, 0.13e-6),
-    Role("access",                 "cell",     "xmaq", "nmos", 0.15e-6, 1.00e-6),
-]
+class Probe:
+    name:   str      # figure name, e.g. inverter_nmos_left2
+    role:   str
+    side:   str      # "left", "right" or "both"
+    device: object   # finder.Device
+    count:  int      # devices of the cell this reading stands for
+    factor: bool     # its current factor is moved too
 
 
 # ------------------------------------------------------------------------------
-# pure arithmetic
+# challenge and devices
 # ------------------------------------------------------------------------------
-def left_columns(challenge):
-    """Enabled and disabled left columns of a balanced challenge."""
+def side_columns(challenge):
+    """Enabled and disabled columns of one side of a balanced challenge."""
     if not 0 <= challenge <= 0xFFFF:
         raise ValueError(f"challenge {challenge!r} is not 16 bits")
     left = challenge & 0xFF
     right = challenge >> 8
     if bin(left).count("1") != bin(right).count("1") or left == 0:
         raise ValueError(f"challenge 0x{challenge:04X} is not balanced")
-    enabled = [column for column in range(8) if left >> column & 1]
-    disabled = [column for column in range(8) if not left >> column & 1]
-    return enabled, disabled
+    columns = {}
+    for side, bits in (("left", left), ("right", right)):
+        enabled = [column for column in range(8) if bits >> column & 1]
+        disabled = [column for column in range(8) if not bits >> column & 1]
+        columns[side] = (enabled, disabled)
+    return columns
 
 
-def device_path(role, challenge):
-    """ngspice instance path of the left device standing for a role."""
-    enabled, disabled = left_columns(challenge)
-    if role.side == "cell":
-        return f"xdut.{role.device}"
-    columns = enabled if role.side == "enabled" else disabled
-    if not columns:
-        return None
-    return f"xdut.xl{columns[0]}.{role.device}"
+def probes(cell, challenge):
+    """Every device whose mismatch is read for a challenge.
 
-
-def devices_per_side(role, challenge):
-    enabled, disabled = left_columns(challenge)
-    return {"enabled": len(enabled), "disabled": len(disabled), "cell": 1}[role.side]
-
-
-def offset_sigma(sensitivities, challenge, table):
-    """Offset sigma in A from per-role sensitivities in A per V and A per unit factor.
-
-    Each role stands for its mirror image on the other side, with the
-    opposite sign, so a role counts twice for every device of its kind per side.
+    Each enabled column is read on its own, on both sides. A disabled column
+    moves the decision only through leakage and gate load, so the first one
+    of each side stands for all of that side, and its switches and the access
+    devices, whose gates are off through the decision, are left out. The 16
+    footer fingers are parallel on VG, so one stands for all. The current
+    factor is moved on the first enabled column of each role and side only
+    (factor=True), and its ratio to the threshold reading carries to the
+    other columns of that role and side.
     """
+    columns, singles, footers = cell
+    out = []
+    for side, (enabled, disabled) in side_columns(challenge).items():
+        for index, column in enumerate(enabled):
+            for role, device in columns[(side, column)].items():
+                out.append(Probe(f"{role}_{side}{column}", role, side, device, 1, index == 0))
+        if disabled:
+            for role in ("inverter_pmos", "inverter_nmos"):
+                device = columns[(side, disabled[0])][role]
+                out.append(Probe(f"disabled_{role}_{side}{disabled[0]}", f"disabled_{role}", side, device,
+                                 len(disabled), True))
+        out.append(Probe(f"precharge_{side}", "precharge", side, singles[f"precharge_{side}"], 1, True))
+    out.append(Probe("footer", "footer", "both", footers[0], len(footers), True))
+    return out
+
+
+def factor_weights(readings, probe_list):
+    """Threshold and factor sensitivity of every probe, the factor one carried
+    by role and side from the probe that moved it."""
+    ratios = {}
+    for probe in probe_list:
+        if probe.factor:
+            per_threshold, per_factor = readings[probe.name]
+            ratios[(probe.role, probe.side)] = per_factor / per_threshold if per_threshold else 0.0
+    out = {}
+    for probe in probe_list:
+        per_threshold, per_factor = readings[probe.name]
+        if not probe.factor:
+            if (probe.role, probe.side) not in ratios:
+                raise ValueError(f"no factor reading for {probe.role} on the {probe.side} side")
+            per_factor = per_threshold * ratios[(probe.role, probe.side)]
+        out[probe.name] = (per_threshold, per_factor)
+    return out
+
+
+def offset_sigma(sensitivities, probe_list, table):
+    """Offset sigma in A from each probe's sensitivity in A per V and A per unit factor."""
     total = 0.0
-    for role in ROLES:
-        if role.name not in sensitivities:
-            continue
-        threshold_sigma, factor_sigma = device_sigmas(table, role.kind, role.width, role.length)
-        per_threshold, per_factor = sensitivities[role.name]
-        count = 2 * devices_per_side(role, challenge)
-        total += count * ((per_threshold * threshold_sigma) ** 2 + (per_factor * factor_sigma) ** 2)
+    for probe in probe_list:
+        threshold_sigma, factor_sigma = device_sigmas(table, probe.device.kind, probe.device.width,
+                                                      probe.device.length)
+        per_threshold, per_factor = sensitivities[probe.name]
+        total += probe.count * ((per_threshold * threshold_sigma) ** 2 + (per_factor * factor_sigma) ** 2)
     if total <= 0:
         raise ValueError("offset sigma came out as zero; no sensitivity was measured")
     return math.sqrt(total)
@@ -105,6 +116,37 @@ def worst_ratio(trips, sigmas):
     if set(trips) != set(sigmas) or not trips:
         raise ValueError("trip currents and sigmas must cover the same challenges")
     return max(abs(trips[name]) / sigmas[name] for name in trips)
+
+
+# ------------------------------------------------------------------------------
+# wiring capacitance
+# ------------------------------------------------------------------------------
+def cell_capacitors(text, top="puf_cell"):
+    """Capacitors inside the cell as (net, net, farad), nets in lower case."""
+    subcircuits = read_subcircuits(text)
+    if top not in subcircuits:
+        raise ValueError(f"no .subckt {top} in the netlist")
+    out = []
+    for line in subcircuits[top][1]:
+        words = line.split()
+        if words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"capacitor line without a value: {line}")
+        farad = size(words[3])
+        out.append((words[1].lower(), words[2].lower(), farad))
+    return out
+
+
+def matching(capacitors):
+    """PRE-to-Q less PRE-to-QB, and all of Q less all of QB, in farad."""
+    def between(a, b):
+        return sum(value for one, two, value in capacitors if {one, two} == {a, b})
+
+    def total(net):
+        return sum(value for one, two, value in capacitors if net in (one, two) and one != two)
+
+    return between("pre", "q") - between("pre", "qb"), total("q") - total("qb"), total("q"), total("qb")
 
 
 # ------------------------------------------------------------------------------
@@ -144,19 +186,22 @@ def stimulus(challenge, vdd):
     return "\n".join(lines)
 
 
-def transient(tail=""):
-    stop = PRE_AT + SETTLE
-    return (f"reset\n{tail}tran 20p {stop:.4e} 0 0.2n\n"
-            f"meas tran q_end find v(xdut.q) at={stop - 0.1e-9:.4e}\n"
-            f"meas tran qb_end find v(xdut.qb) at={stop - 0.1e-9:.4e}\n")
+def transient(tail="", stop=None):
+    """A reset and one read; stop=None runs to the full settle time."""
+    end = f"{PRE_AT + SETTLE:.4e}" if stop is None else stop
+    run = f"reset\n{tail}tran 20p {end} 0 {MAX_STEP}\n"
+    if stop is not None:
+        return run
+    return (run + f"meas tran q_end find v(xdut.q) at={PRE_AT + SETTLE - 0.1e-9:.4e}\n"
+            f"meas tran qb_end find v(xdut.qb) at={PRE_AT + SETTLE - 0.1e-9:.4e}\n")
 
 
-def control_offset(challenge, vdd, span, steps, known, threshold_step, factor_step):
+def control_offset(probe_list, vdd, span, steps, known, threshold_step, factor_step):
     half = vdd / 2
     # vectors made before the first tran live in the constant plot and survive later runs
     out = ["set num_threads=1", "save v(xdut.q) v(xdut.qb)",
            f"let lo = {-span}", f"let hi = {span}", "let n = 0", "let mid = 0", "let trip = 0",
-           "let t_probe = -1", "let base = 0", "let extra = 0", "let moved = 0",
+           "let t_probe = -1", "let t_stop = 0", "let base = 0", "let extra = 0",
            f"while n lt {steps}",
            "  let mid = (lo + hi)/2",
            "  alterparam iinj = $&mid",
@@ -172,6 +217,8 @@ def control_offset(challenge, vdd, span, steps, known, threshold_step, factor_st
            f"meas tran crossing when common={half} fall=1 from={PRE_AT:.4e}",
            "if crossing lt 0", '  echo "offset bench: the common mode never fell to VDD/2"', "  quit 1", "end",
            "let t_probe = crossing",
+           f"let t_stop = t_probe + {PROBE_MARGIN}",
+           transient(stop="$&t_stop"),
            "let split = v(xdut.q) - v(xdut.qb)",
            "meas tran reading find split at=$&t_probe",
            "let base = reading",
@@ -179,31 +226,30 @@ def control_offset(challenge, vdd, span, steps, known, threshold_step, factor_st
            'echo "base = $&base"',
            f"let extra = trip + {known}",
            "alterparam iinj = $&extra",
-           transient(),
+           transient(stop="$&t_stop"),
            "let split = v(xdut.q) - v(xdut.qb)",
            "meas tran reading find split at=$&t_probe",
            'echo "known = $&reading"',
            "alterparam iinj = $&trip"]
-    for role in ROLES:
-        path = device_path(role, challenge)
-        if path is None:
-            continue
-        device = f"@n.{path}.nsg13_lv_{role.kind}"
-        for parameter, nominal, step in (("delvto", 0, threshold_step), ("factuo", 1, factor_step)):
-            out.append(transient(f"alter {device}[{parameter}] = {nominal + step}\n"))
+    for probe in probe_list:
+        device = probe.device.probe()
+        moves = [("delvto", 0, threshold_step)] + ([("factuo", 1, factor_step)] if probe.factor else [])
+        for parameter, nominal, step in moves:
+            out.append(transient(f"alter {device}[{parameter}] = {nominal + step}\n", stop="$&t_stop"))
             out.append("let split = v(xdut.q) - v(xdut.qb)")
             out.append("meas tran reading find split at=$&t_probe")
-            out.append(f'echo "{role.name}_{parameter} = $&reading"')
+            out.append(f'echo "{probe.name}_{parameter} = $&reading"')
             out.append(f"alter {device}[{parameter}] = {nominal}")
     out.append("quit 0")
     return "\n".join(out)
 
 
-def control_signs(vdd):
-    """One left inverter NMOS, then one left inverter PMOS, shifted up by 30 mV."""
+def control_signs(cell):
+    """Left inverter NMOS of L0, then its inverter PMOS, shifted up by 30 mV, challenge A."""
+    columns = cell[0]
     out = ["set num_threads=1", "save v(xdut.q) v(xdut.qb)", "let sign_nmos = -1", "let sign_pmos = -1"]
-    for name, device in (("sign_nmos", "@n.xdut.xl0.xmni.nsg13_lv_nmos"),
-                         ("sign_pmos", "@n.xdut.xl0.xmpi.nsg13_lv_pmos")):
+    for name, role in (("sign_nmos", "inverter_nmos"), ("sign_pmos", "inverter_pmos")):
+        device = columns[("left", 0)][role].probe()
         out.append(transient(f"alter {device}[delvto] = 0.03\n"))
         out.append(f"let {name} = q_end gt qb_end")
         out.append(f'echo "{name} = $&{name}"')
@@ -245,19 +291,19 @@ def deck(header, netlist_file, challenge, vdd, control):
 @dataclass
 class Settings:
     span:           float = 10e-6
-    steps:          int   = 15
+    steps:          int   = 11
     known:          float = 20e-9
     threshold_step: float = 2e-3
     factor_step:    float = 0.01
 
 
-def measure_challenge(folder, header, netlist_file, challenge, vdd, settings=Settings()):
-    control = control_offset(challenge, vdd, settings.span, settings.steps, settings.known,
+def measure_challenge(folder, header, netlist_file, cell, challenge, vdd, settings=Settings()):
+    probe_list = probes(cell, challenge)
+    control = control_offset(probe_list, vdd, settings.span, settings.steps, settings.known,
                              settings.threshold_step, settings.factor_step)
     names = ["trip", "t_probe", "base", "known"]
-    for role in ROLES:
-        if device_path(role, challenge) is not None:
-            names += [f"{role.name}_delvto", f"{role.name}_factuo"]
+    for probe in probe_list:
+        names += [f"{probe.name}_delvto"] + ([f"{probe.name}_factuo"] if probe.factor else [])
     figures = run_deck(deck(header, netlist_file, challenge, vdd, control), folder,
                        f"offset_{challenge:04x}", names)
     trip = figures["trip"]
@@ -266,14 +312,14 @@ def measure_challenge(folder, header, netlist_file, challenge, vdd, settings=Set
     gain = (figures["known"] - figures["base"]) / settings.known
     if gain <= 0:
         raise ValueError(f"a current into Q did not raise Q - QB for 0x{challenge:04X}")
-    sensitivities = {}
-    for role in ROLES:
-        if device_path(role, challenge) is None:
-            continue
-        per_threshold = (figures[f"{role.name}_delvto"] - figures["base"]) / gain / settings.threshold_step
-        per_factor = (figures[f"{role.name}_factuo"] - figures["base"]) / gain / settings.factor_step
-        sensitivities[role.name] = (per_threshold, per_factor)
-    return trip, sensitivities, figures
+    readings = {}
+    for probe in probe_list:
+        per_threshold = (figures[f"{probe.name}_delvto"] - figures["base"]) / gain / settings.threshold_step
+        per_factor = 0.0
+        if probe.factor:
+            per_factor = (figures[f"{probe.name}_factuo"] - figures["base"]) / gain / settings.factor_step
+        readings[probe.name] = (per_threshold, per_factor)
+    return trip, probe_list, factor_weights(readings, probe_list), figures
 
 
 def measure_footer(folder, header, netlist_file, vdd):
@@ -281,6 +327,6 @@ def measure_footer(folder, header, netlist_file, vdd):
     return run_deck(text, folder, "offset_footer", ["vg_fraction"])["vg_fraction"]
 
 
-def measure_signs(folder, header, netlist_file, vdd):
-    return run_deck(deck(header, netlist_file, 0x0F0F, vdd, control_signs(vdd)), folder,
+def measure_signs(folder, header, netlist_file, cell, vdd):
+    return run_deck(deck(header, netlist_file, 0x0F0F, vdd, control_signs(cell)), folder,
                     "offset_signs", ["sign_nmos", "sign_pmos"])

@@ -224,3 +224,119 @@ way, by a second reviewer with the specification and the changed plan only.
      - Reason restated in the driver's comment and in the design failures
      - rows ``history`` and ``history_rows``
      - yes
+
+5. Review of the plan for the drawn cell and the model
+------------------------------------------------------
+
+Before the cell was drawn and the model built, the plan's sections on
+budgets, the model and the layout were given with the specification to one
+reviewer who had no part in them. The reviewer worked cases by arithmetic and
+a linear Monte Carlo, and simulated no circuit. Cover that belongs to the
+model and the agree bench is not built yet and stays in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - The agree bench would cost 10 to 20 times its budget, since each
+       sample would repeat the block runs (18 s a sample)
+     - high
+     - The agree bench takes its model parameters from one short run of
+       mismatch-free copies in its own deck, about 2 s a sample, measured
+       with two samples first
+     - bench CPU table of the README
+     - no, the agree bench is not built (pending)
+   * - The sign of the current-factor term was not pinned; with it flipped
+       agreement fell to 82%
+     - high
+     - V_eq = delvto - (dfactuo + dW/W - dL/L) * Id/gm, with known-answer
+       cases on factuo and W
+     - the model's tests and a transistor bench; one agree run with the
+       factor terms left out
+     - no, the model is not built (pending)
+   * - Cell faults stop being caught once the cell is drawn, because a
+       schematic-only patch either fails LVS or leaves the extracted cell
+       unchanged; challenge A sets both bits 3 and 11
+     - high
+     - A cell fault patches the schematic and the layout script alike. The
+       agree bench reads B as well as A
+     - fault ``precharge_buffer`` (schematic and layout, LVS matched in the
+       copy); fault 2 with the agree bench
+     - fault 1 yes; fault 2 no (pending)
+   * - Inner nets and devices of the extracted cell cannot be found, since
+       the netlist is flat and renumbered
+     - high
+     - Q, QB and VG are labelled on metal in the top cell. The benches find
+       each role's device by its nets
+     - ``tests/test_finder.py`` on a flat, renumbered netlist with anonymous
+       inner nets; the offset bench on the extracted cell at every corner
+     - yes
+   * - A short layout detour passes the offset row (1 um of Metal1 gives
+       0.03 to 0.1 sigma)
+     - medium
+     - The planted detour is sized by its extracted capacitance, at least
+       0.5 fF (0.85 fF drawn), and the offset bench prints the Q and QB
+       wiring capacitance
+     - fault ``q_detour`` in the cell's configuration, all five corners
+     - yes
+   * - hd_model passes by construction for weight-2 challenges, even for a
+       model that redraws its mismatch for every challenge
+     - medium
+     - Project rows on the model's HD at distances 2, 4 and 6 against
+       arccos(1 - d/8)/pi within 0.03, and on A and B against the
+       transistors
+     - a model test with a redraw-per-challenge model
+     - no, the model is not built (pending)
+
+6. Review of the first circuit
+------------------------------
+
+The first circuit as built was read by one reviewer who had no part in it,
+with short runs of its own of the cell, flip, row and offset benches at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - The offset budget is a few tens of attofarads: 50 aF more from PRE
+       to Q than to QB gave 0.25 sigma, 100 aF more from Q to VSS 0.13
+     - high
+     - PRE runs on the centre line. The drawn cell must hold PRE-to-Q less
+       PRE-to-QB within 10 aF and Q less QB within 40 aF
+     - rows ``pre_coupling_match`` and ``node_match`` and ``offset`` of the
+       cell's configuration; faults ``pre_coupling`` (50 aF) and
+       ``q_detour``
+     - yes
+   * - The energy row left out the restore of the read, 23% low
+       (0.287 against 0.374 pJ per bit at tt)
+     - medium
+     - Energy is integrated from a read's PRECHARGE edge to the next
+       read's, for the B read and the 0x0101 read alike
+     - row ``energy`` and the figure ``energy_one_branch_pj`` of the row
+       bench
+     - yes
+   * - The offset, sign and flip benches named schematic instances that do
+       not exist in the extracted netlist; for B the bench counted L4 for
+       R0 to R3
+     - high
+     - Devices are found by their nets. Each enabled column is read on
+       both sides
+     - ``tests/test_finder.py``; rows ``offset``, ``sign_nmos``,
+       ``sign_pmos`` and ``flip_mismatch_kept`` on the extracted cell
+     - yes
+   * - No read after test mode was checked, although test mode drives eight
+       branches against one before any response is trusted
+     - medium
+     - The cell bench reads B again after T0
+     - row ``history_test`` (every instance, every corner)
+     - yes

@@ -82,3 +82,40 @@ nearly singular. The cell bench now adds a 1 Tohm shunt from every node to
 ground (rshunt), which draws 1 pA at 1 V, well below the subthreshold
 currents that hold those nodes. Both instances then ran through with steps of
 up to 5 ns and gave the same responses as with 0.5 ns steps.
+
+5. Looser solver settings changed responses
+-------------------------------------------
+
+The cell bench costs about 5 s of CPU a sample, and 1,000 samples a CI run,
+so its tolerances were the first place tried to save time. The settings were
+compared on the same 200 instances at tt (schematic cell, eleven reads).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - Settings
+     - CPU, 200 runs
+     - Result against reltol=1e-4
+   * - reltol=1e-4 (kept)
+     - 1,021 s
+     - reference
+   * - reltol=1e-3
+     - not summed (one run 2.7 s against 4.1 s)
+     - instance 108 held Q and QB at 0.56 and 0.57 V through the 0x0303
+       read until WL, so the run failed; at 1e-4 it resolved in 0.52 ns
+   * - reltol=2e-4, vntol=1e-5
+     - 866 s
+     - instance 80 read B as 0 instead of 1 and lost its history row, and
+       three runs stopped unresolved
+   * - reltol=1e-4 with KLU
+     - same as 1e-4
+     - no gain on a one-cell deck
+
+The cause is the integration method. Gear's backward formulas damp a mode
+that grows faster than the time step can follow, so with the looser
+tolerance the step grows at the balanced point and the latch is held there.
+Only instances within a few millivolts of balance are moved, which is
+exactly where the response is decided. The cell and flip benches keep
+reltol=1e-4. The row bench keeps reltol=1e-4 as well and takes only the
+1 Tohm shunt and a 2 ns maximum step.

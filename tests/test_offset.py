@@ -7,7 +7,9 @@ import shutil
 
 import pytest
 
-from citar.offset import ROLES, device_path, inject, left_columns, offset_sigma, worst_ratio
+from citar.finder import Device
+from citar.offset import (Probe, cell_capacitors, factor_weights, inject, matching, offset_sigma, probes,
+                          side_columns, worst_ratio)
 from citar.spice import SimulationError, device_sigmas, kit_mismatch, parse_figures, run_deck
 
 TABLE = {("nmos", "delvto"): 0.0039, ("nmos", "factuo"): 0.005, ("nmos", "dw"): 4e-9, ("nmos", "dl"): 2e-9,
@@ -89,44 +91,112 @@ def test_kit_mismatch_missing_file_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# challenges and roles
+# challenges and probes
 # ------------------------------------------------------------------------------
-def test_left_columns_of_a_and_b():
-    assert left_columns(0x0F0F) == ([0, 1, 2, 3], [4, 5, 6, 7])
-    assert left_columns(0x0FF0) == ([4, 5, 6, 7], [0, 1, 2, 3])
+def nmos(path):
+    return Device(path, "nmos", "d", "g", "s", "vss", 0.15e-6, 0.13e-6)
+
+
+def fake_cell():
+    columns = {(side, column): {role: nmos(f"{side}{column}.{role}")
+                                for role in ("inverter_pmos", "switch_pmos", "switch_nmos", "inverter_nmos")}
+               for side in ("left", "right") for column in range(8)}
+    singles = {name: nmos(name) for name in ("precharge_left", "precharge_right", "access_left", "access_right")}
+    return columns, singles, [nmos(f"footer{k}") for k in range(16)]
+
+
+def test_side_columns_of_a_and_b():
+    assert side_columns(0x0F0F) == {"left": ([0, 1, 2, 3], [4, 5, 6, 7]), "right": ([0, 1, 2, 3], [4, 5, 6, 7])}
+    assert side_columns(0x0FF0) == {"left": ([4, 5, 6, 7], [0, 1, 2, 3]), "right": ([0, 1, 2, 3], [4, 5, 6, 7])}
 
 
 def test_unbalanced_challenge_fails():
     with pytest.raises(ValueError, match="balanced"):
-        left_columns(0xFF01)
+        side_columns(0xFF01)
     with pytest.raises(ValueError, match="balanced"):
-        left_columns(0x0000)
+        side_columns(0x0000)
 
 
-def test_device_paths_follow_the_challenge():
-    inverter = next(role for role in ROLES if role.name == "inverter_nmos")
-    disabled = next(role for role in ROLES if role.name == "disabled_inverter_nmos")
-    assert device_path(inverter, 0x0FF0) == "xdut.xl4.xmni"
-    assert device_path(disabled, 0x0FF0) == "xdut.xl0.xmni"
-    assert device_path(disabled, 0xFFFF) is None
+def test_probes_cover_every_enabled_column_on_both_sides():
+    found = probes(fake_cell(), 0x0FF0)
+    enabled = {probe.device.path for probe in found if probe.count == 1 and not probe.role.startswith(("pre", "acc"))}
+    assert "left4.inverter_nmos" in enabled and "left7.switch_pmos" in enabled
+    assert "right0.inverter_nmos" in enabled and "right3.switch_nmos" in enabled
+    assert len(enabled) == 32
+    disabled = [probe for probe in found if probe.role == "disabled_inverter_nmos"]
+    assert sorted((probe.device.path, probe.count) for probe in disabled) == [
+        ("left0.inverter_nmos", 4), ("right4.inverter_nmos", 4)]
+    assert sum(probe.count for probe in found if probe.role == "footer") == 16
+
+
+def test_factor_moved_on_the_first_enabled_column_of_each_side():
+    found = probes(fake_cell(), 0x0F0F)
+    moved = sorted(probe.name for probe in found if probe.factor and probe.count == 1 and probe.role != "precharge")
+    assert moved == sorted(f"{role}_{side}0" for side in ("left", "right")
+                           for role in ("inverter_pmos", "switch_pmos", "switch_nmos", "inverter_nmos"))
+    assert not any(probe.role.startswith(("access", "disabled_switch")) for probe in found)
+
+
+def test_factor_weights_carry_the_ratio_by_role_and_side():
+    probe_list = [Probe("first", "inverter_nmos", "left", nmos("x"), 1, True),
+                  Probe("second", "inverter_nmos", "left", nmos("y"), 1, False),
+                  Probe("mirror", "inverter_nmos", "right", nmos("z"), 1, True)]
+    readings = {"first": (10.0, -14.0), "second": (12.0, 0.0), "mirror": (-9.0, 18.0)}
+    weights = factor_weights(readings, probe_list)
+    assert weights["first"] == (10.0, -14.0)
+    assert weights["second"] == pytest.approx((12.0, -16.8))
+    assert weights["mirror"] == (-9.0, 18.0)
+
+
+def test_factor_weights_without_a_moved_probe_fail():
+    probe_list = [Probe("second", "inverter_nmos", "left", nmos("y"), 1, False)]
+    with pytest.raises(ValueError, match="no factor reading"):
+        factor_weights({"second": (12.0, 0.0)}, probe_list)
 
 
 def test_offset_sigma_known_answer():
-    # one enabled role of 1 uA per V on a minimum NMOS, 4 devices per side
-    sigma = offset_sigma({"inverter_nmos": (1e-6, 0.0)}, 0x0F0F, TABLE)
+    probe_list = [Probe("one", "inverter_nmos", "left", nmos("x"), 1, True), Probe("eight", "inverter_nmos", "right", nmos("y"), 8, True)]
+    sigma = offset_sigma({"one": (1e-6, 0.0), "eight": (2e-6, 0.0)}, probe_list, TABLE)
     threshold, _ = device_sigmas(TABLE, "nmos", 0.15e-6, 0.13e-6)
-    assert sigma == pytest.approx(math.sqrt(8) * 1e-6 * threshold, rel=1e-9)
+    assert sigma == pytest.approx(math.sqrt(1 + 8 * 4) * 1e-6 * threshold, rel=1e-9)
 
 
-def test_offset_sigma_counts_disabled_columns():
-    one = offset_sigma({"disabled_inverter_nmos": (1e-6, 0.0)}, 0x0101, TABLE)
-    seven = offset_sigma({"disabled_inverter_nmos": (1e-6, 0.0)}, 0x7F7F, TABLE)
-    assert one == pytest.approx(seven * math.sqrt(7), rel=1e-9)
+def test_offset_sigma_adds_the_factor_term():
+    probe_list = [Probe("one", "inverter_nmos", "left", nmos("x"), 1, True)]
+    threshold, factor = device_sigmas(TABLE, "nmos", 0.15e-6, 0.13e-6)
+    sigma = offset_sigma({"one": (1e-6, 2e-6)}, probe_list, TABLE)
+    assert sigma == pytest.approx(math.hypot(1e-6 * threshold, 2e-6 * factor), rel=1e-9)
 
 
 def test_offset_sigma_without_sensitivity_fails():
     with pytest.raises(ValueError, match="zero"):
-        offset_sigma({}, 0x0F0F, TABLE)
+        offset_sigma({"one": (0.0, 0.0)}, [Probe("one", "footer", "both", nmos("x"), 16, True)], TABLE)
+
+
+# ------------------------------------------------------------------------------
+# wiring capacitance
+# ------------------------------------------------------------------------------
+def test_matching_known_answer_in_both_orders():
+    netlist = "\n".join([".subckt puf_cell Q QB PRE", "C1 Q PRE 0.05f", "C2 PRE QB 40a", "C3 Q VSS 1.2f",
+                         "C4 VSS QB 1.1e-15", "C5 QB Q 0.3f", ".ends"])
+    pre, total, q, qb = matching(cell_capacitors(netlist))
+    assert pre == pytest.approx(10e-18, abs=1e-21)
+    assert total == pytest.approx(110e-18, abs=1e-21)
+    assert q == pytest.approx(1.55e-15) and qb == pytest.approx(1.44e-15)
+    swapped = netlist.replace("Q ", "X ").replace("QB", "Q").replace("X ", "QB ")
+    pre, total, _, _ = matching(cell_capacitors(swapped))
+    assert pre == pytest.approx(-10e-18, abs=1e-21)
+    assert total == pytest.approx(-110e-18, abs=1e-21)
+
+
+def test_capacitor_without_value_fails():
+    with pytest.raises(ValueError, match="without a value"):
+        cell_capacitors(".subckt puf_cell Q QB\nC1 Q QB\n.ends\n")
+
+
+def test_garbled_capacitor_value_fails():
+    with pytest.raises(ValueError, match="not a SPICE number"):
+        cell_capacitors(".subckt puf_cell Q QB\nC1 Q QB 0.x5f\n.ends\n")
 
 
 def test_worst_ratio_picks_the_larger_in_both_orders():

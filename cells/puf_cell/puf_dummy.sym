@@ -1,19 +1,22 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ==============================================================================
+* puf_dummy.sym   Edge dummy column, outline of an inverter column
+* ==============================================================================
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1"
+template="name=X1"
 }
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 60 -60 60 -60 -20 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=VDD dir=inout}
-L 4 -80 0 -60 0 {}
-T {VDD} -55 -6 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=VSS dir=inout}
-L 4 -80 20 -60 20 {}
-T {VSS} -55 14 0 0 0.15 0.15 {}
-T {@symname} -50 65 0 0 0.2 0.2 {}
-T {@name} -50 -40 0 0 0.2 0.2 {}
-T {edge dummy column} -50 85 0 0 0.12 0.12 {}
+P 4 5 -60 -80 60 -80 60 80 -60 80 -60 -80 {dash=4}
+L 4 -40 -100 -40 -80 {}
+L 4 0 80 0 100 {}
+B 5 -42.5 -102.5 -37.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {VDD} -40 -76 0 0 0.15 0.15 {hcenter=true}
+T {VSS} -4 76 3 0 0.15 0.15 {}
+T {@name} 0 -40 0 0 0.25 0.25 {hcenter=true}
+T {@symname} 0 -14 0 0 0.15 0.15 {hcenter=true}

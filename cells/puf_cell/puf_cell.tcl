@@ -1,0 +1,336 @@
+# ==============================================================================
+# puf_cell.tcl   Magic layout script of the PUF cell
+# ==============================================================================
+# Run from the project root:
+#   PDK=ihp-sg13g2 magic -dnull -noconsole \
+#       -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#       cells/puf_cell/puf_cell.tcl
+
+set root   [file normalize [file join [file dirname [info script]] .. ..]]
+set output [file join $root build layout puf_cell.gds]
+
+snap internal
+drc off
+load puf_cell -silent
+
+# ------------------------------------------------------------------------------
+# Floorplan (um, x = 0 on the centre line, y = 0 at the bottom edge)
+# ------------------------------------------------------------------------------
+set pitch        1.2      ;# strip to strip
+set first_strip  1.95     ;# L0 and R0 from the centre line
+set centre_x     0.62     ;# pre-charge and access devices
+set jog_x        1.1      ;# where each cross link turns onto the far track
+set cell_x       13.5     ;# half width
+set cell_y       7.2
+
+set y_footer     1.0
+set y_inv_n      2.1
+set y_switch_n   3.2
+set y_switch_p   4.8
+set y_inv_p      5.9
+set y_access     2.8
+
+set y_pre        1.0      ;# PRE track, on the footer gates
+set y_vg         1.55
+set y_out        3.7      ;# OUT track: Q on the left, QB on the right
+set y_in         4.35     ;# IN track: QB on the left, Q on the right
+set y_link_q     4.14
+set y_link_qb    4.56
+set y_bitline    2.08
+
+set vss_top      0.44
+set vdd_bottom   6.55
+set vdd_top      6.95
+set nwell_bottom 4.0
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Cut of 0.2 um with its lower metal run along y and its upper metal along x,
+# or the reverse, as the two routing directions need.
+proc cut {via lower upper x y {lower_dir y}} {
+    set long  0.15
+    set short 0.105
+    if {$lower_dir eq "y"} {
+        rect $lower [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
+        rect $upper [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    } else {
+        rect $lower [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+        rect $upper [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
+    }
+    rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via1 {x y {dir y}} { cut via1 metal1 metal2 $x $y $dir }
+proc via2 {x y {dir x}} { cut via2 metal2 metal3 $x $y $dir }
+proc via3 {x y {dir y}} { cut via3 metal3 metal4 $x $y $dir }
+proc via4 {x y {dir x}} { cut via4 metal4 metal5 $x $y $dir }
+
+proc hwire {layer x1 x2 y {width 0.2}} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc tag {name layer x y {port 0}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# One gate contact only, no vias, so the script wires every terminal itself.
+set options {nf 1 m 1 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0}
+
+foreach {kind type w l} {
+    nmos    sg13_lv_nmos 0.15 0.13
+    pmos    sg13_lv_pmos 0.15 0.13
+    footer  sg13_lv_nmos 0.30 0.13
+    access  sg13_lv_nmos 0.15 1.0
+} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type proto_$kind w $w l $l {*}$options
+    set device($kind) [instance list celldef proto_$kind]
+    select cell proto_$kind
+    delete
+}
+
+# Gate centre of each generated cell in its own coordinates (um). The
+# generator moves the gate off the origin when it drops one gate contact.
+set gate_offset(nmos)   -0.135
+set gate_offset(pmos)   -0.135
+set gate_offset(footer) -0.095
+set gate_offset(access) -0.100
+
+# Rotated so that source and drain face up and down the strip. "east" puts the
+# gate contact at +x, "west" at -x.
+proc place {name kind x y side} {
+    global device gate_offset
+    set orient [expr {$side eq "east" ? "90" : "270"}]
+    getcell $device($kind) $orient child 0 [um $gate_offset($kind)] parent [um $x] [um $y]
+    identify $name
+}
+
+# Gate centre to gate contact centre
+set gate_step 0.37
+
+# ------------------------------------------------------------------------------
+# Inverter column
+# ------------------------------------------------------------------------------
+# side is +1 for a left strip and -1 for its mirror image on the right. The IN
+# wire runs on the outer side, the challenge gates face the centre.
+proc column {name x side in out c cb} {
+    global y_footer y_inv_n y_switch_n y_switch_p y_inv_p y_vg y_out y_in y_pre
+    global vss_top vdd_bottom cell_y gate_step
+    set inner [expr {$side > 0 ? "east" : "west"}]
+    set outer [expr {$side > 0 ? "west" : "east"}]
+    set in_x  [expr {$x - $side * $gate_step}]
+    set g_x   [expr {$x + $side * $gate_step}]
+    set c_x   [expr {$x - $side * 0.06}]
+
+    place ${name}_MPI pmos   $x $y_inv_p    $outer
+    place ${name}_MPS pmos   $x $y_switch_p $inner
+    place ${name}_MNS nmos   $x $y_switch_n $inner
+    place ${name}_MNI nmos   $x $y_inv_n    $outer
+    place ${name}_MF  footer $x $y_footer   $inner
+
+    # stack
+    vwire metal1 $x [expr {$y_inv_p + 0.155}] $vdd_bottom 0.16
+    vwire metal1 $x [expr {$y_switch_p + 0.155}] [expr {$y_inv_p - 0.155}] 0.16
+    vwire metal1 $x [expr {$y_switch_n + 0.155}] [expr {$y_switch_p - 0.155}] 0.16
+    vwire metal1 $x [expr {$y_inv_n + 0.155}] [expr {$y_switch_n - 0.155}] 0.16
+    vwire metal1 $x [expr {$y_footer + 0.125}] [expr {$y_inv_n - 0.155}] 0.16
+    vwire metal1 $x $vss_top [expr {$y_footer - 0.125}] 0.16
+
+    # input wire and cross-coupled tracks
+    vwire metal1 $in_x [expr {$y_inv_n - 0.13}] [expr {$y_inv_p + 0.13}] 0.16
+    via1 $in_x $y_in
+    via1 $x $y_out
+    via1 $x $y_vg
+
+    # footer gate
+    rect metal1 [expr {$g_x - 0.105}] [expr {$y_pre - 0.215}] [expr {$g_x + 0.105}] [expr {$y_pre + 0.215}]
+    via1 $g_x $y_pre
+
+    # challenge lines
+    vwire metal3 $c_x  0 $cell_y 0.21
+    vwire metal3 $g_x  0 $cell_y 0.21
+    rect metal1 [expr {$g_x - 0.105}] [expr {$y_switch_n - 0.215}] [expr {$g_x + 0.105}] [expr {$y_switch_n + 0.215}]
+    via1 $g_x $y_switch_n
+    hwire metal2 [expr {$g_x + $side * 0.15}] [expr {$c_x - $side * 0.15}] $y_switch_n 0.21
+    via2 $c_x $y_switch_n
+    rect metal1 [expr {$g_x - 0.105}] [expr {$y_switch_p - 0.215}] [expr {$g_x + 0.105}] [expr {$y_switch_p + 0.215}]
+    via1 $g_x $y_switch_p
+    hwire metal2 [expr {$g_x + $side * 0.105}] [expr {$g_x - $side * 0.595}] $y_switch_p 0.21
+    via2 $g_x $y_switch_p
+
+    tag $c  metal3 $c_x 0.1 1
+    tag $cb metal3 $g_x 0.1 1
+}
+
+# ------------------------------------------------------------------------------
+# Dummy column
+# ------------------------------------------------------------------------------
+# Every PMOS terminal on VDD and every NMOS terminal on VSS, through one sheet
+# of Metal1 over each half of the strip.
+proc dummy {name x side} {
+    global y_footer y_inv_n y_switch_n y_switch_p y_inv_p vss_top vdd_bottom
+    set inner [expr {$side > 0 ? "east" : "west"}]
+    set outer [expr {$side > 0 ? "west" : "east"}]
+
+    place ${name}_MPI pmos   $x $y_inv_p    $outer
+    place ${name}_MPS pmos   $x $y_switch_p $inner
+    place ${name}_MNS nmos   $x $y_switch_n $inner
+    place ${name}_MNI nmos   $x $y_inv_n    $outer
+    place ${name}_MF  footer $x $y_footer   $inner
+
+    rect metal1 [expr {$x - 0.475}] [expr {$y_switch_p - 0.415}] [expr {$x + 0.475}] $vdd_bottom
+    rect metal1 [expr {$x - 0.475}] $vss_top [expr {$x + 0.475}] [expr {$y_switch_n + 0.415}]
+}
+
+# ------------------------------------------------------------------------------
+# Rails, wells and taps
+# ------------------------------------------------------------------------------
+rect metal1 -$cell_x 0 $cell_x $vss_top
+rect metal1 -$cell_x $vdd_bottom $cell_x $vdd_top
+rect nwell  -$cell_x $nwell_bottom $cell_x $cell_y
+rect psubdiff [expr {-$cell_x + 0.25}] 0.07 [expr {$cell_x - 0.25}] 0.37
+rect nsubdiff [expr {-$cell_x + 0.25}] 6.6  [expr {$cell_x - 0.25}] 6.9
+for {set k -21} {$k <= 21} {incr k} {
+    set x [expr {$k * 0.6}]
+    rect psc [expr {$x - 0.08}] 0.14 [expr {$x + 0.08}] 0.30
+    rect nsc [expr {$x - 0.08}] 6.67 [expr {$x + 0.08}] 6.83
+}
+tag VSS metal1 0.3 0.22 1
+tag VDD metal1 0.3 6.75 1
+
+# ------------------------------------------------------------------------------
+# Inverter and dummy strips
+# ------------------------------------------------------------------------------
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$first_strip + $i * $pitch}]
+    column XL$i [expr {-$x}] 1  QB Q C$i CB$i
+    column XR$i $x          -1  Q QB C[expr {8 + $i}] CB[expr {8 + $i}]
+}
+for {set i 0} {$i < 2} {incr i} {
+    set x [expr {$first_strip + (9 - $i) * $pitch}]
+    dummy XDL$i [expr {-$x}] 1
+    dummy XDR$i $x          -1
+}
+
+# Shared tracks from L7 to R7
+set end_x [expr {$first_strip + 7 * $pitch}]
+hwire metal2 [expr {-$end_x - 0.15}] [expr {$end_x + 0.15}] $y_pre
+hwire metal2 [expr {-$end_x - 0.15}] [expr {$end_x + 0.15}] $y_vg
+tag VG metal2 [expr {-$end_x + 0.6}] $y_vg
+
+# ------------------------------------------------------------------------------
+# Centre strip
+# ------------------------------------------------------------------------------
+place XMPQ   pmos   [expr {-$centre_x}] $y_inv_p  east
+place XMPQB  pmos   $centre_x           $y_inv_p  west
+place XMAQ   access [expr {-$centre_x}] $y_access east
+place XMAQB  access $centre_x           $y_access west
+
+foreach side {-1 1} {
+    set x [expr {$side * $centre_x}]
+
+    # pre-charge source to VDD, node jumper down to the access device
+    vwire metal1 $x [expr {$y_inv_p + 0.155}] $vdd_bottom 0.16
+    vwire metal1 $x [expr {$y_access + 0.59}] [expr {$y_inv_p - 0.155}] 0.16
+    via1 $x $y_out
+
+    # bit line, out to the bottom edge on Metal3
+    set bl_x [expr {$side * 1.0}]
+    hwire metal1 $x $bl_x $y_bitline 0.16
+    via1 $bl_x $y_bitline
+    hwire metal2 [expr {$bl_x - 0.35}] [expr {$bl_x + 0.35}] $y_bitline 0.21
+    via2 $bl_x $y_bitline
+    vwire metal3 $bl_x 0 [expr {$y_bitline + 0.15}] 0.21
+    tag [expr {$side < 0 ? "BL" : "BLB"}] metal3 $bl_x 0.1 1
+}
+
+# Node tracks, swapped at the centre line. Each node keeps its own side's OUT
+# track and crosses to the far IN track on its own link row, then turns onto
+# the IN track with a jog of the same length as the other node's.
+hwire metal2 [expr {-$end_x - 0.15}] [expr {-$centre_x + 0.15}] $y_out
+hwire metal2 [expr {$centre_x - 0.15}] [expr {$end_x + 0.15}] $y_out
+hwire metal2 [expr {-$end_x - 0.52}] [expr {-$jog_x + 0.1}] $y_in
+hwire metal2 [expr {$jog_x - 0.1}] [expr {$end_x + 0.52}] $y_in
+
+via1 [expr {-$centre_x}] $y_link_q
+vwire metal1 [expr {-$centre_x}] [expr {$y_out - 0.15}] [expr {$y_link_q + 0.15}] 0.21
+hwire metal2 [expr {-$centre_x - 0.15}] [expr {$jog_x + 0.1}] $y_link_q
+vwire metal2 $jog_x [expr {min($y_link_q, $y_in) - 0.1}] [expr {max($y_link_q, $y_in) + 0.1}]
+
+via1 $centre_x $y_link_qb
+vwire metal1 $centre_x [expr {$y_out - 0.15}] [expr {$y_link_qb + 0.15}] 0.21
+hwire metal2 [expr {-$jog_x - 0.1}] [expr {$centre_x + 0.15}] $y_link_qb
+vwire metal2 [expr {-$jog_x}] [expr {min($y_link_qb, $y_in) - 0.1}] [expr {max($y_link_qb, $y_in) + 0.1}]
+
+tag Q  metal2 [expr {-$end_x + 0.6}] $y_out
+tag QB metal2 [expr {$end_x - 0.6}] $y_out
+
+# Word line between the access gates
+hwire metal1 [expr {-$centre_x + 0.225}] [expr {$centre_x - 0.225}] $y_access 0.16
+tag WL metal1 0 $y_access 1
+
+# PRE: one Metal5 line on the centre line, down to the footer track and up to
+# the pre-charge gates
+hwire metal1 [expr {-$centre_x + 0.29}] [expr {$centre_x - 0.29}] $y_inv_p 0.3
+via1 0 $y_inv_p x
+hwire metal2 -0.35 0.35 $y_inv_p 0.21
+via2 0 $y_inv_p
+vwire metal3 0 [expr {$y_inv_p - 0.35}] [expr {$y_inv_p + 0.35}] 0.21
+via3 0 $y_inv_p
+hwire metal4 -0.35 0.35 $y_inv_p 0.21
+via4 0 $y_inv_p
+
+via2 0 $y_pre
+vwire metal3 0 [expr {$y_pre - 0.35}] [expr {$y_pre + 0.35}] 0.21
+via3 0 $y_pre
+hwire metal4 -0.35 0.35 $y_pre 0.21
+via4 0 $y_pre
+
+# The gate stack above sits nearer the QB link than the Q link. Its mirror
+# image about the two link rows puts 28 aF back on Q, which keeps PRE-to-Q
+# and PRE-to-QB within a few attofarads in the extraction.
+set y_balance [expr {$y_link_q + $y_link_qb - $y_inv_p}]
+hwire metal2 -0.35 0.35 $y_balance 0.21
+via2 0 $y_balance
+vwire metal3 0 [expr {$y_balance - 0.35}] [expr {$y_balance + 0.35}] 0.21
+via3 0 $y_balance
+hwire metal4 -0.35 0.35 $y_balance 0.21
+via4 0 $y_balance
+
+vwire metal5 0 0 [expr {$y_inv_p + 0.15}] 0.21
+tag PRE metal5 0 0.2 1
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+select top cell
+drc on
+drc check
+drc catchup
+puts "puf_cell: [drc list count total] Magic DRC errors"
+
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
