@@ -118,4 +118,7 @@ tolerance the step grows at the balanced point and the latch is held there.
 Only instances within a few millivolts of balance are moved, which is
 exactly where the response is decided. The cell and flip benches keep
 reltol=1e-4. The row bench keeps reltol=1e-4 as well and takes only the
-1 Tohm shunt and a 2 ns maximum step.
+1 Tohm shunt and a 2 ns maximum step. On the extracted cell at tt, instances
+1 and 2 read the same three responses (0xE78E, 0x6D06, 0xE388 and 0xBD59,
+0xD849, 0x9D69), the same 16 columns and the same test mode with and without
+that change, and the energy per bit moved by less than 0.001%.

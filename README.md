@@ -23,7 +23,7 @@ The macro and the sequencer that runs it are shown below.
 
 | block | file | contents |
 |---|---|---|
-| puf_cell | cells/puf_cell/*.sch (xschem) | 16 inverter columns, 2 pre-charge PMOS, 2 access NMOS, 4 dummy columns, 104 devices |
+| puf_cell | cells/puf_cell/*.sch (xschem), cells/puf_cell/puf_cell.tcl (Magic) | 16 inverter columns, 2 pre-charge PMOS, 2 access NMOS, 4 dummy columns, 104 devices, drawn and extracted |
 | chal_driver | spice/chal_driver.spice | CG = CH and CEN to the row gates, CB = not CH and CEN across the array (about 300 fF) |
 | row_gate | spice/row_gate.spice | C = CG and RSEL for the 16 cells of one row, so the true lines of unselected rows stay low |
 | pre_tree | spice/pre_tree.spice | H-tree of buffers, one root to 16 PRE leaves, equal wire to each |
@@ -33,7 +33,7 @@ The macro and the sequencer that runs it are shown below.
 | citar_row | spice/citar_row.spice | row 0 with every block above, for the row bench |
 | citar_seq | rtl/citar_seq.sv | four-phase sequencer, response capture and test mode |
 
-The regular netlists (pre_tree, row_decoder, row_gate, row_load, citar_row) and the cell's xschem views are written by the generators in spice/generators/ and cells/puf_cell/, and a test checks that the committed files equal what the generators write.
+The periphery netlists are built from a few small gate subcircuits, each in its own file in spice/ (inverter, nand2, nand3, and2, decoder_row, pre_branch, wire, column_load).
 
 ## 2. Ports and timing
 
@@ -61,11 +61,55 @@ The sequencer changes CEN, EVAL, READ and OE on the rising clock edge, and CH an
 
 RESP is captured on the edge that ends READ. Test mode reads T1 = 0xFF01 and then T0 = 0x01FF on the addressed row, and every column must read 1 and then 0.
 
-## 3. Results
+## 3. Operating conditions and corners
+
+The macro is specified over the following operating conditions.
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.20 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| clock (one phase a cycle) | | 20 | | MHz |
+| response time, four phases | | 200 | | ns |
+
+Every row is judged at the five sign-off corners below, with fixed-seed mismatch where a row samples instances. Corner files are those of the IHP SG13G2 kit under `PDK_ROOT`.
+
+| corner | MOS | VDD (V) | temperature (C) | resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.20 | 27 | typical |
+| ss_cold | ss | 1.08 | -20 | wcs |
+| ff_hot | ff | 1.32 | 85 | bcs |
+| sf | sf | 1.20 | 27 | typical |
+| fs | fs | 1.20 | 27 | typical |
+
+The shortest bench of each block was also run once at the crossings of the ranges that the five corners leave out (section 5.5). They are defined in signoff/crossings/crossings.toml and run by `make crossings`, outside CI.
+
+| crossing | MOS | VDD (V) | temperature (C) | resistors, capacitors |
+|---|---|---|---|---|
+| ff_low_hot | ff | 1.08 | 85 | typical |
+| ff_high_cold | ff | 1.32 | -20 | typical |
+| ss_high_hot | ss | 1.32 | 85 | typical |
+| ss_low_hot | ss | 1.08 | 85 | typical |
+| sf_low_cold | sf | 1.08 | -20 | typical |
+| sf_high_hot | sf | 1.32 | 85 | typical |
+| fs_low_cold | fs | 1.08 | -20 | typical |
+| fs_high_hot | fs | 1.32 | 85 | typical |
+| ss_passives_fast | ss | 1.20 | 27 | bcs |
+| ff_passives_slow | ff | 1.20 | 27 | wcs |
+
+## 4. Layout
+
+The cell is drawn by one Magic script, cells/puf_cell/puf_cell.tcl, which `make` runs into build/layout/puf_cell.gds. The strips run from two dummies over L7 to L0, a centre strip with the pre-charge and access devices, R0 to R7 and two more dummies, each Ri the mirror image of Li. Q and QB swap tracks at the centre line, VG is one shared track, and PRE comes down the centre line on Metal5. The challenge lines run over their strips on Metal3.
+
+![puf_cell layout](doc/puf_cell_layout.png)
+
+LAYOUT_TABLE
+
+## 5. Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 467f0e9, on 2026-12-23 (signoff 1.6c, ngspice 45, ihp-sg13g2). Every figure is on the schematic: the cell is not drawn yet, so nothing here is extracted. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C), sf and fs (1.2 V, 27 C). The verdict of that run was SIGNOFF OPEN: every row that was measured is met, and the rows in section 3.3 are not built yet.
 
-### 3.1 Rows of the specification
+### 5.1 Rows of the specification
 
 | row | bench | limit | figure (worst) | where | status |
 |---|---|---|---|---|---|
@@ -87,7 +131,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 46
 
 The offset row is near zero because the schematic is exactly symmetric: the trip current of the bisection is 0.3 nA against a mismatch sigma of 949 nA at tt, and 0.3 nA is the step of the bisection. The drawn cell will bring the real figure.
 
-### 3.2 The project's own rows
+### 5.2 The project's own rows
 
 | row | bench | limit | figure (worst) | where | status |
 |---|---|---|---|---|---|
@@ -120,11 +164,11 @@ Energy of the row bench, in pJ per response bit, over the B read (row `energy`) 
 
 The specification sets energy at tt; the other corners are printed for information.
 
-### 3.3 Not built or not met
+### 5.3 Not built or not met
 
 signoff/pending lists each item with its reason, and CI prints it. Not built yet: the real-number model and its model bench, the agree bench, the noise estimate, the sequencer bench around the model and its reset test, the OpenROAD flow of the sequencer, the drawn cell with its DRC, LVS and extraction (so no row is judged on the extracted cell), faults 2 to 4, the runs at the crossings of the ranges, the datasheet, and per-row test challenges that find a stuck true line. Not met: the CPU budget on a machine with 2 cores (section 3.4).
 
-### 3.4 Bench CPU time
+### 5.4 Bench CPU time
 
 Each bench run is one single-threaded ngspice process, and signoff ran 8 of them at once on the 8 processors of the CI machine. The times are the sums of each run's time, taken from its deck and log files of the same CI run.
 
@@ -137,7 +181,7 @@ Each bench run is one single-threaded ngspice process, and signoff ran 8 of them
 | fault precharge_buffer | offset bench on the patched copy | 60 s (wall) |
 | all | | about 12,800 s; the spec check took 1,927 s of wall time |
 
-## 4. Use
+## 6. Use
 
 The project needs the `signoff` command, which is installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending.
 
