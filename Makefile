@@ -77,15 +77,16 @@ CROSSINGS := ff_low_hot ff_high_cold ss_high_hot ss_low_hot sf_low_cold sf_high_
              fs_low_cold fs_high_hot ss_passives_fast ff_passives_slow
 
 crossings: all
+	rm -rf build/crossings
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	    for bench in cell:40 offset:0 row:2; do \
+	for bench in cell:40 offset:0 row:2; do \
+	    for corner in $(CROSSINGS); do \
 	        signoff sim signoff/crossings/crossings.toml $${bench%:*} --corner $$corner --samples $${bench#*:} \
-	            > build/crossings/$$corner.$${bench%:*}.txt 2>&1 || exit 1; \
-	        cp -r build/signoff/crossings.sim.$${bench%:*}/spec build/crossings/$$corner.$${bench%:*}; \
+	            -j 2 --out build/crossings/$$corner.$${bench%:*} > build/crossings/$$corner.$${bench%:*}.txt 2>&1 & \
 	    done; \
+	    wait; \
 	done
-	$(PYTHON) benches/crossings_table.py build/crossings $(CROSSINGS)
+	$(PYTHON) benches/crossings_table.py build/crossings $(CROSSINGS) | tee build/crossings/table.md
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ def main(folder, corners):
     missed = 0
     for corner in corners:
         for bench in BENCHES:
-            run = folder / f"{corner}.{bench}"
+            run = folder / f"{corner}.{bench}" / "spec"
             if not run.is_dir():
                 raise SystemExit(f"no run of {bench} at {corner} in {folder}")
             for row, value, status in rows(run):

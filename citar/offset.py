@@ -21,6 +21,9 @@ PROBE_MARGIN = 0.3e-9
 # of the run time; the decision itself is stepped by the error control.
 MAX_STEP = "1n"
 
+# Q - QB that the known current may reach at the probe time, in V
+LINEAR_SPLIT = 0.02
+
 
 @dataclass(frozen=True)
 class Probe:
@@ -217,6 +220,17 @@ def control_offset(probe_list, vdd, span, steps, known, threshold_step, factor_s
            f"meas tran crossing when common={half} fall=1 from={PRE_AT:.4e}",
            "if crossing lt 0", '  echo "offset bench: the common mode never fell to VDD/2"', "  quit 1", "end",
            "let t_probe = crossing",
+           # where the cell regenerates before its common mode reaches VDD/2
+           # (sf), the probe moves earlier, to where the known current has
+           # split Q and QB by LINEAR_SPLIT, so every reading stays linear
+           f"let extra = trip + {known}",
+           "alterparam iinj = $&extra",
+           transient(),
+           "let split = v(xdut.q) - v(xdut.qb)",
+           "let t_linear = -1",
+           f"meas tran t_linear when split={LINEAR_SPLIT} rise=1 from={PRE_AT:.4e}",
+           "if t_linear gt 0 & t_linear lt t_probe", "  let t_probe = t_linear", "end",
+           "alterparam iinj = $&trip",
            f"let t_stop = t_probe + {PROBE_MARGIN}",
            transient(stop="$&t_stop"),
            "let split = v(xdut.q) - v(xdut.qb)",
@@ -291,7 +305,7 @@ def deck(header, netlist_file, challenge, vdd, control):
 @dataclass
 class Settings:
     span:           float = 10e-6
-    steps:          int   = 11
+    steps:          int   = 15
     known:          float = 20e-9
     threshold_step: float = 2e-3
     factor_step:    float = 0.01
