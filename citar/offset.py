@@ -213,19 +213,20 @@ def control_offset(probe_list, vdd, span, steps, known, threshold_step, factor_s
            "  let n = n + 1", "end",
            "let trip = (lo + hi)/2",
            'echo "trip = $&trip"',
-           "alterparam iinj = $&trip",
+           # The probe times come from a run with the known current on top
+           # of the trip current, since at the trip current itself the cell
+           # can stay balanced to the end. Where the cell regenerates before
+           # its common mode reaches VDD/2 (sf), the probe moves earlier, to
+           # where that run has split Q and QB by LINEAR_SPLIT, so every
+           # reading stays linear.
+           f"let extra = trip + {known}",
+           "alterparam iinj = $&extra",
            transient(),
            "let common = (v(xdut.q) + v(xdut.qb))/2",
            "let crossing = -1",
            f"meas tran crossing when common={half} fall=1 from={PRE_AT:.4e}",
            "if crossing lt 0", '  echo "offset bench: the common mode never fell to VDD/2"', "  quit 1", "end",
            "let t_probe = crossing",
-           # where the cell regenerates before its common mode reaches VDD/2
-           # (sf), the probe moves earlier, to where the known current has
-           # split Q and QB by LINEAR_SPLIT, so every reading stays linear
-           f"let extra = trip + {known}",
-           "alterparam iinj = $&extra",
-           transient(),
            "let split = v(xdut.q) - v(xdut.qb)",
            "let t_linear = -1",
            f"meas tran t_linear when split={LINEAR_SPLIT} rise=1 from={PRE_AT:.4e}",

@@ -183,20 +183,26 @@ Each bench run is one single-threaded ngspice process, and signoff ran 8 of them
 
 ## 6. Use
 
-The project needs the `signoff` command, which is installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending.
+The project needs the `signoff` command, which is installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
 
-The tools are ngspice 45, xschem, Icarus Verilog, Yosys, Verilator and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and pytest runs the measurements and tests.
+The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Verilator and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and pytest runs the measurements and tests. The layout picture is drawn with the klayout module of `$PYTHON_EXE`.
 
-Run the whole row at typical, with the sequencer acting, and print its responses:
+`make` builds the cell's netlist from its schematic, its layout from the Magic script and the sequencer for the row bench. Run the whole row at typical, with the sequencer acting, and print the captured responses to A, B and 0x0101 of both instances:
 
 ```
 make row
 ```
 
-Pass the tests:
+It takes about 6 minutes and ends with lines such as `tt instance 1  response to A      (0x0F0F) = 0xE78E`.
 
-```
-make test
-```
+The other targets are listed below.
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+| target | does |
+|---|---|
+| `make test` | builds everything and runs the pytest cases |
+| `make signoff` | runs `signoff run` on signoff/citar.toml |
+| `make crossings` | runs the cell, offset and row benches at each crossing, about 25 minutes on 8 cores |
+| `make plots` | redraws doc/puf_cell_layout.png from the built layout |
+| `make lint` | Verilator and Yosys checks of the sequencer |
+
+`.ci/run` is what CI runs. It also runs `signoff run signoff/puf_cell.toml`, the drawn cell alone with DRC, LVS, extraction, the offset row and the layout faults.
