@@ -1,0 +1,180 @@
+.. ==============================================================================
+.. crossings.rst   Benches at the crossings of the ranges
+.. ==============================================================================
+
+Crossings of the supply and temperature ranges
+==============================================
+
+1. Runs
+-------
+
+The five sign-off corners pair slow process with low supply and cold, and
+fast process with high supply and heat. The shortest bench of each block was
+therefore also run once at the ten crossings below, by ``make crossings`` on
+the tree of commit b3e6322 (signoff 1.6c, ngspice 45). Each crossing ran the
+cell bench over 40 mismatch instances, the offset bench with mismatch off,
+and the row bench over 2 instances with the sequencer acting. The cell is the
+extracted layout in every bench, and the periphery and read buffers are
+schematics. The crossings are defined in signoff/crossings/crossings.toml,
+and every row with its figure is in doc/crossings_table.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - VDD (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - ff_low_hot
+     - ff
+     - 1.08
+     - 85
+     - typical
+   * - ff_high_cold
+     - ff
+     - 1.32
+     - -20
+     - typical
+   * - ss_high_hot
+     - ss
+     - 1.32
+     - 85
+     - typical
+   * - ss_low_hot
+     - ss
+     - 1.08
+     - 85
+     - typical
+   * - sf_low_cold, fs_low_cold
+     - sf, fs
+     - 1.08
+     - -20
+     - typical
+   * - sf_high_hot, fs_high_hot
+     - sf, fs
+     - 1.32
+     - 85
+     - typical
+   * - ss_passives_fast
+     - ss
+     - 1.20
+     - 27
+     - bcs
+   * - ff_passives_slow
+     - ff
+     - 1.20
+     - 27
+     - wcs
+
+2. Results
+----------
+
+Every block worked at every crossing. The test challenges read their known
+values in all 40 instances, every history row held, every read through the
+bit line equalled Q, and the row read all 16 columns and its test pattern in
+both instances. The worst figures are listed in the following table. The
+'1' ratios are over 40 instances, whose sampling sigma is 0.079.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ratio A
+     - Ratio B
+     - Offset (sigma)
+     - Low node (mV)
+     - Resolve (ns)
+     - Columns, test mode
+     - Energy (pJ per bit)
+   * - ff_low_hot
+     - 0.550
+     - 0.525
+     - 0.031
+     - 96.3
+     - 3.45
+     - 16, 1
+     - 0.423
+   * - ff_high_cold
+     - 0.550
+     - 0.525
+     - 0.038
+     - 119.7
+     - 1.92
+     - 16, 1
+     - 0.596
+   * - ss_high_hot
+     - 0.625
+     - 0.550
+     - 0.037
+     - 94.4
+     - 3.90
+     - 16, 1
+     - 0.575
+   * - ss_low_hot
+     - 0.600
+     - 0.600
+     - 0.024
+     - 84.2
+     - 11.4
+     - 16, 1
+     - 0.379
+   * - sf_low_cold
+     - 0.600
+     - 0.575
+     - 0.024
+     - 94.7
+     - 4.96
+     - 16, 1
+     - 0.379
+   * - sf_high_hot
+     - 0.550
+     - 0.550
+     - 0.034
+     - 98.9
+     - 2.98
+     - 16, 1
+     - 0.602
+   * - fs_low_cold
+     - 0.600
+     - 0.550
+     - 0.029
+     - 98.7
+     - 5.76
+     - 16, 1
+     - 0.379
+   * - fs_high_hot
+     - 0.550
+     - 0.525
+     - 0.044
+     - 107.1
+     - 3.28
+     - 16, 1
+     - 0.597
+   * - ss_passives_fast
+     - 0.600
+     - 0.600
+     - 0.030
+     - 90.9
+     - 6.91
+     - 16, 1
+     - 0.444
+   * - ff_passives_slow
+     - 0.550
+     - 0.525
+     - 0.035
+     - 107.8
+     - 2.46
+     - 16, 1
+     - 0.516
+
+One figure missed its limit. At ss_high_hot the '1' ratio of A over the 40
+instances was 0.625, outside the 0.40 to 0.60 band, while the systematic
+offset there is 0.037 of the mismatch sigma. The cell bench was then run over
+the full 200 instances at that crossing (``signoff sim
+signoff/crossings/crossings.toml cell --corner ss_high_hot --samples 200``, on
+the tree of commit 9868b81). The ratio of A came to 0.58 and that of B to
+0.51, within the binding band, and every other row of the cell bench held.
+The stretch band of 0.45 to 0.55 was missed by A there (0.58), and by several
+40-instance ratios above, which is printed and gates nothing. No block was
+changed, so no crossing was added as a row.
