@@ -122,3 +122,22 @@ reltol=1e-4. The row bench keeps reltol=1e-4 as well and takes only the
 1 and 2 read the same three responses (0xE78E, 0x6D06, 0xE388 and 0xBD59,
 0xD849, 0x9D69), the same 16 columns and the same test mode with and without
 that change, and the energy per bit moved by less than 0.001%.
+
+6. One-branch reads resolve slowly on the extracted cell
+--------------------------------------------------------
+
+The project's own row ``resolve`` asks Q and QB to split by 0.8 VDD within
+20 ns of PRE at every corner, a budget taken to leave the 50 ns before READ
+with margin. On the schematic the worst read took 6.1 ns at ss_cold. On the
+extracted cell the cell bench at ss_cold (200 instances, a run of .ci/run on
+commit 38e1de1, stopped during the row bench) took up to 24.0 ns (instance 109),
+and 30 instances took over 10 ns. Every one of these is the one-branch read
+0x0101, in which a single inverter on each side regenerates. The reads of A
+and B took at most 4.4 ns, and every read through the bit line still gave Q
+(row ``read_ok``).
+
+The cause is the load on Q and QB. Extraction puts 18.6 fF on each, with the
+diffusion and wiring of all 16 columns, against an estimate of 4 fF of wire
+on the schematic, so a single branch at ss_cold and -20 C regenerates slowly
+from a small imbalance. The fix is not made yet. The row stays in the pending
+list with its figure, and the one-branch read is kept in the bench.
