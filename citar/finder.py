@@ -163,8 +163,9 @@ def cell_devices(devices):
     """Pre-charge and access devices of both sides, and every footer finger."""
     found = {}
     for side, node, line in (("left", "q", "bl"), ("right", "qb", "blb")):
+        # no test of the gate, which a fault may drive through other devices
         found[f"precharge_{side}"] = one(
-            [d for d in devices if d.kind == "pmos" and d.gate == "pre" and d.touches(node) and d.other(node) == "vdd"],
+            [d for d in devices if d.kind == "pmos" and d.touches(node) and d.other(node) == "vdd"],
             f"the pre-charge PMOS of {node.upper()}")
         found[f"access_{side}"] = one(
             [d for d in devices if d.kind == "nmos" and d.gate == "wl" and d.touches(node) and d.other(node) == line],

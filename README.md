@@ -103,83 +103,108 @@ The cell is drawn by one Magic script, cells/puf_cell/puf_cell.tcl, which `make`
 
 ![puf_cell layout](doc/puf_cell_layout.png)
 
-LAYOUT_TABLE
+The drawn cell gives the following figures, all from its extraction (capacitance only, every coupling kept) in the CI run named in section 5.
+
+| figure | value | budget |
+|---|---|---|
+| cell area | 194.4 um2 | about 220 um2 |
+| PRE-to-Q less PRE-to-QB coupling | -2.3 aF | within 10 aF |
+| capacitance of Q less that of QB | -17.2 aF | within 40 aF |
+| capacitance of Q, of QB | 18.58 fF, 18.60 fF | |
+| DRC (KLayout deck of the kit), LVS (Magic, Netgen) | no violation, 104 devices and 38 ports match | |
+
+The two budgets hold the systematic offset near 0.05 of its mismatch sigma. A mirror copy of the PRE via stack sits between the two cross links, because the stack at the pre-charge gates lies nearer the QB link than the Q link and put 28 aF more on QB without it.
 
 ## 5. Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 467f0e9, on 2026-12-23 (signoff 1.6c, ngspice 45, ihp-sg13g2). Every figure is on the schematic: the cell is not drawn yet, so nothing here is extracted. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C), sf and fs (1.2 V, 27 C). The verdict of that run was SIGNOFF OPEN: every row that was measured is met, and the rows in section 3.3 are not built yet.
+The figures of signoff/citar.toml below come from a run of `.ci/run` on a clean clone of commit 5bee734, on 2026-12-23 (signoff 1.6c, ngspice 45, ihp-sg13g2), with an empty HOME. In that run the cell is the extracted layout in every bench, while the periphery (drivers, decoder, PRE tree, read buffers, row load) is simulated from its SPICE netlists, which signoff labels "schematic". Its spec check ended OPEN with every row that was measured met except `resolve` (section 5.3). Its fault run crashed, because the device finder then asked the pre-charge PMOS of QB for a gate on PRE, which the fault moves. The finder now finds that device by its drain and source alone, and the fault runs of section 5.2 were made on the tree of the commit that mended it, the fault of citar.toml by `signoff sim signoff/citar.toml offset` at the five corners on a patched copy. The figures of signoff/puf_cell.toml, which ended SIGNOFF OPEN with DRC, LVS, extraction, the offset row and two of its three faults passed, come from `signoff run signoff/puf_cell.toml` on that tree.
 
 ### 5.1 Rows of the specification
 
-| row | bench | limit | figure (worst) | where | status |
-|---|---|---|---|---|---|
-| ratio_a | cell, 200 instances | 0.40 to 0.60 | 0.455 | ss_cold | met |
-| ratio_b | cell, 200 instances | 0.40 to 0.60 | 0.455 | ss_cold | met |
-| ratio_a_tight (stretch) | cell | 0.45 to 0.55 | 0.455 | ss_cold | met |
-| ratio_b_tight (stretch) | cell | 0.45 to 0.55 | 0.455 | ss_cold | met |
-| test_one | cell | 1 in every instance | 1 in 1000 of 1000 | all corners | met |
-| test_zero | cell | 0 in every instance | 0 in 1000 of 1000 | all corners | met |
-| offset | offset, mismatch off | at most 0.2 | 0.00045 | ss_cold | met |
-| flips | flip, 200 instances | at most 0.10 | 0.0375 | tt | met |
-| function_tt | row, 2 instances | 16 columns | 16 | tt | met |
-| function | row, 2 instances | 16 columns | 16 in all 10 runs | all corners | met |
-| test_mode | row | 1 | 1 in all 10 runs | all corners | met |
-| energy | row | at most 1.0 pJ per bit | 0.287 pJ | tt, instance 1 | met |
-| hd_model, agreement, intra_hd_model | model, agree | | not measured | | pending |
-| logic_bench, logic_reset | sequencer bench | | not measured | | pending |
-| flow_setup, flow_hold, flow_route | flow | | not measured | | pending |
+| row | bench | limit | figure (worst) | where | netlist | status |
+|---|---|---|---|---|---|---|
+| ratio_a | cell, 200 instances | 0.40 to 0.60 | 0.565 | ss_cold | extracted cell | met |
+| ratio_b | cell, 200 instances | 0.40 to 0.60 | 0.515 | ss_cold, sf | extracted cell | met |
+| ratio_a_tight (stretch) | cell | 0.45 to 0.55 | 0.565 | ss_cold (0.55 to 0.565 at all five) | extracted cell | missed, gates nothing |
+| ratio_b_tight (stretch) | cell | 0.45 to 0.55 | 0.515 | ss_cold | extracted cell | met |
+| test_one | cell | 1 in every instance | 1 in 1000 of 1000 | all corners | extracted cell | met |
+| test_zero | cell | 0 in every instance | 0 in 1000 of 1000 | all corners | extracted cell | met |
+| offset (citar.toml and puf_cell.toml) | offset, mismatch off | at most 0.2 | 0.040 | ff_hot | extracted cell | met |
+| flips | flip, 200 instances | at most 0.10 | 0.0525 | tt | extracted cell | met |
+| function_tt | row, 2 instances | 16 columns | 16 | tt | extracted cell, periphery schematic | met |
+| function | row, 2 instances | 16 columns | 16 in all 10 runs | all corners | extracted cell, periphery schematic | met |
+| test_mode | row | 1 | 1 in all 10 runs | all corners | extracted cell, periphery schematic | met |
+| energy | row | at most 1.0 pJ per bit | 0.477 pJ | tt, instance 2 | extracted cell, periphery schematic | met |
+| hd_model, agreement, intra_hd_model | model, agree | | not measured | | | pending |
+| logic_bench, logic_reset | sequencer bench | | not measured | | | pending |
+| flow_setup, flow_hold, flow_route | flow | | not measured | | | pending |
 
-The offset row is near zero because the schematic is exactly symmetric: the trip current of the bisection is 0.3 nA against a mismatch sigma of 949 nA at tt, and 0.3 nA is the step of the bisection. The drawn cell will bring the real figure.
+The offset bench bisects the trip current of each challenge and weights the sensitivity of every enabled device, found by its nets, by the kit's mismatch. The systematic offset of the extracted cell is 0.010 to 0.040 of its mismatch sigma (862 nA at ss_cold to 1,579 nA at ff_hot), inside the 0.05 design target. The '1' ratio of A sits at 0.55 to 0.565 at every corner for the same 200 instances, which is 1.4 to 1.9 sampling sigmas (0.035) above one half, while the offset bench would place it near 0.51.
 
-### 5.2 The project's own rows
+### 5.2 The project's own rows and the faults
 
 | row | bench | limit | figure (worst) | where | status |
 |---|---|---|---|---|---|
 | history (B after A equals B clean) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
 | history_rows (B after two reads of other rows) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
-| read_ok (bit line value equals Q before WL, every read including 0x0101 and 0x0303) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
-| low_node (rise of the low node when WL opens) | cell | at most 150 mV | 117.9 mV | ff_hot, instance 120 | met |
-| resolve (PRE at 50% to a split of 0.8 VDD) | cell | at most 20 ns | 6.09 ns | ss_cold, instance 184 | met |
-| sign_nmos (left NMOS 30 mV high reads 1) | offset | 1 | 1 | all corners | met |
-| sign_pmos (left PMOS 30 mV high reads 0) | offset | 0 | 0 | all corners | met |
-| footer (VG over VDD, 0xFFFF) | offset | at most 0.1 | 0.0205 | ff_hot | met |
-| flip_resolved | flip | 1 | 1 in 200 of 200 | tt | met |
-| flip_mismatch_kept | flip | 1 | 1 in 200 of 200 | tt | met |
-| flip_temperature (fall time moves between -20 C and 85 C) | flip | at least 1 ps | 2.7 ps | tt, instance 40 | met |
-| fault precharge_buffer (extra buffer pair on the right pre-charge PMOS) | offset | must fail offset | caught: 1.37 at ff_hot, all 5 corners outside | | met |
+| history_test (B after T1 and T0 equals B clean) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
+| read_ok (bit line value equals Q before WL, every read) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
+| low_node (rise of the low node when WL opens) | cell | at most 150 mV | 114.2 mV | ff_hot, instance 38 | met |
+| resolve (PRE at 50% to a split of 0.8 VDD) | cell | at most 20 ns | 24.0 ns | ss_cold, instance 109, read 0x0101 | missed, pending |
+| sign_nmos, sign_pmos (left NMOS or PMOS 30 mV high) | offset | 1, 0 | 1, 0 | all corners | met |
+| footer (VG over VDD, 0xFFFF) | offset | at most 0.1 | 0.012 | ss_cold | met |
+| flip_resolved, flip_mismatch_kept | flip | 1 | 1 in 200 of 200 | tt | met |
+| flip_temperature | flip | at least 1 ps | 4.1 ps | tt | met |
+| pre_coupling_match (puf_cell.toml) | offset | within 10 aF | -2.3 aF | every corner | met |
+| node_match (puf_cell.toml) | offset | within 40 aF | -17.2 aF | every corner | met |
 
-Mean '1' ratio of the cell bench at each corner (200 instances each):
+The planted faults and what they did are listed below.
+
+| fault | patch | must fail | result |
+|---|---|---|---|
+| precharge_buffer (citar.toml) | the right pre-charge PMOS takes PRE through an extra buffer pair, in the schematic and the layout script alike (LVS matches 108 devices in the copy) | offset | caught at all five corners: trip current 1.5 to 6.5 uA against a clean mismatch sigma of 0.86 to 1.58 uA. The printed ratio (1.5 to 188) overstates it, because the sensitivity readings leave their linear range in so unbalanced a cell |
+| q_detour (puf_cell.toml) | the Q cross wire takes a Metal4 detour, 0.85 fF more on Q (19.43 against 18.58 fF) and 37 aF more PRE-to-Q | offset | caught at all five corners, 0.28 to 0.72 |
+| pre_coupling (puf_cell.toml) | a PRE stub beside the Q node wire, 50.2 aF more PRE-to-Q | offset | not caught, 0.06 to 0.12 at the five corners; listed in the pending list |
+| pre_coupling_budget (puf_cell.toml) | the same patch | pre_coupling_match | caught, 50.2 aF against 10 aF |
+
+Mean '1' ratio of the cell bench at each corner (200 instances each, extracted cell):
 
 | corner | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|
-| challenge A | 0.470 | 0.455 | 0.480 | 0.475 | 0.470 |
-| challenge B | 0.470 | 0.455 | 0.490 | 0.465 | 0.475 |
+| challenge A | 0.560 | 0.565 | 0.550 | 0.555 | 0.560 |
+| challenge B | 0.510 | 0.515 | 0.510 | 0.515 | 0.500 |
 
-Energy of the row bench, in pJ per response bit, over the B read (row `energy`) and over the 0x0101 read, which raises the most lines (14 complement lines and 2 true lines), instance 1 and 2:
+Energy of the row bench in pJ per response bit, each integrated from a read's PRECHARGE edge to the next read's, instances 1 and 2. The B read changes 8 challenge bits, and the 0x0101 read raises 14 complement lines. The specification sets energy at tt, and the other corners are printed for information.
 
 | corner | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|
-| B read | 0.287, 0.280 | 0.239, 0.240 | 0.351, 0.353 | 0.280, 0.285 | 0.286, 0.281 |
-| 0x0101 read | 0.359, 0.364 | 0.312, 0.308 | 0.435, 0.433 | 0.361, 0.357 | 0.360, 0.364 |
+| B read | 0.474, 0.477 | 0.388, 0.389 | 0.615, 0.620 | 0.475, 0.477 | 0.474, 0.477 |
+| 0x0101 read | 0.564, 0.564 | 0.470, 0.467 | 0.712, 0.706 | 0.565, 0.564 | 0.564, 0.564 |
 
-The specification sets energy at tt; the other corners are printed for information.
+The responses captured by the sequencer at tt were 0xE78E, 0x6D06 and 0xE388 for A, B and 0x0101 in instance 1, and 0xBD59, 0xD849 and 0x9D69 in instance 2.
 
 ### 5.3 Not built or not met
 
-signoff/pending lists each item with its reason, and CI prints it. Not built yet: the real-number model and its model bench, the agree bench, the noise estimate, the sequencer bench around the model and its reset test, the OpenROAD flow of the sequencer, the drawn cell with its DRC, LVS and extraction (so no row is judged on the extracted cell), faults 2 to 4, the runs at the crossings of the ranges, the datasheet, and per-row test challenges that find a stuck true line. Not met: the CPU budget on a machine with 2 cores (section 3.4).
+signoff/pending lists each item with its reason, and CI prints it. Not met:
+- `resolve` reaches 24.0 ns at ss_cold in the one-branch read on the extracted cell (Design failures, section 6).
+- The fault `pre_coupling` (50 aF of PRE-to-Q coupling) moves the offset of the extracted cell by 0.06 to 0.12 sigma and does not fail the offset row. The same patch fails `pre_coupling_match`.
+- The bench CPU budget of 7,000 s (section 5.4).
+
+Not built yet: the real-number model and its model bench, the agree bench, the noise estimate, the sequencer bench around the model and its reset test, the OpenROAD flow of the sequencer, faults 2 and 4, the datasheet, and per-row test challenges that find a stuck true line.
 
 ### 5.4 Bench CPU time
 
-Each bench run is one single-threaded ngspice process, and signoff ran 8 of them at once on the 8 processors of the CI machine. The times are the sums of each run's time, taken from its deck and log files of the same CI run.
+Each bench run is one single-threaded ngspice process, and signoff ran 8 of them at once on the 8 processors of the CI machine. The times are the sums of each run's time, taken from its deck and log files of the CI run named above. The puf_cell configuration did not run there, and its offset runs (25 with the three layout faults) took about 60 s each in a separate run.
 
 | bench | runs | CPU time |
 |---|---|---|
-| cell | 1000 (200 at each of 5 corners) | 5,305 s |
-| row | 10 (2 at each of 5 corners) | 4,873 s |
-| flip | 200 (tt, 9 conditions each) | 2,237 s |
-| offset | 5 (one at each corner) | 316 s |
-| fault precharge_buffer | offset bench on the patched copy | 60 s (wall) |
-| all | | about 12,800 s; the spec check took 1,927 s of wall time |
+| cell | 1000 (200 at each of 5 corners) | 5,945 s |
+| row | 10 (2 at each of 5 corners) | 4,257 s |
+| flip | 200 (tt, 9 conditions each) | 2,794 s |
+| offset | 5 (one at each corner) | 285 s |
+| all of citar.toml | | 13,282 s; the spec check took 1,966 s of wall time |
+
+With the offset runs of puf_cell.toml and of the faults the total is about 15,000 s, twice the 7,000 s budget. Looser solver settings changed responses (Design failures, section 5), and no sample, corner or read is dropped, so the budget is listed as not met.
 
 ## 6. Use
 
