@@ -314,9 +314,10 @@ with short runs of its own of the cell, flip, row and offset benches at tt.
      - PRE runs on the centre line. The drawn cell must hold PRE-to-Q less
        PRE-to-QB within 10 aF and Q less QB within 40 aF
      - rows ``pre_coupling_match`` and ``node_match`` and ``offset`` of the
-       cell's configuration; faults ``pre_coupling`` (50 aF) and
-       ``q_detour``
-     - yes
+       cell's configuration; faults ``q_detour`` and ``pre_coupling_budget``
+       (50 aF); fault ``pre_coupling`` on the offset row
+     - yes, except that 50 aF moves the extracted cell's offset by only 0.06
+       to 0.12 sigma, so ``pre_coupling`` is a listed miss (pending)
    * - The energy row left out the restore of the read, 23% low
        (0.287 against 0.374 pJ per bit at tt)
      - medium
