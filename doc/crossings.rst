@@ -16,7 +16,8 @@ cell bench over 40 mismatch instances, the offset bench with mismatch off,
 and the row bench over 2 instances with the sequencer acting. The cell is the
 extracted layout in every bench, and the periphery and read buffers are
 schematics. The crossings are defined in signoff/crossings/crossings.toml,
-and every row with its figure is in doc/crossings_table.md.
+and the table that benches/crossings_table.py makes from the runs, with every
+row and its figure, is committed beside this document.
 
 .. list-table::
    :header-rows: 1

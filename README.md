@@ -82,7 +82,7 @@ Every row is judged at the five sign-off corners below, with fixed-seed mismatch
 | sf | sf | 1.20 | 27 | typical |
 | fs | fs | 1.20 | 27 | typical |
 
-The shortest bench of each block was also run once at the crossings of the ranges that the five corners leave out. Every block worked at every crossing, and the results are kept in Crossings of the supply and temperature ranges (doc/crossings.rst). They are defined in signoff/crossings/crossings.toml and run by `make crossings`, outside CI.
+The shortest bench of each block was also run once at the crossings of the ranges that the five corners leave out. Every block worked at every crossing, and the results are kept in the document Crossings of the supply and temperature ranges. They are defined in signoff/crossings/crossings.toml and run by `make crossings`, outside CI.
 
 | crossing | MOS | VDD (V) | temperature (C) | resistors, capacitors |
 |---|---|---|---|---|
