@@ -12,7 +12,7 @@ XSCHEM  := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memor
 
 CELL_SCHEMATICS := $(wildcard cells/puf_cell/*.sch cells/puf_cell/*.sym)
 
-.PHONY: all netlist layout rtl stimulus plots lint test signoff row crossings clean
+.PHONY: all netlist layout rtl stimulus plots attack lint test signoff row sequencer flow crossings clean
 
 all: netlist layout rtl
 
@@ -37,9 +37,23 @@ build/layout/puf_cell.gds: cells/puf_cell/puf_cell.tcl
 	$(MAGIC) cells/puf_cell/puf_cell.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	test -s $@
 
-# committed picture of the layout, redrawn on request
-plots: build/layout/puf_cell.gds
+# committed plots of the datasheet, redrawn on request; the ratio and model
+# plots read the runs of the last `make signoff` (build/signoff/citar)
+SPEC_RUNS := build/signoff/citar/spec
+
+plots: all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/puf_cell.gds doc/puf_cell_layout.png
+	rm -rf build/plots
+	signoff sim signoff/plots/plots.toml waveform --corner tt --samples 2 --out build/plots/waveform
+	$(PYTHON) doc/plot_waveform.py build/plots/waveform/spec/waveform/tt_sample_1/waveform.txt doc/read_waveform.png
+	$(PYTHON) doc/plot_ratio.py $(SPEC_RUNS) doc/ratio_by_corner.png
+	$(PYTHON) doc/plot_model.py $(SPEC_RUNS) doc/model_hd.png
+
+# CRPs a logistic regression needs, on the model with the parameters of the
+# typical corner from the last `make signoff`
+attack:
+	$(PYTHON) doc/model_attack.py $(SPEC_RUNS)/model/tt/model_params.txt --cells 100
 
 # line sources of the cell and flip benches, committed in tests/cases
 stimulus:
@@ -53,6 +67,16 @@ rtl: build/row_host.vvp
 build/row_host.vvp: rtl/citar_seq.sv benches/row_host.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s row_host -o $@ rtl/citar_seq.sv benches/row_host.sv
+
+# sequencer testbench and reset test around the model, and the sequencer
+# through the kit's OpenROAD flow
+sequencer:
+	mkdir -p build/sequencer
+	$(PYTHON) benches/sequencer.py build/sequencer
+
+flow:
+	mkdir -p build/flow
+	$(PYTHON) benches/flow.py build/flow
 
 lint:
 	verilator --lint-only -Wall rtl/citar_seq.sv

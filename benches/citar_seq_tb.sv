@@ -12,6 +12,7 @@ module citar_seq_tb;
 
     localparam realtime     PERIOD    = 50.0;
     localparam realtime     SETTLE    = 1.0;
+    localparam real         RESOLVE   = 20.0;
     localparam logic [15:0] TEST_ONE  = 16'hFF01;
     localparam logic [15:0] TEST_ZERO = 16'h01FF;
     localparam int          SEED      = 20240611;
@@ -45,30 +46,38 @@ module citar_seq_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // ==========================================================================
-    // Macro stand-in
+    // Macro
     // ==========================================================================
 
-    // One fixed random word per challenge, drawn once from a seeded generator.
-    logic [15:0] cell_table [0:65535];
+    wire  [15:0] macro_resp;
     int          stuck_column = -1;
     logic        stuck_value  = 1'b0;
 
-    function automatic logic [15:0] macro_response(input logic [15:0] challenge,
-                                                   input int          column,
-                                                   input logic        value);
-        logic [15:0] word;
-        if (challenge == TEST_ONE)       word = 16'hFFFF;
-        else if (challenge == TEST_ZERO) word = 16'h0000;
-        else                             word = cell_table[challenge];
-        if (column >= 0) word[column] = value;
+    citar_macro_model #(.SEED(SEED), .RESOLVE_NS(RESOLVE)) macro (
+        .CH   (CH),
+        .CEN  (CEN),
+        .ROW  (ROW),
+        .EVAL (EVAL),
+        .READ (READ),
+        .OE   (OE),
+        .RESP (macro_resp)
+    );
+
+    // A stuck column is forced on the bus only while the macro drives it, so
+    // the sequencer still sees Z outside READ.
+    for (genvar column = 0; column < 16; column++) begin : stuck_bus
+        assign RESP[column] = (stuck_column == column && macro_resp[column] !== 1'bz)
+                              ? stuck_value : macro_resp[column];
+    end
+
+    function automatic logic [15:0] with_stuck(input logic [15:0] word);
+        if (stuck_column >= 0) word[stuck_column] = stuck_value;
         return word;
     endfunction
 
-    // RESP is driven only while the word line is up and the challenge switches
-    // are enabled, so a capture on any other edge than the one ending READ
-    // picks up X and fails.
-    assign RESP = (READ === 1'b1 && OE === 1'b1 && CEN === 1'b1)
-                  ? macro_response(CH, stuck_column, stuck_value) : 16'hxxxx;
+    function automatic logic [15:0] expected_word(input logic [2:0] row, input logic [15:0] challenge);
+        return with_stuck(macro.expected(int'(row), challenge));
+    endfunction
 
     // ==========================================================================
     // Check counting
@@ -318,18 +327,15 @@ module citar_seq_tb;
 
     task automatic run_read(input string label, input logic [15:0] challenge, input logic [2:0] row);
         request_read(challenge, row);
-        follow_read(label, challenge, row, macro_response(challenge, stuck_column, stuck_value),
-                    1'b0, 1'b1);
+        follow_read(label, challenge, row, expected_word(row, challenge), 1'b0, 1'b1);
     endtask
 
     task automatic run_test(input string label, input logic [2:0] row, input logic [15:0] expected_fail);
         request_test(row);
         check(test_done === 1'b0, {label, ": done cleared by the request"});
-        follow_read({label, " T1"}, TEST_ONE, row,
-                    macro_response(TEST_ONE, stuck_column, stuck_value), 1'b0, 1'b0);
+        follow_read({label, " T1"}, TEST_ONE, row, with_stuck(16'hFFFF), 1'b0, 1'b0);
         check(test_done === 1'b0, {label, ": not done after T1"});
-        follow_read({label, " T0"}, TEST_ZERO, row,
-                    macro_response(TEST_ZERO, stuck_column, stuck_value), 1'b1, 1'b1);
+        follow_read({label, " T0"}, TEST_ZERO, row, with_stuck(16'h0000), 1'b1, 1'b1);
         check(test_done === 1'b1, {label, ": done after T0"});
         check(test_fail === expected_fail,
               $sformatf("%s: fail vector = %h, expected %h", label, test_fail, expected_fail));
@@ -374,7 +380,18 @@ module citar_seq_tb;
         logic [2:0]  row;
 
         seed = SEED;
-        for (int index = 0; index < 65536; index++) cell_table[index] = 16'($random(seed));
+
+        // test words of the macro itself, and rows that differ, so a wrong
+        // ROW cannot pass unseen
+        for (int index = 0; index < 8; index++) begin
+            check(macro.expected(index, TEST_ONE) === 16'hFFFF,
+                  $sformatf("macro: T1 on row %0d reads all ones", index));
+            check(macro.expected(index, TEST_ZERO) === 16'h0000,
+                  $sformatf("macro: T0 on row %0d reads all zeros", index));
+        end
+        check(macro.expected(0, 16'h0F0F) !== macro.expected(1, 16'h0F0F)
+              || macro.expected(0, 16'h0FF0) !== macro.expected(1, 16'h0FF0),
+              "macro: rows 0 and 1 answer A and B differently");
 
         rst_n             = 1'b1;
         start_read        = 1'b0;
@@ -400,10 +417,12 @@ module citar_seq_tb;
         run_read("read C", 16'h0101, 3'd0);
         run_read("repeat C", 16'h0101, 3'd0);
 
-        // random reads over all rows
+        // Random reads over all rows use balanced challenges, since an
+        // unbalanced one pulls every row towards all ones or all zeros.
         for (int index = 0; index < 12; index++) begin
-            challenge = 16'($random(seed));
-            row       = 3'($random(seed));
+            do challenge = 16'($random(seed));
+            while (challenge[7:0] == 8'h00 || $countones(challenge[7:0]) != $countones(challenge[15:8]));
+            row = 3'($random(seed));
             run_read($sformatf("random %0d", index), challenge, row);
         end
 
@@ -413,7 +432,7 @@ module citar_seq_tb;
         request_challenge = 16'hBEEF;
         request_row       = 3'd1;
         follow_read("busy request", 16'h1234, 3'd6,
-                    macro_response(16'h1234, stuck_column, stuck_value), 1'b0, 1'b1);
+                    expected_word(3'd6, 16'h1234), 1'b0, 1'b1);
         start_read = 1'b0;
         idle_cycles("busy request", 2);
 
@@ -455,3 +474,4 @@ module citar_seq_tb;
     end
 
 endmodule
+

@@ -45,7 +45,8 @@ while k lt conditions
   alterparam vdd = $&supply
   reset
   option temp = $&temperature
-  tran 0.1n 400n 0 5n
+  * ends before the READ phase of B, which no figure uses
+  tran 0.1n 350n 0 5n
 
   let half = supply/2
   meas tran q_a find v(xdut.q) at=149n

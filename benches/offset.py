@@ -10,8 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from citar.finder import find_cell
-from citar.offset import (cell_capacitors, inject, matching, measure_challenge, measure_footer,
-                          measure_signs, offset_sigma, worst_ratio)
+from citar.offset import inject, measure_challenge, measure_footer, measure_signs, offset_sigma, worst_ratio
 from citar.spice import kit_mismatch
 
 CHALLENGES = {"a": 0x0F0F, "b": 0x0FF0}
@@ -26,13 +25,6 @@ def main():
     netlist = folder / "cell_injected.spice"
     netlist.write_text(inject(text))
     table = kit_mismatch()
-
-    # wiring capacitance of the drawn cell
-    pre_coupling, q_excess, q_total, qb_total = matching(cell_capacitors(text))
-    print(f"pre_q_less_pre_qb_af = {pre_coupling * 1e18:.2f}")
-    print(f"q_less_qb_af = {q_excess * 1e18:.2f}")
-    print(f"q_wiring_ff = {q_total * 1e15:.4f}")
-    print(f"qb_wiring_ff = {qb_total * 1e15:.4f}")
 
     # trip current and sigma, each challenge
     trips, sigmas = {}, {}

@@ -183,3 +183,42 @@ def find_cell(text):
                for side in ("left", "right") for column in range(8)}
     singles, footers = cell_devices(devices)
     return columns, singles, footers
+
+
+# ------------------------------------------------------------------------------
+# stacks by challenge bit
+# ------------------------------------------------------------------------------
+def stack_devices(devices, bit):
+    """The four stacked devices whose switches take C<bit> and CB<bit>, and
+    the side that they drive: "left" for a stack on Q, "right" for one on QB.
+
+    A stack is taken wherever its switches sit, so a cell whose challenge
+    lines reach the wrong columns still gives every device.
+    """
+    if not 0 <= bit <= 15:
+        raise NetlistError(f"no challenge bit {bit}")
+    gate, gate_bar = f"c{bit}", f"cb{bit}"
+    switch_nmos = one([d for d in devices if d.kind == "nmos" and d.gate == gate
+                       and (d.touches("q") or d.touches("qb"))], f"the NMOS switch on C{bit}")
+    output = "q" if switch_nmos.touches("q") else "qb"
+    drive = "qb" if output == "q" else "q"
+    switch_pmos = one([d for d in devices if d.kind == "pmos" and d.gate == gate_bar and d.touches(output)],
+                      f"the PMOS switch on CB{bit}")
+    lower = switch_nmos.other(output)
+    upper = switch_pmos.other(output)
+    inverter_nmos = one([d for d in devices if d.kind == "nmos" and d.gate == drive and d.touches(lower)
+                         and d.other(lower) == "vg"], f"the inverter NMOS of the C{bit} stack")
+    inverter_pmos = one([d for d in devices if d.kind == "pmos" and d.gate == drive and d.touches(upper)
+                         and d.other(upper) == "vdd"], f"the inverter PMOS of the C{bit} stack")
+    side = "left" if output == "q" else "right"
+    return side, {"inverter_pmos": inverter_pmos, "switch_pmos": switch_pmos,
+                  "switch_nmos": switch_nmos, "inverter_nmos": inverter_nmos}
+
+
+def find_stacks(text):
+    """Every challenge bit's stack with the side it drives, and the pre-charge,
+    access and footer devices, from a hierarchical or a flat netlist."""
+    devices = flatten(text)
+    stacks = {bit: stack_devices(devices, bit) for bit in range(16)}
+    singles, footers = cell_devices(devices)
+    return stacks, singles, footers, devices

@@ -9,6 +9,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from citar.challenges import CHALLENGE_BITS, distance_matrix
+
 CONFIDENCE_Z = 1.96
 
 
@@ -120,6 +122,29 @@ def pair_hd(responses, pairs):
 
     differing = matrix[:, index[:, 0]] != matrix[:, index[:, 1]]
     return PairDistance(float(differing.mean()), int(index.shape[0]))
+
+
+def hd_by_distance(responses, challenges, distance):
+    """Return the mean fractional HD over all cells of the challenge pairs exactly `distance` bits apart.
+
+    `responses` is a cells x challenges matrix whose columns follow `challenges`.
+    """
+    matrix = _as_bits(responses, "responses", 2)
+    words = np.asarray(challenges)
+    if words.ndim != 1 or words.size != matrix.shape[1]:
+        raise ValueError(f"challenge set of shape {words.shape} does not match "
+                         f"{matrix.shape[1]} response columns")
+    if isinstance(distance, bool) or not isinstance(distance, Integral):
+        raise ValueError(f"distance must be an integer, got {distance!r}")
+    if not 1 <= distance <= CHALLENGE_BITS:
+        raise ValueError(f"distance must lie in 1..{CHALLENGE_BITS}, got {distance}")
+
+    distances = distance_matrix(words)
+    first, second = np.triu_indices(words.size, k=1)
+    keep = distances[first, second] == distance
+    if not np.any(keep):
+        raise ValueError(f"no challenge pair of the set lies exactly {distance} bits apart")
+    return pair_hd(matrix, np.column_stack((first[keep], second[keep]))).mean
 
 
 def intra_hd(reference, reads):

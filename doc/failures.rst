@@ -139,5 +139,113 @@ and B took at most 4.4 ns, and every read through the bit line still gave Q
 The cause is the load on Q and QB. Extraction puts 18.6 fF on each, with the
 diffusion and wiring of all 16 columns, against an estimate of 4 fF of wire
 on the schematic, so a single branch at ss_cold and -20 C regenerates slowly
-from a small imbalance. The fix is not made yet. The row stays in the pending
-list with its figure, and the one-branch read is kept in the bench.
+from a small imbalance. Of the 18.6 fF, 7.7 fF couple Q to QB, which counts
+twice in the differential regeneration. About 2 fF came from the two Metal2
+node tracks running side by side along the cell, and most of the rest from
+each column's Metal1 input wire, which ran 0.21 um from the output stack of
+the same column and belongs to the far node.
+
+Three layouts were tried, each clean in DRC and LVS and inside both matching
+budgets, and the cell bench ran at ss_cold on mismatch instances 1 to 120 for
+each (200 for the one kept).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Layout
+     - Q (fF)
+     - Q to QB (fF)
+     - Worst resolve (ns)
+     - Result
+   * - as drawn first
+     - 18.58
+     - 7.70
+     - 24.0
+     - missed
+   * - IN track moved up, away from the OUT track
+     - 17.60
+     - 5.65
+     - 20.1
+     - missed
+   * - also the input wire split, the NMOS gates on a lower IN track
+     - 12.13
+     - 0.93
+     - 12.5
+     - one run stopped with a time step too small
+   * - also the upper IN track on the PMOS gate row, no Metal1 input wire
+     - 10.19
+     - 0.88
+     - 10.7 (200 instances)
+     - kept
+
+The kept layout has no Metal1 input wire along the strip. Each inverter gate
+takes its own IN track on Metal2, the PMOS gates the upper one and the NMOS
+gates the lower one, and the two are tied on Metal3 past the last strip at
+each end. The copy of the PRE via stack between the cross links sits 0.02 um
+above the mirror image of the gate stack, since the gate stack's Metal1 and
+via1 have no copy and left PRE-to-QB 12 aF high. Instance 109 now resolves
+in 4.8 ns, and the figures of every corner are those of the README.
+
+7. The benches take more CPU than budgeted
+------------------------------------------
+
+The design budget is 9,000 CPU seconds of benches in one CI run, so that CI
+stays within 30 minutes on 8 cores. On the extracted cell the CI run of
+commit 5bee734 took about 15,000 s: the cell bench 5,945 s (1,000 runs), the
+row bench 4,257 s (10 runs), the flip bench 2,794 s (200 runs) and the offset
+runs of both configurations and their faults about 1,700 s. The model, agree,
+sequencer and flow benches and faults 2 and 4 add about 1,800 s.
+
+Every run's time goes into evaluating the kit's PSP devices (91% of the cell
+bench's analysis time), once for each Newton iteration, so the count of
+iterations is what a change can cut. The changes below were tried on one
+run each, at tt with mismatch instance 1, by counting iterations and time
+points with ngspice's rusage, and were kept only where every figure stayed
+the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 50
+
+   * - Change
+     - Iterations
+     - Result
+   * - cell bench, reference (reltol=1e-4, charge tolerance 1e-14 C)
+     - 8,892
+     - reference
+   * - charge tolerance 2e-14, 5e-14, 1e-13 C
+     - -11%, -26%, -32%
+     - not kept: the one-branch read resolved 1%, 6% and 12% later, so the
+       error control is what times the race (its steps fall to 2 to 20 ps
+       after PRE rises)
+   * - trtol 10 instead of 7
+     - -9%
+     - not kept, for the same reason
+   * - bypass, Gear order 3, abstol 1e-11 A, vntol 1e-5 V
+     - 0 to -3%
+     - no gain
+   * - line edges of 0.1 ns instead of 0.5 ns
+     - -3%
+     - not kept, no gain worth a change of stimulus
+   * - row bench, the clock into the sequencer made a digital source
+     - -17%
+     - kept: the analog clock through its bridge cut the step at every edge;
+       instances 1 and 2 read the same words, columns and test mode, and the
+       energy per bit moved by less than 0.1%
+   * - row bench, maximum step 5 ns instead of 2 ns
+     - a further -5%
+     - kept, with the same check
+   * - flip bench, each condition stopped at 350 ns, before the READ phase
+       of B, which no figure uses
+     - -12% of the time simulated
+     - kept: four instances gave the same figures
+   * - the PRE and node coupling figures moved from the offset bench to a
+       bench of their own that only reads the extraction
+     - one fault rerun of 285 s becomes a second
+     - kept
+
+The earlier tolerance study (section 5) stands: the cell and flip benches
+keep their solver settings, and no read, sample or corner is dropped. The
+budget is therefore not met, and the measured total is recorded in the
+README with the CI run that made it.

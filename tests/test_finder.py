@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from citar.finder import NetlistError, find_cell, flatten
+from citar.finder import NetlistError, find_cell, find_stacks, flatten, stack_devices
 from citar.offset import measure_signs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -136,3 +136,67 @@ def test_sign_deck_on_the_flat_netlist(tmp_path):
     netlist.write_text(text.replace(".ends puf_cell", "IINJ QB Q 0\n.ends puf_cell"))
     signs = measure_signs(tmp_path, kit_header(tmp_path), netlist, find_cell(text), 1.2)
     assert signs == {"sign_nmos": 1.0, "sign_pmos": 0.0}
+
+
+# ------------------------------------------------------------------------------
+# stacks by challenge bit
+# ------------------------------------------------------------------------------
+CASES = ROOT / "tests/cases"
+
+
+def swap_bits(text, first, second):
+    """The netlist with the challenge lines of two bits exchanged, as in a cell
+    whose columns were wired to the wrong lines."""
+    names = {f"C{first}": f"C{second}", f"C{second}": f"C{first}",
+             f"CB{first}": f"CB{second}", f"CB{second}": f"CB{first}"}
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            words[2] = names.get(words[2], words[2])
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_small_netlist_with_swapped_stacks():
+    devices = flatten((CASES / "swapped_stacks.spice").read_text())
+    side, stack = stack_devices(devices, 3)
+    assert side == "right"
+    assert {role: device.path for role, device in stack.items()} == {
+        "inverter_pmos": "x7", "switch_pmos": "x2", "switch_nmos": "x5", "inverter_nmos": "x0"}
+    side, stack = stack_devices(devices, 11)
+    assert side == "left"
+    assert {role: device.path for role, device in stack.items()} == {
+        "inverter_pmos": "x3", "switch_pmos": "x6", "switch_nmos": "x1", "inverter_nmos": "x4"}
+
+
+def test_missing_stack_fails():
+    devices = flatten((CASES / "swapped_stacks.spice").read_text())
+    with pytest.raises(NetlistError, match="NMOS switch on C5"):
+        stack_devices(devices, 5)
+
+
+@pytest.mark.parametrize("seed", [2, 9])
+def test_stacks_follow_their_bits_on_a_flat_netlist(seed):
+    text, names = flat_netlist(seed)
+    stacks, singles, footers, devices = find_stacks(text)
+    columns, _, _ = find_cell(text)
+    assert len(devices) == 104 and len(footers) == 16
+    for bit in range(16):
+        side, column = ("left", bit) if bit < 8 else ("right", bit - 8)
+        assert stacks[bit][0] == side
+        assert stacks[bit][1] == columns[(side, column)]
+    assert names[singles["precharge_left"].path] == "xmpq"
+
+
+def test_swapped_bits_move_their_stacks_across():
+    text, names = flat_netlist(seed=4)
+    stacks, _, _, _ = find_stacks(swap_bits(text, 3, 11))
+    assert stacks[3][0] == "right" and stacks[11][0] == "left"
+    assert names[stacks[3][1]["inverter_nmos"].path] == "xr3.xmni"
+    assert names[stacks[11][1]["switch_pmos"].path] == "xl3.xmps"
+    assert all(stacks[bit][0] == ("left" if bit < 8 else "right") for bit in range(16) if bit not in (3, 11))
+    # the column finder of the offset bench keeps its own rule and refuses such a cell
+    with pytest.raises(NetlistError, match="switch of left 3"):
+        find_cell(swap_bits(text, 3, 11))

@@ -12,6 +12,7 @@ from citar.metrics import (
     autocorrelation,
     fractional_hd,
     hamming_weight,
+    hd_by_distance,
     intra_hd,
     mean_inter_hd,
     pair_hd,
@@ -142,6 +143,55 @@ def test_pair_hd_rejects_bad_responses():
         pair_hd([0, 1, 2], [(0, 1)])
     with pytest.raises(ValueError):
         pair_hd(np.zeros((2, 2, 2)), [(0, 1)])
+
+
+# ------------------------------------------------------------------------------
+# HD by challenge distance
+# ------------------------------------------------------------------------------
+
+# Pairs at distance 2 are (0, 1), (0, 3) and (1, 3), at 4 only (1, 2), at 6 (0, 2) and (2, 3).
+DISTANCE_CHALLENGES = [0x0101, 0x0303, 0x0F0F, 0x0102]
+DISTANCE_RESPONSES  = [[0, 0, 1, 1],
+                       [0, 1, 1, 1],
+                       [1, 1, 1, 0],
+                       [0, 0, 0, 1]]
+
+
+def test_hd_by_distance_known_answer():
+    figures = [hd_by_distance(DISTANCE_RESPONSES, DISTANCE_CHALLENGES, distance) for distance in (2, 4, 6)]
+    assert figures == pytest.approx([2 / 3, 0.25, 0.5], abs=1e-12)
+
+
+def test_hd_by_distance_follows_the_challenge_order():
+    order = [2, 0, 3, 1]
+    responses  = np.asarray(DISTANCE_RESPONSES)[:, order]
+    challenges = np.asarray(DISTANCE_CHALLENGES)[order]
+    assert hd_by_distance(responses, challenges, 4) == pytest.approx(0.25, abs=1e-12)
+
+    # The same responses against the challenges in their old order put a different pair at distance 4.
+    assert hd_by_distance(responses, DISTANCE_CHALLENGES, 4) == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("distance", [8, 16])
+def test_hd_by_distance_without_a_pair(distance):
+    with pytest.raises(ValueError, match="no challenge pair"):
+        hd_by_distance(DISTANCE_RESPONSES, DISTANCE_CHALLENGES, distance)
+
+
+@pytest.mark.parametrize("responses, challenges, distance", [
+    ([[0, 1, 2, 0]],     DISTANCE_CHALLENGES,               2),
+    ([0, 1, 1, 0],       DISTANCE_CHALLENGES,               2),
+    (DISTANCE_RESPONSES, DISTANCE_CHALLENGES[:3],           2),
+    (DISTANCE_RESPONSES, [0x0101, 0x0303, 0x0F0F, 0x10000], 2),
+    (DISTANCE_RESPONSES, [0.0, 1.0, 3.0, 7.0],              2),
+    (DISTANCE_RESPONSES, DISTANCE_CHALLENGES,               0),
+    (DISTANCE_RESPONSES, DISTANCE_CHALLENGES,               17),
+    (DISTANCE_RESPONSES, DISTANCE_CHALLENGES,               2.0),
+    (DISTANCE_RESPONSES, DISTANCE_CHALLENGES,               True),
+])
+def test_hd_by_distance_rejects_bad_input(responses, challenges, distance):
+    with pytest.raises(ValueError):
+        hd_by_distance(responses, challenges, distance)
 
 
 # ------------------------------------------------------------------------------

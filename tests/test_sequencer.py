@@ -1,46 +1,139 @@
 # ==============================================================================
-# test_sequencer.py   Icarus run of the sequencer testbench
+# test_sequencer.py   Sequencer bench, reset test and flow figures
 # ==============================================================================
 
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "citar_seq.sv", ROOT / "benches" / "citar_seq_tb.sv"]
-TOP     = "citar_seq_tb"
-CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$")
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+from flow import FlowError, corner_figures, route_violations, worst_slacks  # noqa: E402
+from sequencer import (BENCH_SOURCES, BENCH_TOP, RESET_SOURCES, RESET_TOP, BenchError,  # noqa: E402
+                       bench_result, reset_counts, simulate)
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not installed", pytrace=False)
-    return path
+def case(name):
+    return (CASES / name).read_text()
 
 
-def test_sequencer_bench(tmp_path):
-    image = tmp_path / f"{TOP}.vvp"
+# ------------------------------------------------------------------------------
+# Icarus runs
+# ------------------------------------------------------------------------------
+def test_bench_passes(tmp_path):
+    passed, failed = bench_result(*simulate(BENCH_TOP, BENCH_SOURCES, tmp_path))
+    assert failed == 0
+    assert passed > 800
 
-    compile_run = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-s", TOP, "-o", str(image)]
-        + [str(source) for source in SOURCES],
-        cwd=ROOT, capture_output=True, text=True, timeout=120,
-    )
-    assert compile_run.returncode == 0, compile_run.stdout + compile_run.stderr
 
-    bench_run = subprocess.run(
-        [tool("vvp"), "-n", str(image)],
-        cwd=tmp_path, capture_output=True, text=True, timeout=300,
-    )
-    output = bench_run.stdout + bench_run.stderr
-    assert bench_run.returncode == 0, output
+def test_reset_leaves_no_unknown_output(tmp_path):
+    figures = reset_counts(*simulate(RESET_TOP, RESET_SOURCES, tmp_path))
+    assert figures["unknown_before_reset"] == figures["output_bits"] == 59
+    assert figures["samples"] == 17
+    assert figures["unknown_in_reset"] == 0
+    assert figures["unknown_outputs"] == 0
 
-    closing = [match for match in map(CLOSING.match, bench_run.stdout.splitlines()) if match]
-    assert len(closing) == 1, "closing line missing\n" + output
-    passed, failed = (int(count) for count in closing[0].groups())
-    assert failed == 0, output
-    assert passed > 0, output
+
+# ------------------------------------------------------------------------------
+# closing line of the bench
+# ------------------------------------------------------------------------------
+def test_bench_counts_known_answer():
+    assert bench_result(1, case("sequencer_bench_failing.log")) == (893, 2)
+
+
+def test_bench_failures_need_the_fatal_exit():
+    with pytest.raises(BenchError, match="exited with 0"):
+        bench_result(0, case("sequencer_bench_failing.log"))
+
+
+def test_bench_without_closing_line_fails():
+    with pytest.raises(BenchError, match="0 closing lines"):
+        bench_result(1, case("sequencer_bench_cut.log"))
+
+
+def test_bench_garbled_closing_line_fails():
+    with pytest.raises(BenchError, match="0 closing lines"):
+        bench_result(1, case("sequencer_bench_garbled.log"))
+
+
+# ------------------------------------------------------------------------------
+# reset figures
+# ------------------------------------------------------------------------------
+def test_reset_counts_known_answer():
+    figures = reset_counts(0, case("sequencer_reset_known.log"))
+    assert (figures["unknown_in_reset"], figures["unknown_outputs"]) == (8, 17)
+
+
+def test_reset_missing_figure_fails():
+    with pytest.raises(BenchError, match="unknown_outputs"):
+        reset_counts(0, case("sequencer_reset_cut.log"))
+
+
+def test_reset_garbled_figure_fails():
+    with pytest.raises(BenchError, match="not a count"):
+        reset_counts(0, case("sequencer_reset_garbled.log"))
+
+
+def test_reset_count_blind_to_x_fails():
+    with pytest.raises(BenchError, match="0 of 59"):
+        reset_counts(0, case("sequencer_reset_blind.log"))
+
+
+def test_reset_failed_run_fails():
+    with pytest.raises(BenchError, match="exited with 1"):
+        reset_counts(1, case("sequencer_reset_known.log"))
+
+
+# ------------------------------------------------------------------------------
+# flow figures
+# ------------------------------------------------------------------------------
+def test_corner_figures_known_answer():
+    assert corner_figures(case("flow_timing_known.log")) == {
+        "setup_slack_ns": 14.0974, "hold_slack_ns": -0.0915, "electrical_violations": 2}
+
+
+def test_corner_figures_missing_hold_fails():
+    with pytest.raises(FlowError, match="once each"):
+        corner_figures(case("flow_timing_cut.log"))
+
+
+def test_corner_figures_garbled_value_fails():
+    with pytest.raises(FlowError, match="once each"):
+        corner_figures(case("flow_timing_garbled.log"))
+
+
+def test_worst_slacks_either_corner():
+    corners = {"slow": {"setup_slack_ns": 13.17, "hold_slack_ns": 0.29},
+               "fast": {"setup_slack_ns": 14.10, "hold_slack_ns": 0.09}}
+    assert worst_slacks(corners) == {"setup_slack_ns": (13.17, "slow"), "hold_slack_ns": (0.09, "fast")}
+    corners = {"slow": {"setup_slack_ns": 14.10, "hold_slack_ns": 0.09},
+               "fast": {"setup_slack_ns": 13.17, "hold_slack_ns": 0.29}}
+    assert worst_slacks(corners) == {"setup_slack_ns": (13.17, "fast"), "hold_slack_ns": (0.09, "slow")}
+
+
+def test_worst_slacks_without_corner_fails():
+    with pytest.raises(FlowError, match="no corner"):
+        worst_slacks({})
+
+
+def test_route_violations_known_answer():
+    assert route_violations(CASES / "flow_route_known.json") == 3
+
+
+def test_route_violations_missing_count_fails():
+    with pytest.raises(FlowError, match="is None"):
+        route_violations(CASES / "flow_route_cut.json")
+
+
+def test_route_violations_garbled_file_fails():
+    with pytest.raises(FlowError, match="unreadable"):
+        route_violations(CASES / "flow_route_garbled.json")
+
+
+def test_route_violations_missing_file_fails(tmp_path):
+    with pytest.raises(FlowError, match="unreadable"):
+        route_violations(tmp_path / "5_2_route.json")

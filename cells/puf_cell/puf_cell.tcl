@@ -20,6 +20,7 @@ set pitch        1.2      ;# strip to strip
 set first_strip  1.95     ;# L0 and R0 from the centre line
 set centre_x     0.62     ;# pre-charge and access devices
 set jog_x        1.1      ;# where each cross link turns onto the far track
+set rise_x       1.55     ;# where each IN track climbs to the PMOS gates
 set cell_x       13.5     ;# half width
 set cell_y       7.2
 
@@ -33,9 +34,11 @@ set y_access     2.8
 set y_pre        1.0      ;# PRE track, on the footer gates
 set y_vg         1.55
 set y_out        3.7      ;# OUT track: Q on the left, QB on the right
-set y_in         4.35     ;# IN track: QB on the left, Q on the right
-set y_link_q     4.14
-set y_link_qb    4.56
+set y_in         5.9      ;# IN track: QB on the left, Q on the right
+set y_in_low     2.1      ;# lower IN track, on the inverter NMOS gates
+set y_cross      5.225    ;# IN track row at the centre crossing
+set y_link_q     5.015
+set y_link_qb    5.435
 set y_bitline    2.08
 
 set vss_top      0.44
@@ -133,10 +136,10 @@ set gate_step 0.37
 # ------------------------------------------------------------------------------
 # Inverter column
 # ------------------------------------------------------------------------------
-# side is +1 for a left strip and -1 for its mirror image on the right. The IN
-# wire runs on the outer side, the challenge gates face the centre.
+# side is +1 for a left strip and -1 for its mirror image on the right. The
+# inverter gates face the outer side, the challenge gates face the centre.
 proc column {name x side in out c cb} {
-    global y_footer y_inv_n y_switch_n y_switch_p y_inv_p y_vg y_out y_in y_pre
+    global y_footer y_inv_n y_switch_n y_switch_p y_inv_p y_vg y_out y_in y_in_low y_pre
     global vss_top vdd_bottom cell_y gate_step
     set inner [expr {$side > 0 ? "east" : "west"}]
     set outer [expr {$side > 0 ? "west" : "east"}]
@@ -158,9 +161,13 @@ proc column {name x side in out c cb} {
     vwire metal1 $x [expr {$y_footer + 0.125}] [expr {$y_inv_n - 0.155}] 0.16
     vwire metal1 $x $vss_top [expr {$y_footer - 0.125}] 0.16
 
-    # input wire and cross-coupled tracks
-    vwire metal1 $in_x [expr {$y_inv_n - 0.13}] [expr {$y_inv_p + 0.13}] 0.16
-    via1 $in_x $y_in
+    # input gates and cross-coupled tracks
+    # The input has no Metal1 wire along the strip, so that the far node runs
+    # nowhere beside the output stack. Each gate takes its own IN track.
+    foreach y [list $y_in $y_in_low] {
+        rect metal1 [expr {$in_x - 0.105}] [expr {$y - 0.215}] [expr {$in_x + 0.105}] [expr {$y + 0.215}]
+        via1 $in_x $y
+    }
     via1 $x $y_out
     via1 $x $y_vg
 
@@ -268,21 +275,42 @@ foreach side {-1 1} {
 
 # Node tracks, swapped at the centre line. Each node keeps its own side's OUT
 # track and crosses to the far IN track on its own link row, then turns onto
-# the IN track with a jog of the same length as the other node's.
+# the crossing row with a jog of the same length as the other node's. Each IN
+# track then climbs to the PMOS gate row at rise_x.
 hwire metal2 [expr {-$end_x - 0.15}] [expr {-$centre_x + 0.15}] $y_out
 hwire metal2 [expr {$centre_x - 0.15}] [expr {$end_x + 0.15}] $y_out
-hwire metal2 [expr {-$end_x - 0.52}] [expr {-$jog_x + 0.1}] $y_in
-hwire metal2 [expr {$jog_x - 0.1}] [expr {$end_x + 0.52}] $y_in
+set riser_x [expr {$end_x + 0.85}]
+foreach side {-1 1} {
+    hwire metal2 [expr {$side * ($jog_x - 0.1)}] [expr {$side * ($rise_x + 0.1)}] $y_cross
+    vwire metal2 [expr {$side * $rise_x}] [expr {$y_cross - 0.1}] [expr {$y_in + 0.1}]
+    hwire metal2 [expr {$side * ($rise_x - 0.1)}] [expr {$side * ($riser_x + 0.15)}] $y_in
+}
+
+# Lower IN tracks, tied to the IN tracks past the last strip on Metal3
+set inner_in [expr {$first_strip + 0.37 - 0.15}]
+hwire metal2 [expr {-$riser_x - 0.15}] [expr {-$inner_in}] $y_in_low
+hwire metal2 $inner_in [expr {$riser_x + 0.15}] $y_in_low
+foreach side {-1 1} {
+    set x [expr {$side * $riser_x}]
+
+    # as wide as the via pads past the last strip, to avoid a notch
+    set last_x [expr {$side * ($end_x + 0.37)}]
+    hwire metal2 $last_x $x $y_in 0.21
+    hwire metal2 $last_x $x $y_in_low 0.21
+    via2 $x $y_in_low
+    via2 $x $y_in
+    vwire metal3 $x [expr {$y_in_low - 0.15}] [expr {$y_in + 0.15}] 0.21
+}
 
 via1 [expr {-$centre_x}] $y_link_q
 vwire metal1 [expr {-$centre_x}] [expr {$y_out - 0.15}] [expr {$y_link_q + 0.15}] 0.21
 hwire metal2 [expr {-$centre_x - 0.15}] [expr {$jog_x + 0.1}] $y_link_q
-vwire metal2 $jog_x [expr {min($y_link_q, $y_in) - 0.1}] [expr {max($y_link_q, $y_in) + 0.1}]
+vwire metal2 $jog_x [expr {min($y_link_q, $y_cross) - 0.1}] [expr {max($y_link_q, $y_cross) + 0.1}]
 
 via1 $centre_x $y_link_qb
 vwire metal1 $centre_x [expr {$y_out - 0.15}] [expr {$y_link_qb + 0.15}] 0.21
 hwire metal2 [expr {-$jog_x - 0.1}] [expr {$centre_x + 0.15}] $y_link_qb
-vwire metal2 [expr {-$jog_x}] [expr {min($y_link_qb, $y_in) - 0.1}] [expr {max($y_link_qb, $y_in) + 0.1}]
+vwire metal2 [expr {-$jog_x}] [expr {min($y_link_qb, $y_cross) - 0.1}] [expr {max($y_link_qb, $y_cross) + 0.1}]
 
 tag Q  metal2 [expr {-$end_x + 0.6}] $y_out
 tag QB metal2 [expr {$end_x - 0.6}] $y_out
@@ -308,10 +336,11 @@ via3 0 $y_pre
 hwire metal4 -0.35 0.35 $y_pre 0.21
 via4 0 $y_pre
 
-# The gate stack above sits nearer the QB link than the Q link. Its mirror
-# image about the two link rows puts 28 aF back on Q, which keeps PRE-to-Q
-# and PRE-to-QB within a few attofarads in the extraction.
-set y_balance [expr {$y_link_q + $y_link_qb - $y_inv_p}]
+# The gate stack above sits nearer the QB link than the Q link. A copy of it
+# below the Q link puts the difference back on Q. The copy is raised 0.02 um
+# above the mirror image of the stack, because the via1 and Metal1 of the gate
+# stack have no copy and left PRE-to-QB 12 aF high in the extraction.
+set y_balance [expr {$y_link_q + $y_link_qb - $y_inv_p + 0.02}]
 hwire metal2 -0.35 0.35 $y_balance 0.21
 via2 0 $y_balance
 vwire metal3 0 [expr {$y_balance - 0.35}] [expr {$y_balance + 0.35}] 0.21

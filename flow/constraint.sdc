@@ -1,0 +1,39 @@
+# ==============================================================================
+# constraint.sdc   Timing constraints of citar_seq
+# ==============================================================================
+
+current_design citar_seq
+
+# ------------------------------------------------------------------------------
+# clock
+# ------------------------------------------------------------------------------
+set clk_period 50.0
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
+
+# ------------------------------------------------------------------------------
+# inputs
+# ------------------------------------------------------------------------------
+# Every input is launched on the rising edge by a flop behind a clock tree like
+# this one (the host's, or READ through the macro for RESP). The least input
+# delay is that tree's latency and a clock-to-output delay at the fast corner.
+set request_ports [get_ports {start_read start_test request_challenge[*] request_row[*] rst_n}]
+
+set_input_delay -max 10.0 -clock clk $request_ports
+set_input_delay -min 0.25 -clock clk $request_ports
+
+# RESP follows the rise of READ through the word line, the bit line and the
+# read buffer, and holds until READ falls after the capturing edge.
+set_input_delay -max 25.0 -clock clk [get_ports {RESP[*]}]
+set_input_delay -min 0.25 -clock clk [get_ports {RESP[*]}]
+
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]
+
+# ------------------------------------------------------------------------------
+# outputs
+# ------------------------------------------------------------------------------
+set_output_delay -max 10.0 -clock clk [all_outputs]
+set_output_delay -min 0.0  -clock clk [all_outputs]
+set_load 0.02 [all_outputs]
