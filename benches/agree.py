@@ -19,8 +19,9 @@ from model import run_model
 PARAMETERS = ("delvto", "factuo", "w", "l")
 CELL_FIGURES = ["response_a_cell", "response_b_cell", "split_a_mv", "split_b_mv"]
 
-# The three minor roles take KW and KL of zero, since at tt their W and L
-# terms are 1.0 mV rms of MF and changed 3 of 400 responses over 200 samples.
+# The three minor roles take KW and KL of zero. On the drawn cell at tt their
+# W and L terms come to about 2.3 mV rms of MF against an MF sigma of about
+# 75 mV, near 1% of agreement (Design review, section 8).
 GEOMETRY = blockrun.ENABLED_ROLES
 
 # With CITAR_AGREE_THRESHOLD_ONLY=1 the model is given the drawn threshold

@@ -6,7 +6,9 @@
 * benches/agree.py runs this deck with the cell's netlist. It puts the lines
 * that print the drawn values of every model device in place of DRAWN_VALUES,
 * and the block run, which loads its own circuit, in place of BLOCK_RUN.
-.option method=gear reltol=1e-4
+* The 1 Tohm shunt holds the stack nodes and VG while they float, which
+* otherwise stopped a run with a time step too small (Design failures, section 4).
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * supply and line sources

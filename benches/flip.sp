@@ -5,7 +5,9 @@
 
 * benches/flip.py runs this deck with the cell's netlist, and puts the path of
 * one inverter NMOS, found by its nets, in place of PROBE_DEVICE.
-.option method=gear reltol=1e-4
+* The 1 Tohm shunt holds the stack nodes and VG while they float, which
+* otherwise stopped a run with a time step too small (Design failures, section 4).
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * supply and line sources

@@ -3,9 +3,8 @@
 * row.sp   One row, every block in transistors, sequencer in Icarus
 * ==============================================================================
 
-* The 1 Tohm shunt and a 2 ns maximum step left every column, test mode and
-* response unchanged against 0.5 ns without shunt, and so did 5 ns against 2 ns
-* (Design failures, sections 5 and 7).
+* The 1 Tohm shunt and the 2 ns maximum step left every column, test mode and
+* response unchanged against 0.5 ns without shunt (Design failures, section 5).
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -14,13 +13,9 @@
 * The supply ramps up from zero with every node at rest, because the operating
 * point of 16 cross-coupled cells fails to converge for some mismatch draws.
 VDD   vdd      0  PWL(0 0 20n {vdd})
-* The clock reaches only the sequencer in Icarus, so it is a digital source.
-* An analog clock through a bridge cut the time step at every edge and cost a
-* quarter of the run. The macro's pins keep their 500 ohm and 100 ps edges.
-VCLKCTL clock_control 0 1
-ACLK    clock_control clk_d clock_source
-.model clock_source d_osc(cntl_array=[0 2] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0
-+                         rise_delay=1p fall_delay=1p)
+VCLK  clk_src  0  PULSE(0 {vdd} 25n 100p 100p 24.9n 50n)
+RCLK  clk_src  clk  500
+XLCLK clk      0  cparasitic C=5f
 VRST  rst_src  0  PWL(0 0 110n 0 110.1n {vdd})
 RRST  rst_src  rst  500
 XLRST rst      0  cparasitic C=5f
@@ -33,7 +28,7 @@ XLRST rst      0  cparasitic C=5f
 +                         t_rise=100p t_fall=100p)
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/row_host.vvp"] delay=100p
 
-ATESTER [rst] [rst_d] half_in
+ATESTER [clk rst] [clk_d rst_d] half_in
 ARESP   [resp15 resp14 resp13 resp12 resp11 resp10 resp9 resp8 resp7 resp6 resp5 resp4 resp3 resp2 resp1 resp0]
 +       [resp_d15 resp_d14 resp_d13 resp_d12 resp_d11 resp_d10 resp_d9 resp_d8 resp_d7 resp_d6 resp_d5 resp_d4 resp_d3 resp_d2 resp_d1 resp_d0] half_in
 AHOST   [clk_d rst_d resp_d15 resp_d14 resp_d13 resp_d12 resp_d11 resp_d10 resp_d9 resp_d8 resp_d7 resp_d6 resp_d5 resp_d4 resp_d3 resp_d2 resp_d1 resp_d0]
@@ -114,7 +109,7 @@ XLRESP15 resp15  0 cparasitic C=20f
 set num_threads=1
 save v(xrow.xcell0.q) v(xrow.xcell0.qb) v(xrow.xcell1.q) v(xrow.xcell1.qb) v(xrow.xcell2.q) v(xrow.xcell2.qb) v(xrow.xcell3.q) v(xrow.xcell3.qb) v(xrow.xcell4.q) v(xrow.xcell4.qb) v(xrow.xcell5.q) v(xrow.xcell5.qb) v(xrow.xcell6.q) v(xrow.xcell6.qb) v(xrow.xcell7.q) v(xrow.xcell7.qb) v(xrow.xcell8.q) v(xrow.xcell8.qb) v(xrow.xcell9.q) v(xrow.xcell9.qb) v(xrow.xcell10.q) v(xrow.xcell10.qb) v(xrow.xcell11.q) v(xrow.xcell11.qb) v(xrow.xcell12.q) v(xrow.xcell12.qb) v(xrow.xcell13.q) v(xrow.xcell13.qb) v(xrow.xcell14.q) v(xrow.xcell14.qb) v(xrow.xcell15.q) v(xrow.xcell15.qb)
 save v(eval) v(vdd) i(vdd) v(done) v(pass) v(ra0) v(rb0) v(rc0) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3) v(ra4) v(rb4) v(rc4) v(ra5) v(rb5) v(rc5) v(ra6) v(rb6) v(rc6) v(ra7) v(rb7) v(rc7) v(ra8) v(rb8) v(rc8) v(ra9) v(rb9) v(rc9) v(ra10) v(rb10) v(rc10) v(ra11) v(rb11) v(rc11) v(ra12) v(rb12) v(rc12) v(ra13) v(rb13) v(rc13) v(ra14) v(rb14) v(rc14) v(ra15) v(rb15) v(rc15)
-tran 0.1n 1800n 0 5n uic
+tran 0.1n 1800n 0 2n uic
 
 let supply = vecmax(v(vdd))
 let half = supply/2

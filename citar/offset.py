@@ -152,6 +152,16 @@ def matching(capacitors):
     return between("pre", "q") - between("pre", "qb"), total("q") - total("qb"), total("q"), total("qb")
 
 
+def coupling_difference(capacitors, net):
+    """Coupling from net to Q less that from net to QB, in farad."""
+    def between(a, b):
+        return sum(value for one, two, value in capacitors if {one, two} == {a, b})
+
+    if not any(net in (one, two) for one, two, _ in capacitors):
+        raise ValueError(f"no capacitor touches {net}")
+    return between(net, "q") - between(net, "qb")
+
+
 # ------------------------------------------------------------------------------
 # decks
 # ------------------------------------------------------------------------------

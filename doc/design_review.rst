@@ -29,7 +29,7 @@ in CI now.
        every bench simulates the extracted netlist
      - cell, flip, offset, row and agree benches after the cell is drawn;
        the Q-detour fault
-     - no, the cell is not drawn yet (pending)
+     - yes
    * - The mismatch metric predicted the opposite bit (+28 mV on L0's
        inverter NMOS reads 1, MF said 0)
      - high
@@ -37,13 +37,13 @@ in CI now.
        cases fix the signs
      - rows ``sign_nmos`` and ``sign_pmos`` of the offset bench; the model's
        own tests
-     - transistor side yes, model not built (pending)
+     - yes
    * - Threshold sums alone cannot reach 90% agreement
      - high
      - The agree bench reads delvto, factuo, W and L of every device, and
        the model folds current factors into threshold shifts
      - agreement row, with one recorded run at factuo zero
-     - no, model not built (pending)
+     - yes (section 7)
    * - A disabled column carried charge into the next read
      - high
      - Switches placed next to the output
@@ -79,7 +79,7 @@ in CI now.
      - The HD row is taken over the pairs at least eight bits apart
      - ``far_pairs`` and ``predicted_hd`` in the challenge helpers and their
        tests
-     - helpers yes, model not built (pending)
+     - yes, row ``hd_model`` of the model bench
 
 2. Second review of the plan
 ----------------------------
@@ -141,8 +141,9 @@ below.
      - The sequencer testbench checks CEN in every phase, at reset and on
        every edge, and runs in the test suite. The planted logic fault and
        the model's CEN check come with the sequencer bench around the model
-     - ``tests/test_sequencer.py``; row ``logic_bench`` later
-     - testbench yes, sign-off row pending
+     - ``tests/test_sequencer.py``; row ``logic_bench`` and fault
+       ``read_with_eval``
+     - yes
    * - The energy target of 0.6 pJ per bit is broken by the extra line
        rises (estimate 0.73 pJ)
      - medium
@@ -231,8 +232,7 @@ way, by a second reviewer with the specification and the changed plan only.
 Before the cell was drawn and the model built, the plan's sections on
 budgets, the model and the layout were given with the specification to one
 reviewer who had no part in them. The reviewer worked cases by arithmetic and
-a linear Monte Carlo, and simulated no circuit. Cover that belongs to the
-model and the agree bench is not built yet and stays in the pending list.
+a linear Monte Carlo, and simulated no circuit.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +250,8 @@ model and the agree bench is not built yet and stays in the pending list.
        mismatch-free copies in its own deck, about 2 s a sample, measured
        with two samples first
      - bench CPU table of the README
-     - no, the agree bench is not built (pending)
+     - partly: the block run is one mismatch-free copy stepped by ``alter``
+       in the same deck, but a sample costs about 5.5 s, not 2 s
    * - The sign of the current-factor term was not pinned; with it flipped
        agreement fell to 82%
      - high
@@ -258,7 +259,7 @@ model and the agree bench is not built yet and stays in the pending list.
        cases on factuo and W
      - the model's tests and a transistor bench; one agree run with the
        factor terms left out
-     - no, the model is not built (pending)
+     - yes, with W and L changed as in section 7
    * - Cell faults stop being caught once the cell is drawn, because a
        schematic-only patch either fails LVS or leaves the extracted cell
        unchanged; challenge A sets both bits 3 and 11
@@ -266,8 +267,8 @@ model and the agree bench is not built yet and stays in the pending list.
      - A cell fault patches the schematic and the layout script alike. The
        agree bench reads B as well as A
      - fault ``precharge_buffer`` (schematic and layout, LVS matched in the
-       copy); fault 2 with the agree bench
-     - fault 1 yes; fault 2 no (pending)
+       copy); fault ``challenge_swap`` on the agree bench
+     - yes
    * - Inner nets and devices of the extracted cell cannot be found, since
        the netlist is flat and renumbered
      - high
@@ -290,8 +291,8 @@ model and the agree bench is not built yet and stays in the pending list.
      - Project rows on the model's HD at distances 2, 4 and 6 against
        arccos(1 - d/8)/pi within 0.03, and on A and B against the
        transistors
-     - a model test with a redraw-per-challenge model
-     - no, the model is not built (pending)
+     - a model test with a redraw-per-challenge model; row ``ab_distance``
+     - yes
 
 6. Review of the first circuit
 ------------------------------
@@ -341,3 +342,129 @@ with short runs of its own of the cell, flip, row and offset benches at tt.
      - The cell bench reads B again after T0
      - row ``history_test`` (every instance, every corner)
      - yes
+
+7. Findings while the model was built
+-------------------------------------
+
+The block runs of the model bench step W and L of every role as well as its
+threshold and current factor. They showed that the plan's equivalent
+threshold shift gets the geometry terms wrong for this kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - At minimum size a wider device is weaker, because W moves it mainly
+       through its threshold. A W step of the inverter NMOS acts like an
+       Id/gm of -224 to -436 mV across the corners, against +151 mV from its
+       factuo step, and L acts with a small coefficient of either sign. With
+       the plan's dW/W and dL/L terms the agree bench read 0.870 over 200
+       instances at tt, below the 0.90 limit
+     - high
+     - W and L enter through their own measured coefficients, V_eq = delvto
+       - (factuo - 1) * IdGm + KW * dW + KL * dL, with KW and KL from the
+       block runs of each role. The known-answer case becomes "a left
+       inverter NMOS 10 nm wider reads 1"
+     - row ``agreement`` (0.970 over the same 200 instances); the model's
+       known-answer tests; ``kw_`` and ``kl_`` figures of the model bench at
+       every corner
+     - yes
+   * - Threshold shifts alone read 0.8875 over the same 200 instances, the
+       run with the current-factor, W and L terms left out
+     - none
+     - recorded only
+     - ``CITAR_AGREE_THRESHOLD_ONLY=1`` run of the agree bench, outside CI
+     - recorded
+
+8. Review of the model, the logic and the lighter cell
+------------------------------------------------------
+
+The changes of this round (the model's W and L terms, the block runs, the
+model and agree benches, the lighter node tracks of the cell, the row-bench
+clock, the flip-bench stop, faults 2 and 4) were given with the
+specification and the plan to one reviewer who had no part in them. The
+reviewer read the changed files and ran, on one core, single-device W and L
+steps at tt, ss and ff, the cell bench at tt (2 instances), the agree bench
+at tt (80 instances), the model bench at tt, fault 2 on a copy (8 instances)
+and the PRE-coupling fault on a copy at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - The matching bench printed the same figures at every corner without
+       reading the corner's header, so signoff refused to judge
+       ``pre_coupling_match`` and ``node_match``, and the PRE-coupling budget
+       fault could never be caught
+     - high
+     - The matching bench declares that no corner bears on it
+     - rows ``pre_coupling_match``, ``node_match`` and fault
+       ``pre_coupling_budget`` in the cell's configuration
+     - yes
+   * - Pending rows for ``resolve`` and the PRE-coupling fault no longer
+       fail on the lighter cell (10.7 ns; offset 0.22 sigma at ff_hot), and
+       a pending row under which nothing fails fails itself
+     - medium
+     - Both rows removed from the pending list
+     - ``signoff run`` of both configurations
+     - yes
+   * - The agree bench costs 5.1 to 5.5 CPU s a sample, and with fault 2
+       about 2,050 s against 800 s, so CI needs about 15,500 CPU s against
+       9,000
+     - high
+     - None that keeps the bench whole. The block run is the same in every
+       sample, but benches share no results and nothing writes a cache, so
+       it is repeated. The total is recorded and the budget stays in the
+       pending list
+     - bench CPU table of the README
+     - no, listed in the pending list
+   * - The quoted model figures (agreement 0.970, WF 0.163, KW) were taken
+       on the cell before its node tracks were lightened. On the drawn cell
+       WF is 0.079, the pre-charge weight -0.59, and the W and L terms left
+       out for the minor roles come to about 2.3 mV rms of MF against an MF
+       sigma of about 75 mV (0.981 agreement over 80 instances)
+     - low
+     - Figures taken again from the CI run on the drawn cell, and the
+       model's default parameters set from its model bench at tt
+     - rows ``agreement`` and ``ab_distance``; the model bench
+     - yes
+   * - Under fault 2, B enables five inverters against three, so the block
+       run on the faulty copy reads a large offset and the model answers 0
+       everywhere, which matches the cell on B. The fault is caught through
+       A alone (about 0.75)
+     - low
+     - None. A defect that unbalances both challenges alike moves the '1'
+       ratio rows, which catch it
+     - fault ``challenge_swap``; rows ``ratio_a`` and ``ratio_b``
+     - yes
+   * - The lower IN track sits 0.35 um from VG, so Q-to-VG rose from 149 to
+       1,276 aF, the same on QB within 3 aF, while VG swings about 0.75 V in
+       the race and no row held the difference. The lighter node also
+       doubles the offset per attofarad, so the 10 aF PRE budget now stands
+       for about 0.047 sigma
+     - low
+     - Row ``vg_coupling_match`` holds VG-to-Q less VG-to-QB within 15 aF,
+       about the charge of the PRE budget. The PRE and node budgets stay,
+       since they still map to the 0.05 sigma target
+     - rows ``vg_coupling_match``, ``pre_coupling_match``, ``node_match``
+       and ``offset``
+     - yes
+
+Checked and clean by the same reviewer: the signs and units of the model
+equation, with ``alter`` of W and L giving the same current as the netlist
+value; the distance rows at every corner; the digital clock of the row bench
+(same edges as the analog clock, reaching only the sequencer); the flip
+bench's stop time, since every figure is read by 349 ns; and the symmetry of
+the new node tracks and their Metal3 ties. The digital clock and the 5 ns
+maximum step of the row bench were later taken out again, after one CI run
+stopped in the co-simulation at ff_hot (Design failures, section 7).

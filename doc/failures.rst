@@ -228,14 +228,13 @@ the same.
    * - line edges of 0.1 ns instead of 0.5 ns
      - -3%
      - not kept, no gain worth a change of stimulus
-   * - row bench, the clock into the sequencer made a digital source
-     - -17%
-     - kept: the analog clock through its bridge cut the step at every edge;
-       instances 1 and 2 read the same words, columns and test mode, and the
-       energy per bit moved by less than 0.1%
-   * - row bench, maximum step 5 ns instead of 2 ns
-     - a further -5%
-     - kept, with the same check
+   * - row bench, the clock into the sequencer made a digital source, and
+       a maximum step of 5 ns instead of 2 ns
+     - -22%
+     - not kept: instances 1 and 2 at tt read the same words, columns and
+       test mode, but in the CI run of commit c0876ae instance 2 at ff_hot
+       stopped when the analog solver stepped back 1.1 ps behind an event
+       already given to Icarus (time reversal in the co-simulation)
    * - flip bench, each condition stopped at 350 ns, before the READ phase
        of B, which no figure uses
      - -12% of the time simulated
@@ -247,5 +246,10 @@ the same.
 
 The earlier tolerance study (section 5) stands: the cell and flip benches
 keep their solver settings, and no read, sample or corner is dropped. The
+same CI run also stopped one flip-bench run (instance 111 at tt) with a time
+step too small just after PRE rose, the failure of section 4 on the lighter
+cell. The flip and agree benches now take the same 1 Tohm shunt as the cell
+bench, and the 120 flip instances rerun with it gave the same figures as
+before wherever both ran. The
 budget is therefore not met, and the measured total is recorded in the
 README with the CI run that made it.

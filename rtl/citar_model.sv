@@ -59,19 +59,19 @@ module citar_macro_model #(
     // Default model parameters
     // ==========================================================================
 
-    // Block runs of the extracted cell at tt (model bench), noise left out so
-    // that a read repeats. They set the array's own cells, and the runner
-    // replaces every one from its file.
-    real wf        = 0.1629;
-    real offset    = -2.231e-3;
+    // Block runs of the extracted cell at tt (model bench, CI run of commit
+    // c0876ae), noise left out so that a read repeats. They set the array's
+    // own cells, and the runner replaces every one from its file.
+    real wf        = 0.07900;
+    real offset    = 2.109e-3;
     real noise     = 0.0;
-    real unbalance = 0.1529;
+    real unbalance = 0.1565;
 
-    //                          inv_n     inv_p     sw_n      sw_p      dis_n      dis_p      pre
-    real weight [0:ROLES-1] = '{1.0,      1.0,      0.1339,   0.1708,   -0.01487,  -0.04498,  -0.07673};
-    real idgm   [0:ROLES-1] = '{0.1513,   0.09398,  0.2120,   0.1463,   0.08732,   0.06537,   0.2995};
-    real kw     [0:ROLES-1] = '{1.590e6,  2.488e6,  2.611e6,  1.489e6,  -3.391e6,  -2.603e6,  9.709e6};
-    real kl     [0:ROLES-1] = '{0.1352e6, 1.338e6,  0.8181e6, -0.7320e6, -2.766e6, -3.048e6,  9.483e6};
+    //                          inv_n     inv_p     sw_n      sw_p       dis_n      dis_p      pre
+    real weight [0:ROLES-1] = '{1.0,      1.0,      0.1669,   0.2492,    -0.02153,  -0.03228,  -0.5892};
+    real idgm   [0:ROLES-1] = '{0.1698,   0.08679,  0.2108,   0.1802,    0.06304,   0.03652,   0.2875};
+    real kw     [0:ROLES-1] = '{1.852e6,  2.664e6,  2.622e6,  -0.2005e6, -5.015e6,  -19.46e6,  6.511e6};
+    real kl     [0:ROLES-1] = '{0.3799e6, 1.495e6,  0.9331e6, -3.774e6,  -4.244e6,  -14.15e6,  6.686e6};
 
     // Drawn sizes (m), from which the runner takes dW and dL
     real width_nmos  = 0.15e-6;

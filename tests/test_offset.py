@@ -8,7 +8,8 @@ import shutil
 import pytest
 
 from citar.finder import Device
-from citar.offset import (Probe, cell_capacitors, factor_weights, inject, matching, offset_sigma, probes,
+from citar.offset import (Probe, cell_capacitors, coupling_difference, factor_weights, inject, matching,
+                          offset_sigma, probes,
                           side_columns, worst_ratio)
 from citar.spice import SimulationError, device_sigmas, kit_mismatch, parse_figures, run_deck
 
@@ -224,3 +225,12 @@ def test_inject_adds_current_inside_the_cell():
 def test_inject_without_cell_fails():
     with pytest.raises(ValueError, match="puf_cell"):
         inject(".subckt other A\n.ends\n")
+
+
+def test_vg_coupling_difference_in_both_orders():
+    netlist = ".subckt puf_cell Q QB VG\nC1 VG Q 30a\nC2 QB VG 10a\nC3 Q QB 1f\n.ends\n"
+    assert coupling_difference(cell_capacitors(netlist), "vg") == pytest.approx(20e-18)
+    swapped = netlist.replace("VG Q 30a", "VG QB 30a").replace("QB VG 10a", "Q VG 10a")
+    assert coupling_difference(cell_capacitors(swapped), "vg") == pytest.approx(-20e-18)
+    with pytest.raises(ValueError):
+        coupling_difference(cell_capacitors(netlist), "pre")
