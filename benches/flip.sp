@@ -47,8 +47,10 @@ while k lt conditions
   alterparam vdd = $&supply
   reset
   option temp = $&temperature
-  * ends before the READ phase of B, which no figure uses
-  tran 0.1n 350n 0 5n
+  * Ends before the READ phase of B, which no figure uses. With a 5 ns
+  * maximum step one instance was held balanced through EVALUATE at 1.08 V
+  * (Design failures, section 7).
+  tran 0.1n 350n 0 0.5n
 
   let half = supply/2
   meas tran q_a find v(xdut.q) at=149n

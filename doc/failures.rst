@@ -250,6 +250,13 @@ same CI run also stopped one flip-bench run (instance 111 at tt) with a time
 step too small just after PRE rose, the failure of section 4 on the lighter
 cell. The flip and agree benches now take the same 1 Tohm shunt as the cell
 bench, and the 120 flip instances rerun with it gave the same figures as
-before wherever both ran. The
+before wherever both ran. In the next CI run (commit c2596c3) instance 189 of the
+flip bench held Q and QB at 0.530 and 0.524 V through the whole EVALUATE
+phase of B at 1.08 V and 27 C, so ``flip_resolved`` read 0. The same deck
+with a maximum step of 0.5 ns resolved in the usual time and read B as at
+1.2 V. This is the hold of section 5, where the step grows at the balanced
+point, so the flip bench steps at 0.5 ns at most, as the cell bench's error
+control already does through EVALUATE. The bench costs more for it, and the
+figure is in the README. The
 budget is therefore not met, and the measured total is recorded in the
 README with the CI run that made it.
