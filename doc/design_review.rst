@@ -317,8 +317,10 @@ with short runs of its own of the cell, flip, row and offset benches at tt.
      - rows ``pre_coupling_match`` and ``node_match`` and ``offset`` of the
        cell's configuration; faults ``q_detour`` and ``pre_coupling_budget``
        (50 aF); fault ``pre_coupling`` on the offset row
-     - yes, except that 50 aF moves the extracted cell's offset by only 0.06
-       to 0.12 sigma, so ``pre_coupling`` is a listed miss (pending)
+     - yes. On the first drawing, with 18.6 fF on each node, 50 aF moved the
+       offset by only 0.06 to 0.12 sigma and ``pre_coupling`` was missed. On
+       the lighter node tracks its 46 aF give 0.22 sigma at ff_hot, and the
+       fault is caught
    * - The energy row left out the restore of the read, 23% low
        (0.287 against 0.374 pJ per bit at tt)
      - medium

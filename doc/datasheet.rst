@@ -1,0 +1,681 @@
+.. ==============================================================================
+.. datasheet.rst   CITAR macro datasheet
+.. ==============================================================================
+
+CITAR reconfigurable SRAM PUF macro
+===================================
+
+1. Description
+--------------
+
+CITAR is a challenge-response physical unclonable function for the
+authentication chip of a disposable ECG or glucose patch, drawn on IHP
+SG13G2. The macro holds 8 rows of 16 cells. A 16-bit challenge reconfigures
+every cell of the addressed row, and the row returns 16 response bits that
+come from device mismatch. The patch can answer its reader without a stored
+key, and a test mode lets a production tester prove every cell before any
+response is trusted.
+
+Each cell is a pair of cross-coupled arrays of eight challenge-gated
+inverters, with PMOS pre-charge of its nodes Q and QB and a footer gated by
+PRE. The timing is split. The cell is pre-charged, then configured while the
+footer cuts it off from VSS, then evaluated when PRE rises, and read one cycle
+later when its word line rises. Because the challenge has settled before the
+footer conducts, only mismatch decides the race. A challenge is balanced when
+CH[7:0] and CH[15:8] hold the same number of ones.
+
+The macro and the sequencer that runs it are shown below.
+
+::
+
+   CH[15:0], CEN -> chal_driver x16 -> CB[15:0] (whole array) -----------------+
+                                    -> CG[15:0] -> row_gate x8 -> C[r][15:0] --+
+   ROW[2:0], EVAL, READ -> row_decoder -> RSEL[7:0] ---^                       v
+                                       -> PRE_IN[7:0] -> pre_tree x8 -> PRE[r][15:0]
+                                       -> WL[7:0] -------------------> puf_cell 8 x 16
+                                       -> BLPRE_B (column pre-charge)       |
+                                                                  BL[15:0], BLB[15:0]
+   OE ------------------------------------------------> read_buffer x16 <---+
+                                                             |
+                                                        RESP[15:0] -> citar_seq
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Contents
+   * - puf_cell
+     - 16 inverter columns of five stacked minimum devices, 2 pre-charge
+       PMOS, 2 access NMOS and 4 dummy columns, 104 devices, drawn in Magic
+   * - chal_driver
+     - CG = CH and CEN to the row gates, CB = not CH and CEN across the array
+   * - row_gate
+     - C = CG and RSEL for the 16 cells of a row, so the true lines of
+       unselected rows stay low
+   * - pre_tree
+     - H-tree of buffers from one root to 16 PRE leaves, equal wire to each
+   * - row_decoder
+     - 3 to 8 decode, PRE and WL gated by EVAL and READ, column pre-charge
+   * - read_buffer
+     - bit-line pre-charge and tristate buffer from BL to RESP
+   * - citar_seq
+     - synthesisable four-phase sequencer with response capture and test mode
+
+2. Ports and timing
+-------------------
+
+The digital inputs are full-swing CMOS at VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - CH[15:0]
+     - in
+     - challenge. CH[7:0] enable the left inverters L0 to L7, CH[15:8] the
+       right inverters R0 to R7. Changes only while CEN is low
+   * - CEN
+     - in
+     - challenge enable, low in PRECHARGE
+   * - ROW[2:0]
+     - in
+     - row address. Changes only while CEN is low
+   * - EVAL
+     - in
+     - high in EVALUATE and READ, raises PRE of the addressed row
+   * - READ
+     - in
+     - high in READ, raises WL of the addressed row and releases the column
+       pre-charge
+   * - OE
+     - in
+     - enables the read buffers onto RESP
+   * - RESP[15:0]
+     - out, tristate
+     - response of the addressed row. Bit j is 1 when Q of column j is high
+
+One read takes four cycles of the 20 MHz clock, one phase a cycle. The
+sequencer changes CEN, EVAL, READ and OE on the rising clock edge, and CH and
+ROW on the falling edge in the middle of PRECHARGE, when CEN has already
+fallen, so no true line pulses when the challenge or the row changes. RESP is
+captured on the edge that ends READ. One read is drawn below.
+
+::
+
+                 PRECHARGE   CONFIGURE   EVALUATE    READ        PRECHARGE
+                 0 ns        50 ns       100 ns      150 ns      200 ns
+   CLK           /-----\_____/-----\_____/-----\_____/-----\_____/-----\_____
+   CEN           ____________/-----------------------------------\___________
+   CH, ROW       ======X=========================================================
+   EVAL          ________________________/-----------------------\___________
+   READ          ____________________________________/-----------\___________
+   OE            ____________________________________/-----------\___________
+   RESP          zzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzz<== valid ==>zzzzzzzzzzz
+   PRE (row)     ________________________/-----------------------\___________
+   WL (row)      ____________________________________/-----------\___________
+
+One read of B on the extracted cell at tt, mismatch instance 1, is plotted
+below from the waveform bench (``make plots``). PRE rises 100 ns after the
+PRECHARGE edge, Q and QB split within about a nanosecond, and the low bit line
+falls once WL rises.
+
+.. image:: read_waveform.png
+   :width: 600
+
+Test mode reads T1 = 0xFF01 and then T0 = 0x01FF on the addressed row. T1
+enables eight right inverters against one left, so every column must read 1,
+and T0 the mirror, so every column must read 0.
+
+3. Operating conditions and corners
+-----------------------------------
+
+The macro is specified over the following conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Clock, one phase a cycle
+     -
+     - 20
+     -
+     - MHz
+   * - Response time, four phases
+     -
+     - 200
+     -
+     - ns
+
+Every figure is judged at the five corners below, with the kit's corner
+models and, where a row samples instances, fixed-seed mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08
+     - -20
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32
+     - 85
+     - bcs
+   * - sf
+     - sf
+     - 1.20
+     - 27
+     - typical
+   * - fs
+     - fs
+     - 1.20
+     - 27
+     - typical
+
+The shortest bench of each block was also run at ten crossings of the ranges
+that these corners leave out, outside CI, and every block worked at every
+crossing. The runs are kept in the document Crossings of the supply and
+temperature ranges, on the cell as it was drawn before its node tracks were
+lightened.
+
+4. Electrical characteristics
+-----------------------------
+
+Every figure below comes from the CI run of commit c2596c3 on 2026-12-23
+(``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
+the IHP SG13G2 kit), unless a row names another run. The source column says
+whether a figure comes from the extracted cell (the drawn puf_cell, extracted
+with every coupling capacitance, inside periphery simulated from its SPICE
+netlists), from the real-number model, or from the logic. A sampled figure
+is the mean or the worst over fixed-seed mismatch instances, as the
+condition says. The limits are the specification's unless the row is marked
+as the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 10 14 12 12
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Figure (worst)
+     - Corner
+     - Source
+   * - '1' ratio, challenge A
+     - 200 instances a corner
+     - 0.40 to 0.60
+     - 0.575
+     - ss_cold, sf
+     - extracted
+   * - '1' ratio, challenge B
+     - 200 instances a corner
+     - 0.40 to 0.60
+     - 0.540
+     - ss_cold
+     - extracted
+   * - '1' ratio, stretch band
+     - A and B, 200 instances
+     - 0.45 to 0.55
+     - A 0.575 (missed), B 0.540
+     - 
+     - extracted
+   * - Test challenge T1 reads 1, T0 reads 0
+     - 200 instances a corner
+     - every instance
+     - 1000 of 1000
+     - all
+     - extracted
+   * - Systematic offset over mismatch offset sigma
+     - mismatch off, worse of A and B
+     - at most 0.2
+     - 0.032
+     - ff_hot
+     - extracted
+   * - Responses that flip over supply and temperature
+     - 1.2 V and 27 C against 1.08 to 1.32 V and -20 to 85 C, 200 instances
+       (flip bench alone, commit 678d21a)
+     - at most 0.10
+     - 0.045
+     - tt
+     - extracted
+   * - Columns that return their resolved state, whole row at 20 MHz
+     - sequencer acting, 2 instances
+     - 16
+     - 16 in all 10 runs
+     - all
+     - extracted cell, periphery schematic
+   * - Test mode reads its pattern, whole row
+     - 2 instances
+     - pass
+     - pass in all 10 runs
+     - all
+     - extracted cell, periphery schematic
+   * - Energy per response bit, array and drivers
+     - B read, from its PRECHARGE edge to the next read's
+     - at most 1.0 pJ
+     - 0.454 pJ
+     - tt
+     - extracted cell, periphery schematic
+   * - Mean HD between responses to 64 balanced challenges
+     - 1,000 model cells, pairs at least 8 bits apart
+     - 0.40 to 0.60
+     - 0.511 to 0.513
+     - all
+     - model
+   * - Model against transistors
+     - responses to A and B, 200 instances
+     - at least 0.90
+     - 0.975
+     - tt
+     - model and extracted
+   * - Model intra-HD, stretch
+     - 10 noisy reads against the noise-free one
+     - below 0.03
+     - 0.069 (missed)
+     - ff_hot
+     - model, noise estimated
+   * - Sequencer testbench around the model
+     - failed checks of 895
+     - 0
+     - 0
+     - 
+     - logic
+   * - Outputs unknown after reset
+     - Icarus, 8 cycles after release
+     - 0
+     - 0
+     - 
+     - logic
+   * - Setup and hold slack of the routed sequencer
+     - slow and fast Liberty, 5% derate
+     - at least 0
+     - 13.17 ns, 0.092 ns
+     - 
+     - logic
+   * - Routing violations of the sequencer
+     - after detailed routing
+     - 0
+     - 0
+     - 
+     - logic
+
+The project's own rows hold the following, on the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 14 14
+
+   * - Parameter
+     - Limit
+     - Figure (worst)
+     - Corner
+     - Source
+   * - B read after A, after reads of other rows, after test mode, equals B
+       from a clean start
+     - every instance
+     - 1000 of 1000 each
+     - all
+     - extracted
+   * - Bit-line value equals Q before WL, every read
+     - every instance
+     - 1000 of 1000
+     - all
+     - extracted
+   * - Rise of the low node when WL opens
+     - at most 150 mV
+     - 119.1 mV
+     - ff_hot
+     - extracted
+   * - PRE at 50% to Q and QB split by 0.8 VDD, worst of nine reads
+     - at most 20 ns
+     - 10.7 ns
+     - ss_cold
+     - extracted
+   * - VG over VDD in EVALUATE, every branch on
+     - at most 0.10
+     - 0.011
+     - ss_cold
+     - extracted
+   * - Left inverter NMOS, PMOS 30 mV high reads 1, 0
+     - 1, 0
+     - 1, 0
+     - all
+     - extracted
+   * - Flip bench resolved, mismatch kept over its nine conditions (flip
+       bench alone, commit 678d21a)
+     - every instance
+     - 200 of 200
+     - tt
+     - extracted
+   * - Temperature reaches the devices (common-mode fall, -20 against 85 C)
+     - at least 1 ps
+     - 3.9 ps
+     - tt
+     - extracted
+   * - Model HD at challenge distance 2, 4, 6 against arccos(1 - d/8)/pi
+     - within 0.03
+     - 0.234, 0.341, 0.431
+     - tt
+     - model
+   * - HD of A and B, model less transistors
+     - within 0.08
+     - +0.01
+     - tt
+     - model and extracted
+   * - PRE-to-Q less PRE-to-QB, VG-to-Q less VG-to-QB, Q less QB
+     - 10 aF, 15 aF, 40 aF
+     - -0.8 aF, 3.0 aF, -4.3 aF
+     - 
+     - extracted
+
+The offset bench bisects a differential current into Q and QB until the
+decision flips, with mismatch off, and weights the sensitivity of every
+device that it finds by its nets by the kit's mismatch. Its trip currents and
+sigmas are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - trip current A, B (nA)
+     - 15.6, -26.6
+     - 10.1, -8.2
+     - 21.7, -44.3
+     - 15.6, -25.9
+     - 16.8, -29.0
+   * - mismatch offset sigma (nA)
+     - 1,149
+     - 818
+     - 1,370
+     - 1,105
+     - 1,180
+   * - offset over sigma, worse of A and B
+     - 0.023
+     - 0.012
+     - 0.032
+     - 0.023
+     - 0.025
+
+The '1' ratio of each corner is plotted below against the band in which 95%
+of unbiased sets of 200 instances would fall (0.43 to 0.57). The same 200
+instances are used at every corner, so the ratios move together. A sits
+above one half at every corner by about two sampling sigmas, while the offset
+bench places the systematic part near 0.01 of the mismatch sigma, and the
+model's '1' ratio over 1,000 cells is 0.51 to 0.52.
+
+.. image:: ratio_by_corner.png
+   :width: 600
+
+The ratios of each corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - challenge A
+     - 0.570
+     - 0.575
+     - 0.565
+     - 0.575
+     - 0.570
+   * - challenge B
+     - 0.530
+     - 0.540
+     - 0.525
+     - 0.535
+     - 0.530
+
+5. Test mode, energy and area
+-----------------------------
+
+Test mode reads T1 and then T0 on the addressed row. In every one of the
+1,000 cell-bench instances T1 read 1 and T0 read 0, and a read of B after
+test mode equalled B from a clean start, so the eight-against-one reads leave
+no charge behind. The whole row read sixteen 1s and then sixteen 0s in all
+ten row-bench runs. Test mode cannot show a stuck true line of one row's row
+gate, which would need per-row test challenges of two against one (section 9).
+
+Energy is integrated over a whole read, from its PRECHARGE edge to the next
+read's, for the array, its drivers, the decoder, the PRE tree and the read
+buffers of one row. The B read changes 8 challenge bits, and the 0x0101 read
+raises 14 complement lines. The specification sets energy at tt, and the
+other corners are listed for information (pJ per response bit, instances 1
+and 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - B read
+     - 0.453, 0.454
+     - 0.375, 0.374
+     - 0.583, 0.581
+     - 0.454, 0.454
+     - 0.454, 0.454
+   * - 0x0101 read
+     - 0.544, 0.540
+     - 0.456, 0.451
+     - 0.681, 0.672
+     - 0.545, 0.540
+     - 0.544, 0.540
+
+The drawn cell measures 27.0 by 7.2 um, 194.4 um2, with 104 devices including
+four dummy columns. The array of 8 by 16 cells is therefore about 0.025 mm2
+before the drivers.
+
+6. Layout
+---------
+
+The cell is drawn by one Magic script. The strips run from two dummies over
+L7 to L0, a centre strip with the pre-charge and access devices and the PRE
+entry, R0 to R7 and two more dummies, each Ri the mirror image of Li. Q and
+QB leave each column on the OUT track and swap tracks at the centre line, so
+each node has the same length, vias and neighbours on both halves. The inverter
+gates take no Metal1 wire along the strip. The PMOS gates sit on the upper IN
+track and the NMOS gates on the lower one, tied on Metal3 past the last strip
+at each end, which keeps Q-to-QB coupling at 0.88 fF and each node at 10.2 fF
+in the extraction. PRE comes down the centre line on Metal5, and the challenge
+lines run over their strips on Metal3.
+
+.. image:: puf_cell_layout.png
+   :width: 700
+
+The layout is clean in the kit's KLayout DRC deck and matches its schematic
+in Magic and Netgen (104 devices, 38 ports).
+
+7. Noise estimate
+-----------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the evaluation noise is an estimate. The mismatch-free cell is
+held at its balanced point with the footer on, .noise integrates the noise
+of Q - QB from 1 MHz up to 1/(2T), where T runs from the PRE edge to the time
+at which the block run reads the decision, and a known current into Q refers
+it to volts of MF. The estimate and what it gives in the model are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - noise-equivalent offset, estimate (mV of MF)
+     - 7.4
+     - 1.7
+     - 11.3
+     - 7.3
+     - 7.6
+   * - MF sigma over model cells (mV)
+     - 55.1
+     - 62.4
+     - 51.6
+     - 53.7
+     - 55.9
+   * - model intra-HD, 10 noisy reads
+     - 0.043
+     - 0.009
+     - 0.069
+     - 0.043
+     - 0.043
+
+The stretch row of 3% intra-HD is therefore not met by this estimate at four
+of the five corners. A reader that repeats a read and takes the majority, or
+helper data, would be needed to bring it down, which is later work.
+
+8. Modelling
+------------
+
+The real-number model (rtl/citar_model.sv) computes, for each challenge, the
+mismatch metric MF = WF dP - (1 - WF) dN, where dP and dN are the weighted
+threshold shifts of the enabled right devices less the enabled left ones, and
+reads 1 when MF plus the systematic offset and a noise sample is positive.
+Every device enters as V_eq = delvto - (factuo - 1) IdGm + KW dW + KL dL.
+At minimum size a wider device is weaker in this kit, because W moves it
+mainly through its threshold, so W and L take their own coefficients (Design
+review, section 7). WF, the role weights, IdGm, KW, KL, the offset, the
+unbalance term and the noise estimate come from block runs of a
+mismatch-free copy of the extracted cell at the same corner. The main
+parameters at tt are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+   * - WF (PMOS share)
+     - 0.079
+   * - weight of the switch NMOS, switch PMOS, against the inverter devices
+     - 0.167, 0.249
+   * - weight of the pre-charge PMOS
+     - -0.589
+   * - IdGm of the inverter NMOS, PMOS
+     - 170 mV, 87 mV
+   * - KW of the inverter NMOS, PMOS
+     - 1.85 mV/nm, 2.66 mV/nm
+   * - systematic offset, unbalance per column
+     - 2.1 mV, 157 mV
+
+The histogram below gives the HD of each pair of the 64 challenges (two
+enabled inverters a side) that differ in at least 8 bits, over 1,000 model
+cells at tt, and the mean HD at each challenge distance against
+arccos(1 - d/8)/pi.
+
+.. image:: model_hd.png
+   :width: 700
+
+The response is a linear threshold function of the challenge bits, since
+each bit enables or disables one column whose contribution to MF is fixed
+for a given cell. A logistic regression on the 16 challenge bits therefore
+learns it. doc/model_attack.py runs the model at tt over 100 cells and 3,000
+random balanced challenges of every weight, trains on growing sets and tests
+on 1,000 held-out challenges. With the parameters of the model bench of the
+run above it gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Training pairs
+     - 10
+     - 50
+     - 100
+     - 200
+     - 500
+     - 2000
+   * - Responses predicted
+     - 0.724
+     - 0.882
+     - 0.935
+     - 0.968
+     - 0.987
+     - 0.996
+
+About 200 challenge-response pairs a cell are enough to predict 95% of its
+responses. A reader must therefore never expose more than a few tens of
+pairs of a cell, or the responses must be used only behind the on-chip key
+extractor that is planned as later work.
+
+9. Known limits
+---------------
+
+The following are not met or not built, each kept in the pending list that
+CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Status
+   * - Bench CPU time
+     - about 17,500 s of CPU and 48 minutes of wall time a CI run on 8 cores, against 9,000 s and 30 minutes (README, section 5.1)
+   * - Model intra-HD (stretch)
+     - 0.069 at ff_hot and 0.043 at tt against 0.03, from the noise estimate
+   * - '1' ratio within 45 to 55% (stretch)
+     - A reads 0.565 to 0.575, B meets it
+   * - Per-row test challenges
+     - test mode cannot find a stuck true line of one row's gate; two
+       against one challenges for each row are not built
+
+The crossings of the ranges were run on the cell as drawn before its node
+tracks were lightened, and are not repeated here.
+
+10. Stability and start-up
+--------------------------
+
+The macro holds no feedback amplifier and no self-biased block, so no
+stability or start-up figure applies. The cell is a clocked latch that is
+pre-charged in every read, and the row bench starts from zero supply with
+every node at rest.

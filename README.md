@@ -32,6 +32,7 @@ The macro and the sequencer that runs it are shown below.
 | row_load | spice/row_load.spice | the 7 unselected rows as kit devices on the bit and challenge lines |
 | citar_row | spice/citar_row.spice | row 0 with every block above, for the row bench |
 | citar_seq | rtl/citar_seq.sv | four-phase sequencer, response capture and test mode |
+| citar_macro_model | rtl/citar_model.sv | real-number model of the cell and the 8 by 16 macro, on MF = WF dP - (1 - WF) dN |
 
 The periphery netlists are built from a few small gate subcircuits, each in its own file in spice/ (inverter, nand2, nand3, and2, decoder_row, pre_branch, wire, column_load).
 
@@ -99,7 +100,7 @@ The shortest bench of each block was also run once at the crossings of the range
 
 ## 4. Layout
 
-The cell is drawn by one Magic script, cells/puf_cell/puf_cell.tcl, which `make` runs into build/layout/puf_cell.gds. The strips run from two dummies over L7 to L0, a centre strip with the pre-charge and access devices, R0 to R7 and two more dummies, each Ri the mirror image of Li. Q and QB swap tracks at the centre line, VG is one shared track, and PRE comes down the centre line on Metal5. The challenge lines run over their strips on Metal3.
+The cell is drawn by one Magic script, cells/puf_cell/puf_cell.tcl, which `make` runs into build/layout/puf_cell.gds. The strips run from two dummies over L7 to L0, a centre strip with the pre-charge and access devices, R0 to R7 and two more dummies, each Ri the mirror image of Li. Q and QB swap tracks at the centre line, VG is one shared track, and PRE comes down the centre line on Metal5. The inverter gates take no Metal1 wire along the strip: the PMOS gates sit on an upper IN track and the NMOS gates on a lower one, tied on Metal3 past the last strip at each end. The challenge lines run over their strips on Metal3.
 
 ![puf_cell layout](doc/puf_cell_layout.png)
 
@@ -108,109 +109,57 @@ The drawn cell gives the following figures, all from its extraction (capacitance
 | figure | value | budget |
 |---|---|---|
 | cell area | 194.4 um2 | about 220 um2 |
-| PRE-to-Q less PRE-to-QB coupling | -2.3 aF | within 10 aF |
-| capacitance of Q less that of QB | -17.2 aF | within 40 aF |
-| capacitance of Q, of QB | 18.58 fF, 18.60 fF | |
+| PRE-to-Q less PRE-to-QB coupling | -0.8 aF | within 10 aF |
+| VG-to-Q less VG-to-QB coupling | 3.0 aF | within 15 aF |
+| capacitance of Q less that of QB | -4.3 aF | within 40 aF |
+| capacitance of Q, of QB; Q to QB | 10.19 fF, 10.19 fF; 0.88 fF | |
 | DRC (KLayout deck of the kit), LVS (Magic, Netgen) | no violation, 104 devices and 38 ports match | |
 
-The two budgets hold the systematic offset near 0.05 of its mismatch sigma. A mirror copy of the PRE via stack sits between the two cross links, because the stack at the pre-charge gates lies nearer the QB link than the Q link and put 28 aF more on QB without it.
+The first drawing ran the two node tracks side by side and each input gate wire beside its column's output stack, which put 18.6 fF on each node, 7.7 fF of it from Q to QB, and slowed a one-branch read at ss_cold to 24 ns (Design failures, section 6).
 
 ## 5. Results
 
-The figures of signoff/citar.toml below come from a run of `.ci/run` on a clean clone of commit 5bee734, on 2026-12-23 (signoff 1.6c, ngspice 45, ihp-sg13g2), with an empty HOME. In that run the cell is the extracted layout in every bench, while the periphery (drivers, decoder, PRE tree, read buffers, row load) is simulated from its SPICE netlists, which signoff labels "schematic". Its spec check ended OPEN with every row that was measured met except `resolve` (section 5.3). Its fault run crashed, because the device finder then asked the pre-charge PMOS of QB for a gate on PRE, which the fault moves. The finder now finds that device by its drain and source alone, and the fault runs of section 5.2 were made on the tree of the commit that mended it, the fault of citar.toml by `signoff sim signoff/citar.toml offset` at the five corners on a patched copy. The figures of signoff/puf_cell.toml, which ended SIGNOFF OPEN with DRC, LVS, extraction, the offset row and two of its three faults passed, come from `signoff run signoff/puf_cell.toml` on that tree.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit c2596c3 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), where the cell is the extracted layout in every bench and the periphery is simulated from its SPICE netlists. That run ended SIGNOFF FAIL on one project row, `flip_resolved`, because one flip-bench instance was held balanced by a 5 ns time step (Design failures, section 7). The flip bench now steps at 0.5 ns, and its figures below come from `signoff sim signoff/citar.toml flip --corner tt --samples 200` on commit 678d21a (flips 0.045, every instance resolved, a temperature effect of 3.9 ps at the least). signoff/puf_cell.toml did not run in that CI run, since CI stops at the first failed configuration, and its figures come from `signoff run signoff/puf_cell.toml` on the same clone.
 
-### 5.1 Rows of the specification
+| row | limit | figure (worst) | corner | source |
+|---|---|---|---|---|
+| ratio_a, ratio_b | 0.40 to 0.60 | 0.575, 0.540 | ss_cold | extracted |
+| ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | extracted |
+| test_one, test_zero | every instance | 1000 of 1000 | all | extracted |
+| offset (both configurations) | at most 0.2 | 0.032 | ff_hot | extracted |
+| flips | at most 0.10 | 0.045 | tt | extracted |
+| function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | extracted cell, periphery schematic |
+| energy | at most 1.0 pJ per bit | 0.454 pJ | tt | extracted cell, periphery schematic |
+| hd_model | 0.40 to 0.60 | 0.511 to 0.513 | all | model |
+| agreement | at least 0.90 | 0.975 | tt | model and extracted |
+| intra_hd_model (stretch) | below 0.03 | 0.069 missed | ff_hot | model, noise estimate |
+| logic_bench, logic_reset | 0 | 0, 0 | | logic |
+| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.17 ns, 0.092 ns, 0 | slow, fast | logic |
 
-| row | bench | limit | figure (worst) | where | netlist | status |
-|---|---|---|---|---|---|---|
-| ratio_a | cell, 200 instances | 0.40 to 0.60 | 0.565 | ss_cold | extracted cell | met |
-| ratio_b | cell, 200 instances | 0.40 to 0.60 | 0.515 | ss_cold, sf | extracted cell | met |
-| ratio_a_tight (stretch) | cell | 0.45 to 0.55 | 0.565 | ss_cold (0.55 to 0.565 at all five) | extracted cell | missed, gates nothing |
-| ratio_b_tight (stretch) | cell | 0.45 to 0.55 | 0.515 | ss_cold | extracted cell | met |
-| test_one | cell | 1 in every instance | 1 in 1000 of 1000 | all corners | extracted cell | met |
-| test_zero | cell | 0 in every instance | 0 in 1000 of 1000 | all corners | extracted cell | met |
-| offset (citar.toml and puf_cell.toml) | offset, mismatch off | at most 0.2 | 0.040 | ff_hot | extracted cell | met |
-| flips | flip, 200 instances | at most 0.10 | 0.0525 | tt | extracted cell | met |
-| function_tt | row, 2 instances | 16 columns | 16 | tt | extracted cell, periphery schematic | met |
-| function | row, 2 instances | 16 columns | 16 in all 10 runs | all corners | extracted cell, periphery schematic | met |
-| test_mode | row | 1 | 1 in all 10 runs | all corners | extracted cell, periphery schematic | met |
-| energy | row | at most 1.0 pJ per bit | 0.477 pJ | tt, instance 2 | extracted cell, periphery schematic | met |
-| hd_model, agreement, intra_hd_model | model, agree | | not measured | | | pending |
-| logic_bench, logic_reset | sequencer bench | | not measured | | | pending |
-| flow_setup, flow_hold, flow_route | flow | | not measured | | | pending |
-
-The offset bench bisects the trip current of each challenge and weights the sensitivity of every enabled device, found by its nets, by the kit's mismatch. The systematic offset of the extracted cell is 0.010 to 0.040 of its mismatch sigma (862 nA at ss_cold to 1,579 nA at ff_hot), inside the 0.05 design target. The '1' ratio of A sits at 0.55 to 0.565 at every corner for the same 200 instances, which is 1.4 to 1.9 sampling sigmas (0.035) above one half, while the offset bench would place it near 0.51.
-
-### 5.2 The project's own rows and the faults
-
-| row | bench | limit | figure (worst) | where | status |
-|---|---|---|---|---|---|
-| history (B after A equals B clean) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
-| history_rows (B after two reads of other rows) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
-| history_test (B after T1 and T0 equals B clean) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
-| read_ok (bit line value equals Q before WL, every read) | cell | 1 | 1 in 1000 of 1000 | all corners | met |
-| low_node (rise of the low node when WL opens) | cell | at most 150 mV | 114.2 mV | ff_hot, instance 38 | met |
-| resolve (PRE at 50% to a split of 0.8 VDD) | cell | at most 20 ns | 24.0 ns | ss_cold, instance 109, read 0x0101 | missed, pending |
-| sign_nmos, sign_pmos (left NMOS or PMOS 30 mV high) | offset | 1, 0 | 1, 0 | all corners | met |
-| footer (VG over VDD, 0xFFFF) | offset | at most 0.1 | 0.012 | ss_cold | met |
-| flip_resolved, flip_mismatch_kept | flip | 1 | 1 in 200 of 200 | tt | met |
-| flip_temperature | flip | at least 1 ps | 4.1 ps | tt | met |
-| pre_coupling_match (puf_cell.toml) | offset | within 10 aF | -2.3 aF | every corner | met |
-| node_match (puf_cell.toml) | offset | within 40 aF | -17.2 aF | every corner | met |
+Every other project row was met in the same run, among them `resolve` at 10.7 ns (ss_cold, limit 20 ns) on the lighter node tracks, `low_node` at 119.1 mV, the model's HD at distances 2, 4 and 6 within 0.01 of arccos(1 - d/8)/pi, and `ab_distance` at +0.01.
 
 The planted faults and what they did are listed below.
 
-| fault | patch | must fail | result |
+| fault | configuration | must fail | result |
 |---|---|---|---|
-| precharge_buffer (citar.toml) | the right pre-charge PMOS takes PRE through an extra buffer pair, in the schematic and the layout script alike (LVS matches 108 devices in the copy) | offset | caught at all five corners: trip current 1.5 to 6.5 uA against a clean mismatch sigma of 0.86 to 1.58 uA. The printed ratio (1.5 to 188) overstates it, because the sensitivity readings leave their linear range in so unbalanced a cell |
-| q_detour (puf_cell.toml) | the Q cross wire takes a Metal4 detour, 0.85 fF more on Q (19.43 against 18.58 fF) and 37 aF more PRE-to-Q | offset | caught at all five corners, 0.28 to 0.72 |
-| pre_coupling (puf_cell.toml) | a PRE stub beside the Q node wire, 50.2 aF more PRE-to-Q | offset | not caught, 0.06 to 0.12 at the five corners; listed in the pending list |
-| pre_coupling_budget (puf_cell.toml) | the same patch | pre_coupling_match | caught, 50.2 aF against 10 aF |
+| precharge_buffer: the right pre-charge PMOS takes PRE through a buffer pair, schematic and layout | citar | offset | caught, 44 to 120 at the five corners |
+| challenge_swap: bits 3 and 11 swapped inside the cell, schematic and layout | citar | agreement | caught, 0.7125 |
+| read_with_eval: the sequencer raises READ together with EVAL | citar | logic_bench | caught, 79 failed checks |
+| q_detour: the Q wire takes a Metal4 detour, 0.72 fF more on Q | puf_cell | offset | caught, 0.51 to 1.00 |
+| pre_coupling: a PRE stub beside the Q wire, 46 aF more PRE-to-Q | puf_cell | offset | caught at ff_hot only, 0.219 (0.15 to 0.22 at the five corners) |
+| pre_coupling_budget: the same patch | puf_cell | pre_coupling_match | caught, 46.3 aF |
 
-Mean '1' ratio of the cell bench at each corner (200 instances each, extracted cell):
+signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (0.032 worst), `pre_coupling_match` (-0.8 aF), `vg_coupling_match` (3.0 aF), `node_match` (-4.3 aF) and its three faults.
 
-| corner | tt | ss_cold | ff_hot | sf | fs |
-|---|---|---|---|---|---|
-| challenge A | 0.560 | 0.565 | 0.550 | 0.555 | 0.560 |
-| challenge B | 0.510 | 0.515 | 0.510 | 0.515 | 0.500 |
+### 5.1 Bench CPU time
 
-Energy of the row bench in pJ per response bit, each integrated from a read's PRECHARGE edge to the next read's, instances 1 and 2. The B read changes 8 challenge bits, and the 0x0101 read raises 14 complement lines. The specification sets energy at tt, and the other corners are printed for information.
-
-| corner | tt | ss_cold | ff_hot | sf | fs |
-|---|---|---|---|---|---|
-| B read | 0.474, 0.477 | 0.388, 0.389 | 0.615, 0.620 | 0.475, 0.477 | 0.474, 0.477 |
-| 0x0101 read | 0.564, 0.564 | 0.470, 0.467 | 0.712, 0.706 | 0.565, 0.564 | 0.564, 0.564 |
-
-The responses captured by the sequencer at tt were 0xE78E, 0x6D06 and 0xE388 for A, B and 0x0101 in instance 1, and 0xBD59, 0xD849 and 0x9D69 in instance 2.
-
-### 5.3 Not built or not met
-
-signoff/pending lists each item with its reason, and CI prints it. Not met:
-- `resolve` reaches 24.0 ns at ss_cold in the one-branch read on the extracted cell (Design failures, section 6).
-- The fault `pre_coupling` (50 aF of PRE-to-Q coupling) moves the offset of the extracted cell by 0.06 to 0.12 sigma and does not fail the offset row. The same patch fails `pre_coupling_match`.
-- The bench CPU budget of 7,000 s (section 5.4).
-
-Not built yet: the real-number model and its model bench, the agree bench, the noise estimate, the sequencer bench around the model and its reset test, the OpenROAD flow of the sequencer, faults 2 and 4, the datasheet, and per-row test challenges that find a stuck true line.
-
-### 5.4 Bench CPU time
-
-Each bench run is one single-threaded ngspice process, and signoff ran 8 of them at once on the 8 processors of the CI machine. The times are the sums of each run's time, taken from its deck and log files of the CI run named above. The puf_cell configuration did not run there, and its offset runs (25 with the three layout faults) took about 60 s each in a separate run.
-
-| bench | runs | CPU time |
-|---|---|---|
-| cell | 1000 (200 at each of 5 corners) | 5,945 s |
-| row | 10 (2 at each of 5 corners) | 4,257 s |
-| flip | 200 (tt, 9 conditions each) | 2,794 s |
-| offset | 5 (one at each corner) | 285 s |
-| all of citar.toml | | 13,282 s; the spec check took 1,966 s of wall time |
-
-With the offset runs of puf_cell.toml and of the faults the total is about 15,000 s, twice the 7,000 s budget. Looser solver settings changed responses (Design failures, section 5), and no sample, corner or read is dropped, so the budget is listed as not met.
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The CI run of commit c2596c3 took 14,711 s of CPU (user and system, from `/usr/bin/time` around `.ci/run`) and 40 minutes of wall time for the build, the tests, signoff/citar.toml and its three faults. signoff/puf_cell.toml with its faults took 946 s more, in 4 minutes 50 seconds. The flip bench at its 0.5 ns step took about 3,900 s summed over its 200 runs (each run's time from its files, six at once on a loaded machine), against 2,080 s in the CI run, so a whole CI run now takes about 17,500 CPU s and 48 minutes. The design budget of 9,000 CPU s and 30 minutes is therefore not met. Design failures, section 7, records what was tried: the solver tolerances time the race and stay, and no read, sample or corner is dropped. The agree bench repeats its block run in each of its 200 samples, and again under fault 2, because benches share no results.
 
 ## 6. Use
 
 The project needs the `signoff` command, which is installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
 
-The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Verilator and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and pytest runs the measurements and tests. The layout picture is drawn with the klayout module of `$PYTHON_EXE`.
+The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Verilator, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and pytest runs the measurements and tests. The layout picture is drawn with the klayout module of `$PYTHON_EXE`, and the other plots with matplotlib, which `make plots` installs.
 
 `make` builds the cell's netlist from its schematic, its layout from the Magic script and the sequencer for the row bench. Run the whole row at typical, with the sequencer acting, and print the captured responses to A, B and 0x0101 of both instances:
 
@@ -218,7 +167,7 @@ The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
 make row
 ```
 
-It takes about 6 minutes and ends with lines such as `tt instance 1  response to A      (0x0F0F) = 0xE78E`.
+It takes about 7 minutes and ends with one line for each instance and challenge, such as `tt instance 1  response to A      (0x0F0F) = 0x....`.
 
 The other targets are listed below.
 
@@ -227,7 +176,10 @@ The other targets are listed below.
 | `make test` | builds everything and runs the pytest cases |
 | `make signoff` | runs `signoff run` on signoff/citar.toml |
 | `make crossings` | runs the cell, offset and row benches at each crossing, about 25 minutes on 8 cores |
-| `make plots` | redraws doc/puf_cell_layout.png from the built layout |
+| `make sequencer` | the sequencer testbench around the model and the reset test, in Icarus |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners with a 5% derate |
+| `make plots` | redraws the datasheet's plots: the layout, one read's waveform, and the '1' ratio and model plots from the runs of the last `make signoff` |
+| `make attack` | the logistic-regression learning curve of the model, with the tt parameters of the last `make signoff` |
 | `make lint` | Verilator and Yosys checks of the sequencer |
 
 `.ci/run` is what CI runs. It also runs `signoff run signoff/puf_cell.toml`, the drawn cell alone with DRC, LVS, extraction, the offset row and the layout faults.
