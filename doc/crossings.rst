@@ -179,3 +179,107 @@ the tree of commit 9868b81). The ratio of A came to 0.58 and that of B to
 The stretch band of 0.45 to 0.55 was missed by A there (0.58), and by several
 40-instance ratios above, which is printed and gates nothing. No block was
 changed, so no crossing was added as a row.
+
+3. Runs on the lighter node tracks
+----------------------------------
+
+After the node tracks of the cell were lightened (Design failures, section
+6), ``make crossings`` was run again on the tree of commit c78b194. Every
+row read all 16 columns and its test pattern in both instances, the test
+challenges read their known values, every history row held and every read
+through the bit line equalled Q in every run that finished. The worst figures
+are listed below, with the '1' ratios over 40 instances (sampling sigma
+0.079). The first 40 instances read A high at every corner too (0.625 at tt),
+so the ratios above 0.60 here are the sampling of that set, while the
+offset stays below 0.031 of the mismatch sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ratio A
+     - Ratio B
+     - Offset (sigma)
+     - Low node (mV)
+     - Resolve (ns)
+     - Energy (pJ per bit)
+   * - ff_low_hot
+     - 0.600
+     - 0.550
+     - 0.025
+     - 100.3
+     - 1.63
+     - 0.401
+   * - ff_high_cold
+     - 0.600
+     - 0.550
+     - 0.031
+     - 124.2
+     - 1.12
+     - 0.563
+   * - ss_high_hot
+     - 0.650
+     - 0.575
+     - 0.025
+     - 97.5
+     - 2.04
+     - 0.550
+   * - ss_low_hot
+     - 0.625
+     - 0.600
+     - 0.016
+     - 87.5
+     - 3.52
+     - 0.361
+   * - sf_low_cold
+     - 0.625
+     - 0.625
+     - 0.019
+     - 98.6
+     - 2.27
+     - 0.364
+   * - sf_high_hot (39 instances)
+     - 0.615
+     - 0.538
+     - 0.027
+     - 102.0
+     - 1.40
+     - 0.568
+   * - fs_low_cold
+     - 0.600
+     - 0.625
+     - 0.017
+     - 102.9
+     - 2.36
+     - 0.363
+   * - fs_high_hot
+     - 0.625
+     - 0.550
+     - 0.030
+     - 111.2
+     - 1.45
+     - 0.567
+   * - ss_passives_fast
+     - 0.650
+     - 0.600
+     - 0.020
+     - 94.6
+     - 2.46
+     - 0.426
+   * - ff_passives_slow
+     - 0.600
+     - 0.550
+     - 0.026
+     - 111.4
+     - 1.32
+     - 0.490
+
+One run did not finish. At sf_high_hot, instance 19 held Q and QB together
+through the 0x0303 read until WL with the cell bench's 5 ns maximum step, so
+the bench stopped and that crossing's cell rows were not measured. The same
+deck with a 0.5 ns step resolved in 1.13 ns, so this is the numerical hold
+of Design failures, sections 5 and 7, and it stays in the pending list. The
+figures of sf_high_hot above are taken from its other 39 runs. The 200-instance
+check of the ratios at these crossings was not repeated, and
+benches/crossings_table.py stops on the unmeasured run, so the committed
+table beside this document is still that of section 2.

@@ -208,9 +208,9 @@ models and, where a row samples instances, fixed-seed mismatch.
 
 The shortest bench of each block was also run at ten crossings of the ranges
 that these corners leave out, outside CI, and every block worked at every
-crossing. The runs are kept in the document Crossings of the supply and
-temperature ranges, on the cell as it was drawn before its node tracks were
-lightened.
+crossing, on the lighter cell too, except one cell-bench run at sf_high_hot
+that the bench's 5 ns step held balanced (section 9). The runs are kept in
+the document Crossings of the supply and temperature ranges.
 
 4. Electrical characteristics
 -----------------------------
@@ -669,8 +669,10 @@ CI prints.
      - test mode cannot find a stuck true line of one row's gate; two
        against one challenges for each row are not built
 
-The crossings of the ranges were run on the cell as drawn before its node
-tracks were lightened, and are not repeated here.
+With its 5 ns maximum step the cell bench held one balanced instance
+through a read at the crossing sf_high_hot. A 0.5 ns step resolves it in
+1.13 ns but roughly doubles the bench's CPU time, so the case is listed in
+the pending list.
 
 10. Stability and start-up
 --------------------------

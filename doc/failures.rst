@@ -255,8 +255,16 @@ flip bench held Q and QB at 0.530 and 0.524 V through the whole EVALUATE
 phase of B at 1.08 V and 27 C, so ``flip_resolved`` read 0. The same deck
 with a maximum step of 0.5 ns resolved in the usual time and read B as at
 1.2 V. This is the hold of section 5, where the step grows at the balanced
-point, so the flip bench steps at 0.5 ns at most, as the cell bench's error
-control already does through EVALUATE. The bench costs more for it, and the
-figure is in the README. The
+point, so the flip bench steps at 0.5 ns at most. The bench costs more for
+it, and the figure is in the README.
+
+The cell bench can be held in the same way. In the crossing runs on the
+lighter cell (``make crossings`` on commit c78b194), instance 19 at
+sf_high_hot (1.32 V, 85 C) kept Q and QB together through the 0x0303 read
+until WL, so the run stopped. The same deck with a 0.5 ns maximum step
+resolved in 1.13 ns. None of the 2,000 cell-bench runs of the two CI runs on
+the lighter cell was held. The cell bench keeps its 5 ns step for now,
+because 0.5 ns adds time points in every quiet phase of its eleven reads and
+would roughly double its 5,400 s, and the case stays in the pending list. The
 budget is therefore not met, and the measured total is recorded in the
 README with the CI run that made it.
