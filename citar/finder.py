@@ -143,20 +143,10 @@ def column_devices(devices, side, column):
     if side not in ("left", "right") or not 0 <= column <= 7:
         raise NetlistError(f"no column {side} {column}")
     bit = column if side == "left" else column + 8
-    output, drive = ("q", "qb") if side == "left" else ("qb", "q")
-    gate, gate_bar = f"c{bit}", f"cb{bit}"
-    switch_nmos = one([d for d in devices if d.kind == "nmos" and d.gate == gate and d.touches(output)],
-                      f"the NMOS switch of {side} {column}")
-    switch_pmos = one([d for d in devices if d.kind == "pmos" and d.gate == gate_bar and d.touches(output)],
-                      f"the PMOS switch of {side} {column}")
-    lower = switch_nmos.other(output)
-    upper = switch_pmos.other(output)
-    inverter_nmos = one([d for d in devices if d.kind == "nmos" and d.gate == drive and d.touches(lower)
-                         and d.other(lower) == "vg"], f"the inverter NMOS of {side} {column}")
-    inverter_pmos = one([d for d in devices if d.kind == "pmos" and d.gate == drive and d.touches(upper)
-                         and d.other(upper) == "vdd"], f"the inverter PMOS of {side} {column}")
-    return {"inverter_pmos": inverter_pmos, "switch_pmos": switch_pmos,
-            "switch_nmos": switch_nmos, "inverter_nmos": inverter_nmos}
+    found_side, stack = stack_devices(devices, bit)
+    if found_side != side:
+        raise NetlistError(f"the stack on C{bit} drives the {found_side} node, not column {side} {column}")
+    return stack
 
 
 def cell_devices(devices):

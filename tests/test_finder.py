@@ -91,13 +91,13 @@ def test_probe_names_the_kit_device_inside_xdut():
 
 def test_missing_device_fails():
     text, _ = flat_netlist(drop="xr2.xmni")
-    with pytest.raises(NetlistError, match="inverter NMOS of right 2"):
+    with pytest.raises(NetlistError, match="inverter NMOS of the C10 stack"):
         find_cell(text)
 
 
 def test_duplicated_device_fails():
     text, _ = flat_netlist(duplicate="xl6.xmns")
-    with pytest.raises(NetlistError, match="2 devices found for the NMOS switch of left 6"):
+    with pytest.raises(NetlistError, match="2 devices found for the NMOS switch on C6"):
         find_cell(text)
 
 
@@ -198,5 +198,5 @@ def test_swapped_bits_move_their_stacks_across():
     assert names[stacks[11][1]["switch_pmos"].path] == "xl3.xmps"
     assert all(stacks[bit][0] == ("left" if bit < 8 else "right") for bit in range(16) if bit not in (3, 11))
     # the column finder of the offset bench keeps its own rule and refuses such a cell
-    with pytest.raises(NetlistError, match="switch of left 3"):
+    with pytest.raises(NetlistError, match="the stack on C3 drives the right node, not column left 3"):
         find_cell(swap_bits(text, 3, 11))
