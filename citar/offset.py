@@ -141,25 +141,25 @@ def cell_capacitors(text, top="puf_cell"):
     return out
 
 
+def between(capacitors, first, second):
+    """All capacitance between two nets, in farad."""
+    return sum(value for one, two, value in capacitors if {one, two} == {first, second})
+
+
 def matching(capacitors):
     """PRE-to-Q less PRE-to-QB, and all of Q less all of QB, in farad."""
-    def between(a, b):
-        return sum(value for one, two, value in capacitors if {one, two} == {a, b})
-
     def total(net):
         return sum(value for one, two, value in capacitors if net in (one, two) and one != two)
 
-    return between("pre", "q") - between("pre", "qb"), total("q") - total("qb"), total("q"), total("qb")
+    return (between(capacitors, "pre", "q") - between(capacitors, "pre", "qb"), total("q") - total("qb"),
+            total("q"), total("qb"))
 
 
 def coupling_difference(capacitors, net):
     """Coupling from net to Q less that from net to QB, in farad."""
-    def between(a, b):
-        return sum(value for one, two, value in capacitors if {one, two} == {a, b})
-
     if not any(net in (one, two) for one, two, _ in capacitors):
         raise ValueError(f"no capacitor touches {net}")
-    return between(net, "q") - between(net, "qb")
+    return between(capacitors, net, "q") - between(capacitors, net, "qb")
 
 
 # ------------------------------------------------------------------------------
