@@ -268,3 +268,23 @@ because 0.5 ns adds time points in every quiet phase of its eleven reads and
 would roughly double its 5,400 s, and the case stays in the pending list. The
 budget is therefore not met, and the measured total is recorded in the
 README with the CI run that made it.
+
+8. The model missed agreement with the plan's W and L terms
+-----------------------------------------------------------
+
+The first agree run (200 instances at tt, on the first drawing of the cell)
+read 0.870 against the 0.90 limit. The plan folded dW/W and dL/L into the
+current factor, so a wider device counted as stronger. The block runs show
+that at minimum size W and L move a device mainly through its threshold, and
+a wider device of this kit is weaker. W and L now enter through coefficients
+KW and KL measured for each role, and the same bench reads 0.975 on the
+drawn cell (Design review, section 7).
+
+9. The matching rows were refused
+---------------------------------
+
+The wiring-capacitance figures first moved to a bench of their own that read
+only the extracted netlist. It printed the same figures at every corner
+without reading the corner's header, so signoff refused to judge
+``pre_coupling_match`` and ``node_match``. The bench now declares that no
+corner bears on it, and the rows are judged once.
