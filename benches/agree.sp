@@ -24,8 +24,10 @@ VDD   vdd  0  {vdd}
 set num_threads=1
 save v(xdut.q) v(xdut.qb)
 
-* A is decided at 100 ns and B at 300 ns, each read just before its WL rises
-tran 0.1n 350n 0 5n
+* A is decided at 100 ns and B at 300 ns, each read just before its WL rises.
+* The pace source of the line file keeps the steps short through each race,
+* so the maximum step only bounds the quiet phases.
+tran 0.1n 350n 0 20n
 meas tran q_a find v(xdut.q) at=149n
 meas tran qb_a find v(xdut.qb) at=149n
 meas tran q_b find v(xdut.q) at=349n

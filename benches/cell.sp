@@ -4,7 +4,10 @@
 * ==============================================================================
 
 * Keep reltol at 1e-4. Looser settings held one instance metastable past WL
-* and flipped another (Design failures, section 5).
+* and flipped another (Design failures, section 5). The pace source of the
+* line file keeps the steps short through each race, where a 5 ns maximum
+* step held one instance at a crossing (Design failures, section 7), so the
+* maximum step of the run only bounds the quiet phases.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -20,7 +23,7 @@ VDD   vdd  0  {vdd}
 .control
 set num_threads=1
 save v(xdut.q) v(xdut.qb) v(pre) v(wl) v(resp) v(vdd)
-tran 0.1n 2200n 0 5n
+tran 0.1n 2200n 0 20n
 
 let supply = v(vdd)[0]
 let half = supply/2

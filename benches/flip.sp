@@ -47,10 +47,12 @@ while k lt conditions
   alterparam vdd = $&supply
   reset
   option temp = $&temperature
-  * Ends before the READ phase of B, which no figure uses. With a 5 ns
-  * maximum step one instance was held balanced through EVALUATE at 1.08 V
-  * (Design failures, section 7).
-  tran 0.1n 350n 0 0.5n
+  * Ends before the READ phase of B, which no figure uses. The pace source
+  * of the line file keeps the steps short through each race, so the maximum
+  * step only bounds the quiet phases; with 5 ns steps and no pace source one
+  * instance was held balanced through EVALUATE at 1.08 V (Design failures,
+  * section 7).
+  tran 0.1n 350n 0 20n
 
   let half = supply/2
   meas tran q_a find v(xdut.q) at=149n

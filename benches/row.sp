@@ -5,7 +5,13 @@
 
 * The 1 Tohm shunt and the 2 ns maximum step left every column, test mode and
 * response unchanged against 0.5 ns without shunt (Design failures, section 5).
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* reltol 1e-3: this bench's figures are each column's capture of its own
+* cell's state, test mode and energy, and none depends on which way a
+* near-balanced cell falls. At tt, instance 1, 1e-3 read the same three words
+* and test mode as 1e-4 with 43% fewer iterations, and 0.5% less energy
+* (Design failures, section 7). The ratio, history and flip rows keep 1e-4 in
+* their own benches.
+.option method=gear reltol=1e-3 klu rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * supply, clock and reset
@@ -19,6 +25,17 @@ XLCLK clk      0  cparasitic C=5f
 VRST  rst_src  0  PWL(0 0 110n 0 110.1n {vdd})
 RRST  rst_src  rst  500
 XLRST rst      0  cparasitic C=5f
+
+* The corners of the pace source are breakpoints, one every 1 ns for 12 ns
+* from each EVAL edge of the sequencer's schedule (reset released at 110 ns,
+* 20 MHz clock), so the solver takes no long step while a cell sits balanced.
+* The measurement checks each EVAL edge against the start of its window.
+VPACE pace 0 PWL(0 0
++ 275n 0 276n 0 277n 0 278n 0 279n 0 280n 0 281n 0 282n 0 283n 0 284n 0 285n 0 286n 0 287n 0
++ 625n 0 626n 0 627n 0 628n 0 629n 0 630n 0 631n 0 632n 0 633n 0 634n 0 635n 0 636n 0 637n 0
++ 975n 0 976n 0 977n 0 978n 0 979n 0 980n 0 981n 0 982n 0 983n 0 984n 0 985n 0 986n 0 987n 0
++ 1325n 0 1326n 0 1327n 0 1328n 0 1329n 0 1330n 0 1331n 0 1332n 0 1333n 0 1334n 0 1335n 0 1336n 0 1337n 0
++ 1525n 0 1526n 0 1527n 0 1528n 0 1529n 0 1530n 0 1531n 0 1532n 0 1533n 0 1534n 0 1535n 0 1536n 0 1537n 0)
 
 * ------------------------------------------------------------------------------
 * sequencer
@@ -136,6 +153,14 @@ while k lt 5
   end
   let t_eval[k] = t_found
   let k = k + 1
+end
+
+* each EVAL edge within 1 ns after the start of its paced window
+compose pace_start values 275e-9 625e-9 975e-9 1325e-9 1525e-9
+let late = t_eval - pace_start
+if vecmin(late) lt 0 | vecmax(late) gt 1n
+  echo "row bench: an EVAL edge lies outside its paced window"
+  quit 1
 end
 
 * columns that captured the state their cell resolved to

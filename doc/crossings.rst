@@ -283,3 +283,15 @@ figures of sf_high_hot above are taken from its other 39 runs. The 200-instance
 check of the ratios at these crossings was not repeated, and
 benches/crossings_table.py stops on the unmeasured run, so the committed
 table beside this document is still that of section 2.
+
+4. The held run with the pace source
+------------------------------------
+
+The cell bench now keeps its steps short through each race with a pace
+source and bounds only the quiet phases, at 20 ns (Design failures, section
+10). ``signoff sim signoff/crossings/crossings.toml cell --corner sf_high_hot
+--samples 20`` on the tree with that source ran all 20 instances: instance 19
+resolved its slowest read in 1.35 ns, every history, test and read row held,
+and ratio A and ratio B were both 0.50 over the 20. The other crossings and
+the 40-instance runs were not repeated, and the committed table is still that
+of section 2.

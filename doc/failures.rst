@@ -265,9 +265,9 @@ until WL, so the run stopped. The same deck with a 0.5 ns maximum step
 resolved in 1.13 ns. None of the 2,000 cell-bench runs of the two CI runs on
 the lighter cell was held. The cell bench keeps its 5 ns step for now,
 because 0.5 ns adds time points in every quiet phase of its eleven reads and
-would roughly double its 5,400 s, and the case stays in the pending list. The
-budget is therefore not met, and the measured total is recorded in the
-README with the CI run that made it.
+would roughly double its 5,400 s, and the case stayed in the pending list
+until the pace source of section 10. The budget is therefore not met, and the
+measured total is recorded in the README with the CI run that made it.
 
 8. The model missed agreement with the plan's W and L terms
 -----------------------------------------------------------
@@ -288,3 +288,78 @@ only the extracted netlist. It printed the same figures at every corner
 without reading the corner's header, so signoff refused to judge
 ``pre_coupling_match`` and ``node_match``. The bench now declares that no
 corner bears on it, and the rows are judged once.
+
+10. Long steps held balanced cells, short steps everywhere cost too much
+------------------------------------------------------------------------
+
+The holds of section 7 come from the solver, not the circuit: at the balanced
+point Q and QB barely move, the error control lets the step grow to its
+maximum, and a long implicit step damps the growth that should resolve the
+cell. A maximum step of 0.5 ns cures it but pays for short steps in every
+quiet phase as well. The line files of the cell, flip and agree benches now
+carry a pace source that drives nothing. Its corners are breakpoints, one
+every 1 ns for 12 ns after each EVAL edge of the cell's own row, and after
+each breakpoint the solver restarts at a tenth of the gap, so no step in a
+race is longer than about 0.4 ns. Outside the races the maximum step is
+20 ns. The row bench has the same source, written for the sequencer's
+schedule and checked against its EVAL edges.
+
+Every change below was measured by the Newton iterations of one run, which
+do not depend on the load of the machine, on the extracted cell of commit
+c2596c3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Change
+     - Iterations
+     - Result
+   * - cell bench, tt instance 1: 5 ns maximum step, no pace source
+     - 8,374
+     - reference
+   * - pace source and 5 ns maximum step
+     - 9,460
+     - not kept, +13%
+   * - pace source and 20 ns maximum step (50 ns: 8,776)
+     - 8,790
+     - kept, +5%; 200 instances at tt read every bit as in the CI run of
+       c2596c3, and instance 19 at the crossing sf_high_hot, held before,
+       resolved in 1.35 ns
+   * - the same at reltol 1e-3
+     - 5,228
+     - not kept: instance 111 at tt (B decided in 0.76 ns) read 1 instead
+       of 0
+   * - line edges as smooth tanh steps instead of PWL ramps
+     - 15,398
+     - not kept
+   * - flip bench, instance 189 (the held one), nine conditions: 0.5 ns
+       maximum step
+     - 29,167
+     - reference
+   * - pace source and 20 ns maximum step
+     - 12,663
+     - kept, -57%; 200 instances gave the same flips, responses and
+       resolutions as the 0.5 ns run (flips 0.045)
+   * - row bench, tt instance 1: reltol 1e-4, 2 ns maximum step
+     - 21,105
+     - reference (347 s)
+   * - pace source and 5 ns maximum step
+     - 21,351
+     - no gain: the clock edges, not the maximum step, set the steps of
+       the quiet phases
+   * - reltol 1e-3, 2 ns maximum step, pace source
+     - 12,239 (no pace source: 12,085)
+     - kept, -43%; all ten runs (two instances at each corner) captured the
+       same 30 words, 16 columns and test mode as at 1e-4, energy 0.5% lower
+   * - clock edges of 1 ns instead of 0.1 ns
+     - 11,481
+     - not kept, -5% for a change of stimulus
+
+The row bench can take the looser tolerance because none of its figures
+depends on which way a near-balanced cell falls: each column is judged
+against its own cell's state. The cell and flip benches keep 1e-4, since
+their figures are those directions. The agree bench reads A and B with the
+pace source and a 20 ns maximum step: its 200 instances gave the same
+responses and the same agreement, 0.975. Its block run keeps its 0.2 ns
+step.
