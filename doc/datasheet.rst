@@ -209,15 +209,17 @@ models and, where a row samples instances, fixed-seed mismatch.
 The shortest bench of each block was also run at ten crossings of the ranges
 that these corners leave out, outside CI, and every block worked at every
 crossing, on the lighter cell too, except one cell-bench run at sf_high_hot
-that the bench's 5 ns step held balanced (section 9). The runs are kept in
-the document Crossings of the supply and temperature ranges.
+that the bench's 5 ns step held balanced. That instance resolves in 1.35 ns
+since the benches keep their steps short through each race (Design failures,
+section 10). The runs are kept in the document Crossings of the supply and
+temperature ranges.
 
 4. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the CI run of commit c2596c3 on 2026-12-23
+Every figure below comes from the CI run of commit 3169466 on 2026-12-24
 (``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
-the IHP SG13G2 kit), unless a row names another run. The source column says
+the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations. The source column says
 whether a figure comes from the extracted cell (the drawn puf_cell, extracted
 with every coupling capacitance, inside periphery simulated from its SPICE
 netlists), from the real-number model, or from the logic. A sampled figure
@@ -267,7 +269,6 @@ as the project's own.
      - extracted
    * - Responses that flip over supply and temperature
      - 1.2 V and 27 C against 1.08 to 1.32 V and -20 to 85 C, 200 instances
-       (flip bench alone, commit 678d21a)
      - at most 0.10
      - 0.045
      - tt
@@ -287,7 +288,7 @@ as the project's own.
    * - Energy per response bit, array and drivers
      - B read, from its PRECHARGE edge to the next read's
      - at most 1.0 pJ
-     - 0.454 pJ
+     - 0.451 pJ
      - tt
      - extracted cell, periphery schematic
    * - Mean HD between responses to 64 balanced challenges
@@ -362,7 +363,7 @@ The project's own rows hold the following, on the same run.
      - extracted
    * - PRE at 50% to Q and QB split by 0.8 VDD, worst of nine reads
      - at most 20 ns
-     - 10.7 ns
+     - 10.4 ns
      - ss_cold
      - extracted
    * - VG over VDD in EVALUATE, every branch on
@@ -375,15 +376,14 @@ The project's own rows hold the following, on the same run.
      - 1, 0
      - all
      - extracted
-   * - Flip bench resolved, mismatch kept over its nine conditions (flip
-       bench alone, commit 678d21a)
+   * - Flip bench resolved, mismatch kept over its nine conditions
      - every instance
      - 200 of 200
      - tt
      - extracted
    * - Temperature reaches the devices (common-mode fall, -20 against 85 C)
      - at least 1 ps
-     - 3.9 ps
+     - 4 ps
      - tt
      - extracted
    * - Model HD at challenge distance 2, 4, 6 against arccos(1 - d/8)/pi
@@ -496,17 +496,17 @@ and 2).
      - sf
      - fs
    * - B read
-     - 0.453, 0.454
-     - 0.375, 0.374
-     - 0.583, 0.581
-     - 0.454, 0.454
-     - 0.454, 0.454
+     - 0.451, 0.451
+     - 0.373, 0.373
+     - 0.581, 0.579
+     - 0.451, 0.452
+     - 0.451, 0.452
    * - 0x0101 read
-     - 0.544, 0.540
-     - 0.456, 0.451
-     - 0.681, 0.672
-     - 0.545, 0.540
-     - 0.544, 0.540
+     - 0.541, 0.537
+     - 0.453, 0.449
+     - 0.678, 0.669
+     - 0.543, 0.537
+     - 0.542, 0.537
 
 The drawn cell measures 27.0 by 7.2 um, 194.4 um2, with 104 devices including
 four dummy columns. The array of 8 by 16 cells is therefore about 0.025 mm2
@@ -660,7 +660,7 @@ CI prints.
    * - Item
      - Status
    * - Bench CPU time
-     - about 17,500 s of CPU and 48 minutes of wall time a CI run on 8 cores, against 9,000 s and 30 minutes (README, section 5.1)
+     - 14,526 s of CPU and 40 minutes 42 seconds of wall time for the CI run of commit 3169466 on 8 cores, against 9,000 s and 30 minutes; the cell bench alone takes about 6,000 s at the solver tolerance that its figures need (README, section 5.1)
    * - Model intra-HD (stretch)
      - 0.069 at ff_hot and 0.043 at tt against 0.03, from the noise estimate
    * - '1' ratio within 45 to 55% (stretch)
@@ -669,10 +669,10 @@ CI prints.
      - test mode cannot find a stuck true line of one row's gate; two
        against one challenges for each row are not built
 
-With its 5 ns maximum step the cell bench held one balanced instance
-through a read at the crossing sf_high_hot. A 0.5 ns step resolves it in
-1.13 ns but roughly doubles the bench's CPU time, so the case is listed in
-the pending list.
+With its former 5 ns maximum step the cell bench held one balanced instance
+through a read at the crossing sf_high_hot. The benches now keep their steps
+short through each race with a pace source and long elsewhere, and that
+instance resolves in 1.35 ns (Design failures, section 10).
 
 10. Stability and start-up
 --------------------------

@@ -363,3 +363,9 @@ their figures are those directions. The agree bench reads A and B with the
 pace source and a 20 ns maximum step: its 200 instances gave the same
 responses and the same agreement, 0.975. Its block run keeps its 0.2 ns
 step.
+
+The CI run of commit 3169466 then took 14,526 s of CPU and 40 minutes 42
+seconds, against about 17,500 s and 48 minutes before, and ended SIGNOFF PASS
+on both configurations with the same ratios, flips, agreement and fault
+results. The budget of 9,000 s is still not met: the cell bench alone took
+6,007 s, and its tolerance stays.

@@ -119,7 +119,7 @@ The first drawing ran the two node tracks side by side and each input gate wire 
 
 ## 5. Results
 
-The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit c2596c3 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), where the cell is the extracted layout in every bench and the periphery is simulated from its SPICE netlists. That run ended SIGNOFF FAIL on one project row, `flip_resolved`, because one flip-bench instance was held balanced by a 5 ns time step (Design failures, section 7). The flip bench now steps at 0.5 ns, and its figures below come from `signoff sim signoff/citar.toml flip --corner tt --samples 200` on commit 678d21a (flips 0.045, every instance resolved, a temperature effect of 3.9 ps at the least). signoff/puf_cell.toml did not run in that CI run, since CI stops at the first failed configuration, and its figures come from `signoff run signoff/puf_cell.toml` on the same clone.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit 3169466 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), where the cell is the extracted layout in every bench and the periphery is simulated from its SPICE netlists. That run ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml.
 
 | row | limit | figure (worst) | corner | source |
 |---|---|---|---|---|
@@ -129,14 +129,14 @@ The datasheet (doc/datasheet.rst) holds the electrical characteristics, each wit
 | offset (both configurations) | at most 0.2 | 0.032 | ff_hot | extracted |
 | flips | at most 0.10 | 0.045 | tt | extracted |
 | function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | extracted cell, periphery schematic |
-| energy | at most 1.0 pJ per bit | 0.454 pJ | tt | extracted cell, periphery schematic |
+| energy | at most 1.0 pJ per bit | 0.451 pJ | tt | extracted cell, periphery schematic |
 | hd_model | 0.40 to 0.60 | 0.511 to 0.513 | all | model |
 | agreement | at least 0.90 | 0.975 | tt | model and extracted |
 | intra_hd_model (stretch) | below 0.03 | 0.069 missed | ff_hot | model, noise estimate |
 | logic_bench, logic_reset | 0 | 0, 0 | | logic |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.17 ns, 0.092 ns, 0 | slow, fast | logic |
 
-Every other project row was met in the same run, among them `resolve` at 10.7 ns (ss_cold, limit 20 ns) on the lighter node tracks, `low_node` at 119.1 mV, the model's HD at distances 2, 4 and 6 within 0.01 of arccos(1 - d/8)/pi, and `ab_distance` at +0.01.
+Every other project row was met in the same run, among them `resolve` at 10.4 ns (ss_cold, limit 20 ns) on the lighter node tracks, `low_node` at 119.1 mV, the model's HD at distances 2, 4 and 6 within 0.01 of arccos(1 - d/8)/pi, and `ab_distance` at +0.01.
 
 The planted faults and what they did are listed below.
 
@@ -153,7 +153,9 @@ signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (
 
 ### 5.1 Bench CPU time
 
-Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The CI run of commit c2596c3 took 14,711 s of CPU (user and system, from `/usr/bin/time` around `.ci/run`) and 40 minutes of wall time for the build, the tests, signoff/citar.toml and its three faults. signoff/puf_cell.toml with its faults took 946 s more, in 4 minutes 50 seconds. The flip bench at its 0.5 ns step took about 3,900 s summed over its 200 runs (each run's time from its files, six at once on a loaded machine), against 2,080 s in the CI run, so a whole CI run now takes about 17,500 CPU s and 48 minutes. The design budget of 9,000 CPU s and 30 minutes is therefore not met. Design failures, section 7, records what was tried: the solver tolerances time the race and stay, and no read, sample or corner is dropped. The agree bench repeats its block run in each of its 200 samples, and again under fault 2, because benches share no results.
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The CI run of commit 3169466 took 14,526 s of CPU (14,342 s user and 184 s system, from `/usr/bin/time` around `.ci/run`) and 40 minutes 42 seconds of wall time for the build, the tests and both configurations with their six faults. The bench runs' own times, summed from their files, were: cell bench 6,007 s (1,000 runs), flip bench 2,283 s, row bench 2,266 s, agree bench 1,001 s and as much again under fault 2, the offset bench of both configurations and its three faults about 1,700 s, the model, flow and matching benches about 140 s. The run before the changes of Design failures, section 10 (commit c2596c3, with the flip bench since moved to a 0.5 ns step) took about 17,500 s and 48 minutes.
+
+The design budget of 9,000 CPU s and 30 minutes is not met. The cell bench alone takes about 6,000 s: 1,000 runs of eleven reads on the extracted cell at the tolerance that its ratio and history figures need. At reltol 1e-3 the same bench took 38% fewer iterations but read one of 200 instances at tt the other way (Design failures, section 10), and no read, sample or corner is dropped. Design failures, sections 5, 7 and 10, record what was tried.
 
 ## 6. Use
 
