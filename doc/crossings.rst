@@ -284,14 +284,117 @@ check of the ratios at these crossings was not repeated, and
 benches/crossings_table.py stops on the unmeasured run, so the committed
 table beside this document is still that of section 2.
 
-4. The held run with the pace source
-------------------------------------
+4. Runs with the pace source
+----------------------------
 
-The cell bench now keeps its steps short through each race with a pace
-source and bounds only the quiet phases, at 20 ns (Design failures, section
-10). ``signoff sim signoff/crossings/crossings.toml cell --corner sf_high_hot
---samples 20`` on the tree with that source ran all 20 instances: instance 19
-resolved its slowest read in 1.35 ns, every history, test and read row held,
-and ratio A and ratio B were both 0.50 over the 20. The other crossings and
-the 40-instance runs were not repeated, and the committed table is still that
-of section 2.
+The benches now keep their steps short through each race with a pace source
+and bound only the quiet phases, at 20 ns, and the row bench runs at reltol
+1e-3 (Design failures, section 10). ``make crossings`` was run again on the
+tree of commit 3169466, and every one of its 430 runs finished: the cell
+bench at sf_high_hot, instance 19 included, ran all 40 instances. Every row
+read all 16 columns and its test pattern in both instances, the test
+challenges read their known values, every history row held, and every read
+through the bit line equalled Q. The committed table beside this document
+now comes from these runs. The worst figures are listed below, with the '1'
+ratios over the same 40 instances as before (sampling sigma 0.079).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ratio A
+     - Ratio B
+     - Offset (sigma)
+     - Low node (mV)
+     - Resolve (ns)
+     - Energy (pJ per bit)
+   * - ff_low_hot
+     - 0.600
+     - 0.550
+     - 0.025
+     - 100.6
+     - 1.64
+     - 0.399
+
+   * - ff_high_cold
+     - 0.600
+     - 0.550
+     - 0.031
+     - 124.2
+     - 1.09
+     - 0.561
+
+   * - ss_high_hot
+     - 0.650
+     - 0.575
+     - 0.025
+     - 97.5
+     - 2.09
+     - 0.547
+
+   * - ss_low_hot
+     - 0.625
+     - 0.600
+     - 0.016
+     - 87.5
+     - 3.53
+     - 0.360
+
+   * - sf_low_cold
+     - 0.625
+     - 0.625
+     - 0.019
+     - 98.6
+     - 2.30
+     - 0.362
+
+   * - sf_high_hot
+     - 0.625
+     - 0.550
+     - 0.027
+     - 102.0
+     - 1.40
+     - 0.565
+
+   * - fs_low_cold
+     - 0.600
+     - 0.625
+     - 0.017
+     - 103.3
+     - 2.42
+     - 0.361
+
+   * - fs_high_hot
+     - 0.625
+     - 0.550
+     - 0.030
+     - 111.3
+     - 1.44
+     - 0.562
+
+   * - ss_passives_fast
+     - 0.650
+     - 0.600
+     - 0.020
+     - 94.6
+     - 2.48
+     - 0.424
+
+   * - ff_passives_slow
+     - 0.600
+     - 0.550
+     - 0.026
+     - 111.6
+     - 1.30
+     - 0.487
+
+
+Six crossings put a 40-instance ratio above 0.60, which the table made by
+benches/crossings_table.py lists as missed. The cell bench was therefore run
+over 200 instances at the two worst, by ``signoff sim
+signoff/crossings/crossings.toml cell --corner CROSSING --samples 200`` on
+the same tree: ss_high_hot read A 0.575 and B 0.535, sf_low_cold read A
+0.580 and B 0.540, both within 0.40 to 0.60, with every test, history and
+read row held and a worst resolve of 2.43 and 3.52 ns. The other four
+crossings were not rerun over 200 instances. No crossing is a row of
+signoff.

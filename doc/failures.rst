@@ -333,6 +333,13 @@ c2596c3.
    * - line edges as smooth tanh steps instead of PWL ramps
      - 15,398
      - not kept
+   * - pace source, 20 ns, reltol 1e-4 and trtol 30 instead of 7
+     - 6,488
+     - not kept: -26%, but the truncation error allowed in the race grows
+       fourfold. Instance 111 kept its B response, while its decision time
+       moved from 0.75 to 0.84 ns (0.87 ns at reltol 1e-5), and the flip
+       bench's common-mode fall times moved by 2.7 ps; the total would still
+       miss the budget
    * - flip bench, instance 189 (the held one), nine conditions: 0.5 ns
        maximum step
      - 29,167

@@ -83,7 +83,7 @@ Every row is judged at the five sign-off corners below, with fixed-seed mismatch
 | sf | sf | 1.20 | 27 | typical |
 | fs | fs | 1.20 | 27 | typical |
 
-The shortest bench of each block was also run once at the crossings of the ranges that the five corners leave out. Every block worked at every crossing, on the first drawing of the cell and again on the lighter node tracks, except one cell-bench run at sf_high_hot held balanced by the bench's 5 ns step, which resolves since the bench keeps its steps short through each race (Design failures, section 10). The results are kept in the document Crossings of the supply and temperature ranges. They are defined in signoff/crossings/crossings.toml and run by `make crossings`, outside CI.
+The shortest bench of each block was also run once at the crossings of the ranges that the five corners leave out. Every block worked at every crossing, on the first drawing of the cell and again on the lighter node tracks, except one cell-bench run at sf_high_hot held balanced by the bench's 5 ns step. Since the benches keep their steps short through each race (Design failures, section 10), a rerun on the tree of commit 3169466 finished every run, and 200 instances at the two crossings with the highest 40-instance ratios read A 0.575 and 0.580 and B 0.535 and 0.540. The results are kept in the document Crossings of the supply and temperature ranges. They are defined in signoff/crossings/crossings.toml and run by `make crossings`, outside CI.
 
 | crossing | MOS | VDD (V) | temperature (C) | resistors, capacitors |
 |---|---|---|---|---|
