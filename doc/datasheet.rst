@@ -209,9 +209,9 @@ models and, where a row samples instances, fixed-seed mismatch.
 The shortest bench of each block was also run at ten crossings of the ranges
 that these corners leave out, outside CI, and every block worked at every
 crossing, on the lighter cell too, except one cell-bench run at sf_high_hot
-that the bench's 5 ns step held balanced. That instance resolves in 1.35 ns
-since the benches keep their steps short through each race (Design failures,
-section 10). The runs are kept in the document Crossings of the supply and
+that the bench's 5 ns step held balanced. Since the benches keep their
+steps short through each race (Design failures, section 10), a rerun on the
+tree of commit 3169466 finished every run, that instance resolving in 1.19 ns. The runs are kept in the document Crossings of the supply and
 temperature ranges.
 
 4. Electrical characteristics
@@ -672,7 +672,7 @@ CI prints.
 With its former 5 ns maximum step the cell bench held one balanced instance
 through a read at the crossing sf_high_hot. The benches now keep their steps
 short through each race with a pace source and long elsewhere, and that
-instance resolves in 1.35 ns (Design failures, section 10).
+instance resolves in 1.19 ns (Design failures, section 10).
 
 10. Stability and start-up
 --------------------------

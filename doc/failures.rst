@@ -320,12 +320,13 @@ c2596c3.
      - reference
    * - pace source and 5 ns maximum step
      - 9,460
-     - not kept, +13%
+     - not kept, +13%; it resolved instance 19 at the crossing
+       sf_high_hot, held before, in 1.35 ns
    * - pace source and 20 ns maximum step (50 ns: 8,776)
      - 8,790
      - kept, +5%; 200 instances at tt read every bit as in the CI run of
-       c2596c3, and instance 19 at the crossing sf_high_hot, held before,
-       resolved in 1.35 ns
+       c2596c3, and in the crossing runs of commit 3169466 instance 19
+       resolved in 1.19 ns
    * - the same at reltol 1e-3
      - 5,228
      - not kept: instance 111 at tt (B decided in 0.76 ns) read 1 instead
