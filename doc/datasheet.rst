@@ -608,6 +608,28 @@ parameters at tt are listed below.
    * - systematic offset, unbalance per column
      - 2.1 mV, 157 mV
 
+The agree bench reads A and B on 200 extracted instances and predicts both
+with the model, whose parameters come from its own block run at the same
+corner. CI runs it at tt (0.975, section 4). Outside CI, ``signoff sim
+signoff/citar.toml agree --corner CORNER --samples 200`` on the tree of
+commit 3169466 gave the following at two other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Agreement
+     - HD of A and B, model less transistors
+   * - tt (CI run)
+     - 0.975
+     - +0.01
+   * - ss_cold
+     - 0.925
+     - +0.03
+   * - ff_hot
+     - 0.970
+     - +0.02
+
 The histogram below gives the HD of each pair of the 64 challenges (two
 enabled inverters a side) that differ in at least 8 bits, over 1,000 model
 cells at tt, and the mean HD at each challenge distance against
