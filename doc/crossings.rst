@@ -392,8 +392,8 @@ ratios over the same 40 instances as before (sampling sigma 0.079).
 Six crossings put a 40-instance ratio above 0.60, which the table made by
 benches/crossings_table.py lists as missed. The cell bench was therefore run
 over 200 instances at the two worst, by ``signoff sim
-signoff/crossings/crossings.toml cell --corner CROSSING --samples 200`` on
-the same tree: ss_high_hot read A 0.575 and B 0.535, sf_low_cold read A
+signoff/crossings/crossings.toml cell --corner CROSSING --samples 200`` with
+the same benches: ss_high_hot read A 0.575 and B 0.535, sf_low_cold read A
 0.580 and B 0.540, both within 0.40 to 0.60, with every test, history and
 read row held and a worst resolve of 2.43 and 3.52 ns. The other four
 crossings were not rerun over 200 instances. No crossing is a row of

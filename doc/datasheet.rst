@@ -611,7 +611,7 @@ parameters at tt are listed below.
 The agree bench reads A and B on 200 extracted instances and predicts both
 with the model, whose parameters come from its own block run at the same
 corner. CI runs it at tt (0.975, section 4). Outside CI, ``signoff sim
-signoff/citar.toml agree --corner CORNER --samples 200`` on the tree of
+signoff/citar.toml agree --corner CORNER --samples 200`` with the benches of
 commit 3169466 gave the following at two other corners.
 
 .. list-table::
