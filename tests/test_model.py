@@ -28,6 +28,7 @@ SIGN_WORDS    = CASES / "model_challenges_signs.txt"
 SPREAD_WORDS  = CASES / "model_challenges_64.txt"
 
 HD_CELLS          = 1000
+REDRAW_CELLS      = 200
 HD_MODEL_LIMITS   = (0.40, 0.60)
 DISTANCE_MARGIN   = 0.03
 DISTANCES         = (2, 4, 6)
@@ -132,10 +133,10 @@ def spread_challenges():
     return np.array(words)
 
 
-def distance_figures(image, tmp_path):
+def distance_figures(image, tmp_path, cells=HD_CELLS):
     challenges = spread_challenges()
-    results = run_ok(image, tmp_path / "spread.txt", PARAMS, SPREAD_WORDS)
-    responses = response_matrix(results, challenges, HD_CELLS)
+    results = run_ok(image, tmp_path / "spread.txt", PARAMS, SPREAD_WORDS, cells=cells)
+    responses = response_matrix(results, challenges, cells)
     figures = {distance: hd_by_distance(responses, challenges, distance) for distance in DISTANCES}
     figures["hd_model"] = pair_hd(responses, far_pairs(challenges)).mean
     return figures
@@ -276,7 +277,9 @@ def test_redraw_fault_fails_distance_rows(tmp_path):
                              capture_output=True, text=True, timeout=60)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    figures = distance_figures(build_runner(tmp_path, copy / "rtl" / MODEL.name), tmp_path)
+    # The copy draws all 104 devices again on every read, so it runs over
+    # REDRAW_CELLS cells; its distance-2 HD sits near 0.5 against 0.23.
+    figures = distance_figures(build_runner(tmp_path, copy / "rtl" / MODEL.name), tmp_path, REDRAW_CELLS)
     assert HD_MODEL_LIMITS[0] <= figures["hd_model"] <= HD_MODEL_LIMITS[1], figures
     assert abs(figures[2] - distance_target(2)) > DISTANCE_MARGIN, figures
 
