@@ -321,20 +321,20 @@ tag WL metal1 0 $y_access 1
 
 # PRE: one Metal5 line on the centre line, down to the footer track and up to
 # the pre-charge gates
+proc pre_stack {y} {
+    # Metal2 up to the Metal5 line at y, with its Metal3 and Metal4 landings
+    via2 0 $y
+    vwire metal3 0 [expr {$y - 0.35}] [expr {$y + 0.35}] 0.21
+    via3 0 $y
+    hwire metal4 -0.35 0.35 $y 0.21
+    via4 0 $y
+}
+
 hwire metal1 [expr {-$centre_x + 0.29}] [expr {$centre_x - 0.29}] $y_inv_p 0.3
 via1 0 $y_inv_p x
 hwire metal2 -0.35 0.35 $y_inv_p 0.21
-via2 0 $y_inv_p
-vwire metal3 0 [expr {$y_inv_p - 0.35}] [expr {$y_inv_p + 0.35}] 0.21
-via3 0 $y_inv_p
-hwire metal4 -0.35 0.35 $y_inv_p 0.21
-via4 0 $y_inv_p
-
-via2 0 $y_pre
-vwire metal3 0 [expr {$y_pre - 0.35}] [expr {$y_pre + 0.35}] 0.21
-via3 0 $y_pre
-hwire metal4 -0.35 0.35 $y_pre 0.21
-via4 0 $y_pre
+pre_stack $y_inv_p
+pre_stack $y_pre
 
 # The gate stack above sits nearer the QB link than the Q link. A copy of it
 # below the Q link puts the difference back on Q. The copy is raised 0.02 um
@@ -342,11 +342,7 @@ via4 0 $y_pre
 # stack have no copy and left PRE-to-QB 12 aF high in the extraction.
 set y_balance [expr {$y_link_q + $y_link_qb - $y_inv_p + 0.02}]
 hwire metal2 -0.35 0.35 $y_balance 0.21
-via2 0 $y_balance
-vwire metal3 0 [expr {$y_balance - 0.35}] [expr {$y_balance + 0.35}] 0.21
-via3 0 $y_balance
-hwire metal4 -0.35 0.35 $y_balance 0.21
-via4 0 $y_balance
+pre_stack $y_balance
 
 vwire metal5 0 0 [expr {$y_inv_p + 0.15}] 0.21
 tag PRE metal5 0 0.2 1
