@@ -6,8 +6,8 @@
 * Keep reltol at 1e-4. Looser settings held one instance metastable past WL
 * and flipped another (Design failures, section 5). The pace source of the
 * line file keeps the steps short through each race, where a 5 ns maximum
-* step held one instance at a crossing (Design failures, section 7), so the
-* maximum step of the run only bounds the quiet phases.
+* step held one instance at a crossing (Design failures, sections 7 and 10),
+* so the maximum step of the run only bounds the quiet phases.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------

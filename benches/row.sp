@@ -9,7 +9,7 @@
 * cell's state, test mode and energy, and none depends on which way a
 * near-balanced cell falls. At tt, instance 1, 1e-3 read the same three words
 * and test mode as 1e-4 with 43% fewer iterations, and 0.5% less energy
-* (Design failures, section 7). The ratio, history and flip rows keep 1e-4 in
+* (Design failures, section 10). The ratio, history and flip rows keep 1e-4 in
 * their own benches.
 .option method=gear reltol=1e-3 klu rshunt=1e12
 

@@ -277,8 +277,8 @@ def test_redraw_fault_fails_distance_rows(tmp_path):
                              capture_output=True, text=True, timeout=60)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    # The copy draws all 104 devices again on every read, so it runs over
-    # REDRAW_CELLS cells; its distance-2 HD sits near 0.5 against 0.23.
+    # The copy draws every device of a cell again on each read, so it runs
+    # over REDRAW_CELLS cells; its distance-2 HD comes to 0.50 against 0.23.
     figures = distance_figures(build_runner(tmp_path, copy / "rtl" / MODEL.name), tmp_path, REDRAW_CELLS)
     assert HD_MODEL_LIMITS[0] <= figures["hd_model"] <= HD_MODEL_LIMITS[1], figures
     assert abs(figures[2] - distance_target(2)) > DISTANCE_MARGIN, figures
