@@ -153,7 +153,7 @@ signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (
 
 ### 5.1 Bench CPU time
 
-Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The CI run of commit 3169466 took 14,526 s of CPU (14,342 s user and 184 s system, from `/usr/bin/time` around `.ci/run`) and 40 minutes 42 seconds of wall time for the build, the tests and both configurations with their six faults. The bench runs' own times, summed from their files, were: cell bench 6,007 s (1,000 runs), flip bench 2,283 s, row bench 2,266 s, agree bench 1,001 s and as much again under fault 2, the offset bench of both configurations and its three faults about 1,700 s, the model, flow and matching benches about 140 s. The run before the changes of Design failures, section 10 (commit c2596c3, with the flip bench since moved to a 0.5 ns step) took about 17,500 s and 48 minutes. The CI run of commit 8b93e65, with the same benches and the same figures in every row and fault, took 15,927 s and 42 minutes 47 seconds, each bench 10 to 18% longer, so the measure moves by about a tenth between runs on this machine.
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The CI run of commit 3169466 took 14,526 s of CPU (14,342 s user and 184 s system, from `/usr/bin/time` around `.ci/run`) and 40 minutes 42 seconds of wall time for the build, the tests and both configurations with their six faults. The bench runs' own times, summed from their files, were: cell bench 6,007 s (1,000 runs), flip bench 2,283 s, row bench 2,266 s, agree bench 1,001 s and as much again under fault 2, the offset bench of both configurations and its three faults about 1,700 s, the model, flow and matching benches about 140 s. The run before the changes of Design failures, section 10 (commit c2596c3, with the flip bench since moved to a 0.5 ns step) took about 17,500 s and 48 minutes. The CI run of commit 8b93e65, with the same benches and the same figures in every row and fault, took 15,927 s and 42 minutes 47 seconds, the cell, flip and row benches 8 to 18% longer, so the measure moves by about a tenth between runs on this machine.
 
 The design budget of 9,000 CPU s and 30 minutes is not met. The cell bench alone takes about 6,000 s: 1,000 runs of eleven reads on the extracted cell at the tolerance that its ratio and history figures need. At reltol 1e-3 the same bench took 38% fewer iterations but read one of 200 instances at tt the other way (Design failures, section 10), and no read, sample or corner is dropped. Design failures, sections 5, 7 and 10, record what was tried.
 
