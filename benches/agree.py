@@ -24,6 +24,11 @@ CELL_FIGURES = ["response_a_cell", "response_b_cell", "split_a_mv", "split_b_mv"
 # 75 mV, near 1% of agreement (Design review, section 8).
 GEOMETRY = blockrun.ENABLED_ROLES
 
+# The offsets of A and B are measured on the copy itself. Sixteen one-column
+# runs would cost more than the reads, and the unbalance term plays no part
+# in two balanced challenges.
+OFFSETS = (("a", CHALLENGE_A),)
+
 # With CITAR_AGREE_THRESHOLD_ONLY=1 the model is given the drawn threshold
 # shifts alone (factuo 1, W and L at their netlist values), to separate the
 # model's own error from that of the current-factor terms. CI never sets it.
@@ -85,7 +90,9 @@ def main():
     # on a copy that it loads as a second circuit
     circuit_file = folder / "blockrun_circuit.cir"
     circuit_file.write_text(blockrun.circuit(header, netlist, blockrun.CHALLENGE, vdd) + ".end\n")
-    block = "\n".join([f"source {circuit_file.name}", *blockrun.control(devices, roles, vdd, geometry=GEOMETRY)])
+    block = "\n".join([f"source {circuit_file.name}",
+                       *blockrun.control(devices, roles, vdd, geometry=GEOMETRY, with_unbalance=False,
+                                         offsets=OFFSETS)])
     title, body = (ROOT / "benches/agree.sp").read_text().split("\n", 1)
     fill = {"DRAWN_VALUES": drawn_lines(entries), "BLOCK_RUN": block}
     lines = body.replace("$ROOT", str(ROOT)).splitlines()
@@ -96,14 +103,18 @@ def main():
     deck = "\n".join([title, f".include {header}", f".include {netlist}",
                       f".include {ROOT / 'spice/read_buffer.spice'}", *lines, ""])
     drawn = [f"{entry[0]}_{parameter}" for entry in entries for parameter in PARAMETERS]
-    figures = run_deck(deck, folder, "agree", CELL_FIGURES + drawn + blockrun.run_names(geometry=GEOMETRY),
-                       timeout=1800)
+    figures = run_deck(deck, folder, "agree",
+                       CELL_FIGURES + drawn + blockrun.run_names(geometry=GEOMETRY, offsets=OFFSETS), timeout=1800)
 
-    # model parameters from the block run, noise-free
-    block_figures = blockrun.printed((folder / "agree.log").read_text(), geometry=GEOMETRY)
-    parameters = blockrun.assemble(folder, header, netlist, roles, block_figures, vdd, geometry=GEOMETRY)
+    # model parameters from the block run, noise-free, with the offsets of A and B
+    block_figures = blockrun.printed((folder / "agree.log").read_text(), geometry=GEOMETRY, offsets=OFFSETS)
+    parameters = blockrun.assemble(folder, header, netlist, roles, block_figures, vdd, geometry=GEOMETRY,
+                                   with_unbalance=False, offsets=OFFSETS)
+    offset_a, offset_b = parameters.extra["offsets"]["a"], parameters.offset
+    parameters.columns = blockrun.two_challenge_offsets(CHALLENGE_A, offset_a, CHALLENGE_B, offset_b)
+    parameters.offset = 0.0
     parameter_file = folder / "model_params.txt"
-    parameter_file.write_text(blockrun.parameter_text(parameters, "block run of mismatch-free copies, noise left out"))
+    parameter_file.write_text(blockrun.parameter_text(parameters, "block run of a mismatch-free copy with the offsets of A and B, noise and unbalance left out"))
     devices_path = folder / "model_devices.txt"
     devices_path.write_text(device_file(entries, figures, THRESHOLD_ONLY))
 
@@ -124,6 +135,8 @@ def main():
     print(f"split_a_mv = {figures['split_a_mv']:.3f}")
     print(f"split_b_mv = {figures['split_b_mv']:.3f}")
     print(f"wf = {parameters.wf:.5f}")
+    print(f"offset_a_mv = {offset_a * 1e3:.4f}")
+    print(f"offset_b_mv = {offset_b * 1e3:.4f}")
     print(f"threshold_only = {int(THRESHOLD_ONLY)}")
 
 

@@ -13,12 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from citar import blockrun
-from citar.challenges import choose_challenges, far_pairs
+from citar.challenges import CHALLENGE_A, CHALLENGE_B, choose_challenges, far_pairs
 from citar.finder import find_stacks
 from citar.metrics import hamming_weight, hd_by_distance, intra_hd, mean_inter_hd, pair_hd
 
 CELLS     = 1000
-READS     = 11        # read 0 is noise-free, reads 1 to 10 carry noise
+READS     = 12        # read 0 is noise-free, read 1 is the noisy enrolment, reads 2 to 11 are checked
 SEED      = 1
 DISTANCES = (2, 4, 6)
 
@@ -90,10 +90,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
-    # block runs and noise estimate
+    # block runs, offsets of one column a side, and noise estimate
     stacks, singles, _, devices = find_stacks(netlist.read_text())
+    offsets = blockrun.one_column_pairs() + [("a", CHALLENGE_A)]
     parameters = blockrun.measure(folder, header, netlist, stacks, singles, devices, vdd,
-                                   geometry=blockrun.ROLES)
+                                   geometry=blockrun.ROLES, offsets=offsets)
+    measured = {word: parameters.extra["offsets"][name] for name, word in offsets}
+    measured[CHALLENGE_B] = parameters.offset
+    parameters.offset, parameters.columns, residuals = blockrun.column_offsets(measured)
     parameter_file = folder / "model_params.txt"
     parameter_file.write_text(blockrun.parameter_text(
         parameters, f"block runs of the extracted cell at {corner}, noise from .noise (an estimate)"))
@@ -104,9 +108,11 @@ def main():
     clean = responses[:, :, 0]
 
     hd_mean = pair_hd(clean, far_pairs(challenges)).mean
-    noisy = responses[:, :, 1:].transpose(2, 0, 1).reshape(READS - 1, -1)
+    enrolment = responses[:, :, 1].reshape(-1)
+    checked = responses[:, :, 2:].transpose(2, 0, 1).reshape(READS - 2, -1)
     print(f"hd_mean = {hd_mean:.5f}")
-    print(f"intra_hd = {intra_hd(clean.reshape(-1), noisy).mean:.5f}")
+    print(f"intra_hd = {intra_hd(enrolment, checked).mean:.5f}")
+    print(f"intra_hd_noise_free_enrolment = {intra_hd(clean.reshape(-1), checked).mean:.5f}")
     print(f"ratio = {hamming_weight(clean.reshape(-1)).fraction:.5f}")
     for distance in DISTANCES:
         print(f"hd_distance_{distance} = {hd_by_distance(clean, challenges, distance):.5f}")
@@ -114,7 +120,12 @@ def main():
 
     # analog quantities of the block runs
     print(f"wf = {parameters.wf:.5f}")
-    print(f"offset_mv = {parameters.offset * 1e3:.4f}")
+    print(f"offset_constant_mv = {parameters.offset * 1e3:.4f}")
+    print(f"offset_a_mv = {measured[CHALLENGE_A] * 1e3:.4f}")
+    print(f"offset_b_mv = {measured[CHALLENGE_B] * 1e3:.4f}")
+    for bit, term in enumerate(parameters.columns):
+        print(f"offset_{'left' if bit < 8 else 'right'}_{bit % 8}_mv = {term * 1e3:.4f}")
+    print(f"offset_fit_error_mv = {max(abs(value) for value in residuals.values()) * 1e3:.4f}")
     print(f"noise_estimate_mv = {parameters.noise * 1e3:.4f}")
     print(f"unbalance_mv = {parameters.unbalance * 1e3:.3f}")
     for role in blockrun.ROLES:

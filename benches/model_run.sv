@@ -138,6 +138,16 @@ module model_run;
         return -1;
     endfunction
 
+    // column_offset_left_3 is bit 3, column_offset_right_3 bit 11
+    function automatic int column_bit(string name);
+        string side;
+        string column;
+
+        side   = name.substr(14, name.len() - 3);
+        column = name.substr(name.len() - 1, name.len() - 1);
+        return (side == "right" ? 8 : 0) + column.atoi();
+    endfunction
+
     // Both names of an inverter device give the same number, so that the
     // device can be listed only once.
     function automatic int device_number(bit right, int column, int role);
@@ -202,6 +212,10 @@ module model_run;
         parameter_names.push_back("offset");
         parameter_names.push_back("noise");
         parameter_names.push_back("unbalance");
+        for (int branch = 0; branch < 8; branch++)
+            parameter_names.push_back($sformatf("column_offset_left_%0d", branch));
+        for (int branch = 0; branch < 8; branch++)
+            parameter_names.push_back($sformatf("column_offset_right_%0d", branch));
         foreach (role_names[index]) parameter_names.push_back({"weight_", role_names[index]});
         foreach (role_names[index]) parameter_names.push_back({"idgm_", role_names[index]});
         foreach (role_names[index]) parameter_names.push_back({"kw_", role_names[index]});
@@ -227,7 +241,9 @@ module model_run;
         if ((name.substr(0, 5) == "width_" || name.substr(0, 6) == "length_") && value <= 0.0)
             $fatal(1, "model_run: %s: %s must be positive, got %g", place, name, value);
 
-        if (name.substr(0, 6) == "weight_")
+        if (name.substr(0, 13) == "column_offset_")
+            model.column_offset[column_bit(name)] = value;
+        else if (name.substr(0, 6) == "weight_")
             model.weight[role_index(name.substr(7, name.len() - 1))] = value;
         else if (name.substr(0, 4) == "idgm_")
             model.idgm[role_index(name.substr(5, name.len() - 1))] = value;

@@ -31,30 +31,44 @@ FIND_SPAN  = 10e-9
 PRINT_STEP = "10p"
 MAX_STEP   = "0.2n"
 
-# A finding run first stops FIRST_SPAN after PRE, and is run again over
+# A long run first stops FIRST_SPAN after PRE, and is run again over
 # FIND_SPAN only when its split has not reached its level by then. Both runs
 # take the same time steps up to the earlier end, so the crossing is the same.
 
-# The probe is the first time that the reference splits Q and QB by
-# REFERENCE_SPLIT, or that the inverter NMOS run has amplified its step
-# PROBE_GAIN times. Readings taken before the PMOS turn on give too small a
-# PMOS share, while a reference far from balance bends every reading.
-REFERENCE_SPLIT = 0.025
-PROBE_GAIN      = 10
+# The reference is balanced by a current into Q before anything is probed,
+# in two secant steps read where the split first reaches BALANCE_SPLIT. A
+# balanced cell races long enough for the PMOS to conduct, so the probe,
+# where the known current alone has split Q and QB by PROBE_SPLIT, weighs the
+# PMOS as the decision does. An unbalanced reference regenerates before the
+# PMOS turn on at ss_cold and gave a PMOS share of a third of the settled one.
+BALANCE_SPLIT = 0.025
+BALANCE_STEPS = (20e-9, 2e-9)
+PROBE_SPLIT   = 0.025
+
+# At the probe the balanced reference must stay within this share of PROBE_SPLIT.
+BALANCED = 0.25
 
 # The extra column of the unbalance run is read where it splits the cell by
-# this much, long before the probe time.
+# this much, long before the probe time, against an inverter NMOS step of
+# FINDING_STEP from the unbalanced reference.
 UNBALANCE_SPLIT = 0.05
+FINDING_STEP    = 1e-3
 
 # The probe runs stop this long after the probe time, which each of them
 # holds as a breakpoint, so no reading is interpolated.
 PROBE_MARGIN = 20e-12
 
-DELVTO_STEP   = 1e-3
-FACTUO_STEP   = 0.005
-WIDTH_STEP    = 4e-9
-LENGTH_STEP   = 2e-9
-KNOWN_CURRENT = 50e-9
+# Steps of the probe runs, each about as large in MF as KNOWN_CURRENT, so
+# that every reading at the probe stays linear.
+DELVTO_STEP   = 0.1e-3
+FACTUO_STEP   = 0.0005
+WIDTH_STEP    = 0.4e-9
+LENGTH_STEP   = 0.2e-9
+KNOWN_CURRENT = 5e-9
+
+# Vectors of the constant plot, which outlive the run that sets them
+CONSTANT_VECTORS = ("t_probe", "t_stop", "t_read", "t_end", "i_bal", "i_probe", "i_known", "trial",
+                    "s_low", "s_high")
 
 # A reading left at this value means that its measure failed.
 UNREAD = 99.0
@@ -70,7 +84,7 @@ class Move:
 @dataclass
 class Parameters:
     wf:        float
-    offset:    float                       # V of MF
+    offset:    float                       # V of MF, every challenge
     noise:     float                       # V of MF, estimate from .noise
     unbalance: float                       # V of MF per enabled column
     weight:    dict
@@ -79,6 +93,7 @@ class Parameters:
     kl:        dict                        # V/m
     sizes:     dict                        # width_nmos and so on, m
     sigmas:    dict                        # sigma_delvto_nmos and so on
+    columns:   list = field(default_factory=lambda: [0.0] * 16)   # V of MF for each enabled bit
     extra:     dict = field(default_factory=dict)
 
 
@@ -186,73 +201,144 @@ def reading_lines(name):
             f'echo "blockrun_{name} = $&reading"']
 
 
-def control(devices, roles, vdd, current=False, geometry=()):
-    """Control lines of the block run, for the circuit of circuit()."""
-    first = roles["inverter_nmos"]
+def long_run(level, vector="size"):
+    """A run to FIRST_SPAN after PRE, repeated to FIND_SPAN if the split stays below level."""
     short_run = f"tran {PRINT_STEP} {PRE_AT + FIRST_SPAN:.4e} 0 {MAX_STEP}"
     run = f"tran {PRINT_STEP} {PRE_AT + FIND_SPAN:.4e} 0 {MAX_STEP}"
-    size = f"let size = abs(v({COPY}.q) - v({COPY}.qb))"
+    size = f"let {vector} = abs(v({COPY}.q) - v({COPY}.qb))"
+    return [short_run, size, f"if vecmax({vector}) lt {level}", f"  {run}", f"  {size}", "end"]
+
+
+def challenge_lines(challenge, vdd):
+    """Alter lines that put a challenge on the line drives of the copy."""
+    if not 0 < challenge <= 0xFFFF:
+        raise ValueError(f"challenge {challenge!r} is not a 16-bit word")
+    lines = []
+    for bit in range(16):
+        value = challenge >> bit & 1
+        lines += [f"alter vc{bit} dc = {vdd * value}", f"alter vcb{bit} dc = {vdd * (1 - value)}"]
+    return lines
+
+
+def measured_split(name, at):
+    """Q - QB into the constant vector name, at a time in seconds or in the constant vector at."""
+    when = f"{at:.4e}" if isinstance(at, float) else f"$&{at}"
+    return [f"let split = v({COPY}.q) - v({COPY}.qb)",
+            f"let m_value = {UNREAD}",
+            f"meas tran m_value find split at={when}",
+            f"let {name} = m_value"]
+
+
+def balance_lines(name, reference_file=None):
+    """Secant steps on the current into Q that balance the copy, left in i_bal.
+
+    Each step reads the split where it first reaches BALANCE_SPLIT (or at the
+    end of the run), then again with a trial current towards balance, and
+    moves i_bal to the zero of the line through both readings.
+    """
+    out = ["let i_bal = 0"]
+    for index, step in enumerate(BALANCE_STEPS):
+        out += ["alter @iknown[dc] = $&i_bal", *long_run(BALANCE_SPLIT)]
+        if index == 0 and reference_file:
+            out.append(f"wrdata {reference_file} v({COPY}.q) v({COPY}.qb)")
+        out += [f"let t_read = {PRE_AT + FIND_SPAN - PROBE_MARGIN:.4e}",
+                f"if vecmax(size) gt {BALANCE_SPLIT}",
+                f"  meas tran m_time when size={BALANCE_SPLIT} rise=1 from={PRE_AT:.4e}",
+                "  let t_read = m_time",
+                "end",
+                *measured_split("s_low", "t_read"),
+                f"let trial = i_bal + {step:.4e}",
+                "if s_low gt 0",
+                f"  let trial = i_bal - {step:.4e}",
+                "end",
+                f"let t_end = t_read + {PROBE_MARGIN:.4e}",
+                "alter @iknown[dc] = $&trial",
+                f"tran {PRINT_STEP} $&t_end 0 {MAX_STEP}",
+                *measured_split("s_high", "t_read"),
+                f"if s_low eq {UNREAD} | s_high eq {UNREAD} | s_high eq s_low",
+                f'  echo "block run: balance of {name} read no slope"',
+                "  quit 1",
+                "end",
+                "let i_bal = i_bal - (trial - i_bal)*s_low/(s_high - s_low)"]
+    return out + ["alter @iknown[dc] = 0", f'echo "blockrun_balance_{name} = $&i_bal"']
+
+
+def control(devices, roles, vdd, challenge=CHALLENGE, geometry=(), with_unbalance=True, offsets=()):
+    """Control lines of the block run, for the circuit of circuit() at challenge.
+
+    offsets are further (name, challenge) pairs whose balancing current is
+    measured after the probe runs.
+    """
     probe_run = f"tran {PRINT_STEP} $&t_stop 0 {MAX_STEP}"
     check = kit_name(devices[0])
     out = [f"save v({COPY}.q) v({COPY}.qb)", *mismatch_free(devices),
            f"let drawn_error = abs({check}[delvto]) + abs({check}[factuo] - 1)",
            'echo "blockrun_drawn_error = $&drawn_error"',
            # vectors of the constant plot survive the runs that follow
-           "setplot const", "let t_probe = -1", "let t_stop = 0"]
+           "setplot const", *[f"let {vector} = -1" for vector in CONSTANT_VECTORS]]
 
-    # finding runs: reference, inverter NMOS step, one column more on the right
-    finding = [("reference", (), (), REFERENCE_SPLIT, True),
-               ("inverter", tuple(f"alter {kit_name(d)}[delvto] = {s * DELVTO_STEP:.6e}" for d, s in first),
-                tuple(f"alter {kit_name(d)}[delvto] = 0" for d, _ in first), PROBE_GAIN * len(first) * DELVTO_STEP,
-                True),
-               ("unbalance", (f"alter vc{EXTRA_BIT} dc = {vdd}", f"alter vcb{EXTRA_BIT} dc = 0"),
-                (f"alter vc{EXTRA_BIT} dc = 0", f"alter vcb{EXTRA_BIT} dc = {vdd}"), UNBALANCE_SPLIT, False)]
-    for name, lines, undo, level, probing in finding:
-        out += [*lines, short_run, size, f"if vecmax(size) lt {level}", f"  {run}", f"  {size}", "end",
-                f"wrdata blockrun_{name}.txt v({COPY}.q) v({COPY}.qb)"]
-        if probing:
-            # a measure that finds no crossing is an error in the log, so it runs only where there is one
-            out += [f"if vecmax(size) gt {level}",
-                    f"  meas tran t_first when size={level} rise=1 from={PRE_AT:.4e}",
-                    "  if t_probe lt 0 | t_first lt t_probe",
-                    "    let t_probe = t_first",
-                    "  end",
-                    "end"]
-        out += undo
-    out += ["if t_probe lt 0",
-            f'  echo "block run: Q and QB did not split within {FIND_SPAN:.1e} s"',
+    # unbalanced reference, inverter NMOS step and one column more on the right
+    first = roles["inverter_nmos"]
+    out += balance_lines("reference", "blockrun_reference.txt" if with_unbalance else None)
+    out.append("let i_probe = i_bal")
+    if with_unbalance:
+        finding = [("inverter", tuple(f"alter {kit_name(d)}[delvto] = {s * FINDING_STEP:.6e}" for d, s in first),
+                    tuple(f"alter {kit_name(d)}[delvto] = 0" for d, _ in first)),
+                   ("unbalance", (f"alter vc{EXTRA_BIT} dc = {vdd}", f"alter vcb{EXTRA_BIT} dc = 0"),
+                    (f"alter vc{EXTRA_BIT} dc = 0", f"alter vcb{EXTRA_BIT} dc = {vdd}"))]
+        if challenge >> EXTRA_BIT & 1:
+            raise ValueError(f"challenge 0x{challenge:04X} already enables the extra column R{EXTRA_BIT - 8}")
+        for name, lines, undo in finding:
+            out += [*lines, *long_run(UNBALANCE_SPLIT), f"wrdata blockrun_{name}.txt v({COPY}.q) v({COPY}.qb)", *undo]
+
+    # probe time: the known current alone splits the balanced copy by PROBE_SPLIT
+    out += [f"let i_known = i_probe + {KNOWN_CURRENT:.4e}",
+            "alter @iknown[dc] = $&i_known", *long_run(PROBE_SPLIT),
+            f"if vecmax(size) gt {PROBE_SPLIT}",
+            f"  meas tran m_time when size={PROBE_SPLIT} rise=1 from={PRE_AT:.4e}",
+            "  let t_probe = m_time",
+            "end",
+            "if t_probe lt 0",
+            f'  echo "block run: the known current did not split the copy within {FIND_SPAN:.1e} s"',
             "  quit 1",
             "end",
             f"let t_stop = t_probe + {PROBE_MARGIN:.4e}",
             "alter @vmark[pwl] = [ 0 0 $&t_probe 0 $&t_stop 0 ]",
             'echo "blockrun_t_probe = $&t_probe"']
 
-    # probe runs
-    out += [probe_run, *reading_lines("reference")]
+    # probe runs, every one on the balancing current
+    out += ["alter @iknown[dc] = $&i_known", probe_run, *reading_lines("current"),
+            "alter @iknown[dc] = $&i_probe", probe_run, *reading_lines("reference")]
     for move in moves(roles, geometry):
         out += [*move.lines, probe_run, *reading_lines(move.name), *move.undo]
-    if current:
-        out += [f"alter @iknown[dc] = {KNOWN_CURRENT:.6e}", probe_run, *reading_lines("current"),
-                "alter @iknown[dc] = 0"]
+    out.append("alter @iknown[dc] = 0")
+
+    # balance of further challenges
+    for name, word in offsets:
+        out += [*challenge_lines(word, vdd), *balance_lines(name)]
+    if offsets:
+        out += challenge_lines(challenge, vdd)
     return out
 
 
-def run_names(current=False, geometry=()):
+def run_names(geometry=(), offsets=()):
     """Names that the block run prints, each after blockrun_."""
-    names = ["drawn_error", "t_probe", "reference"]
+    names = ["drawn_error", "balance_reference", "t_probe", "current", "reference"]
     names += [f"{parameter}_{role}" for parameter, _, stepped in steps(geometry) for role in stepped]
-    return [f"blockrun_{name}" for name in names + (["current"] if current else [])]
+    names += [f"balance_{name}" for name, _ in offsets]
+    return [f"blockrun_{name}" for name in names]
 
 
-def printed(log_text, current=False, geometry=()):
+def printed(log_text, geometry=(), offsets=()):
     """The block run's figures from an ngspice log, without their blockrun_ prefix."""
-    figures = parse_figures(log_text, run_names(current, geometry))
+    figures = parse_figures(log_text, run_names(geometry, offsets))
     return {name[len("blockrun_"):]: value for name, value in figures.items()}
 
 
-def deck(header, netlist, devices, roles, vdd, current=False, geometry=()):
-    return "\n".join([circuit(header, netlist, CHALLENGE, vdd).rstrip(),
-                      ".control", "set num_threads=1", *control(devices, roles, vdd, current, geometry),
+def deck(header, netlist, devices, roles, vdd, challenge=CHALLENGE, geometry=(), with_unbalance=True, offsets=()):
+    return "\n".join([circuit(header, netlist, challenge, vdd).rstrip(),
+                      ".control", "set num_threads=1",
+                      *control(devices, roles, vdd, challenge, geometry, with_unbalance, offsets),
                       "quit 0", ".endc", ".end", ""])
 
 
@@ -296,11 +382,14 @@ def readings(figures):
         raise SimulationError(f"the copy is not mismatch-free after alter ({figures['drawn_error']:g})")
     out = {}
     for name, value in figures.items():
-        if name in ("drawn_error", "t_probe"):
+        if name in ("drawn_error", "t_probe") or name.startswith("balance_"):
             continue
         if not math.isfinite(value) or abs(value) >= UNREAD / 2:
             raise SimulationError(f"block run reading {name} was not measured")
         out[name] = value
+    if "reference" in out and "current" in out and abs(out["reference"]) > BALANCED * PROBE_SPLIT:
+        raise SimulationError(f"the balanced reference splits by {out['reference']:g} V at the probe, "
+                              f"over {BALANCED * PROBE_SPLIT:g} V")
     return out
 
 
@@ -353,7 +442,7 @@ def derive(values, device_counts, geometry=()):
         for role in stepped:
             kw[role] = per_width[role] / per_threshold[role]
             kl[role] = per_length[role] / per_threshold[role]
-    return {"wf": -pmos / gain, "gain": gain, "offset": values["reference"] / gain, "weight": weight,
+    return {"wf": -pmos / gain, "gain": gain, "weight": weight,
             "idgm": idgm, "kw": kw, "kl": kl, "per_threshold": per_threshold, "per_factor": per_factor}
 
 
@@ -373,7 +462,7 @@ def unbalance(reference, inverter, extra, inverter_count, wf):
     stepped = np.interp(when, *inverter) - base
     if stepped == 0:
         raise ValueError("the inverter NMOS run has not split from the reference at the unbalance time")
-    step_mf = inverter_count * (1 - wf) * DELVTO_STEP
+    step_mf = inverter_count * (1 - wf) * FINDING_STEP
     return column / stepped * step_mf, when
 
 
@@ -455,7 +544,9 @@ def drawn_sizes(roles):
             "width_pmos": sizes["inverter_pmos"][0], "length_pmos": sizes["inverter_pmos"][1]}
 
 
-PARAMETER_ORDER = (["wf", "offset", "noise", "unbalance"] + [f"weight_{role}" for role in ROLES]
+COLUMN_NAMES = [f"column_offset_{'left' if bit < 8 else 'right'}_{bit % 8}" for bit in range(16)]
+
+PARAMETER_ORDER = (["wf", "offset", "noise", "unbalance"] + COLUMN_NAMES + [f"weight_{role}" for role in ROLES]
                    + [f"idgm_{role}" for role in ROLES] + [f"kw_{role}" for role in ROLES]
                    + [f"kl_{role}" for role in ROLES]
                    + ["width_nmos", "length_nmos", "width_pmos", "length_pmos",
@@ -470,6 +561,9 @@ def parameter_text(parameters, title):
     values.update({f"idgm_{role}": parameters.idgm[role] for role in ROLES})
     values.update({f"kw_{role}": parameters.kw[role] for role in ROLES})
     values.update({f"kl_{role}": parameters.kl[role] for role in ROLES})
+    if len(parameters.columns) != 16:
+        raise ValueError(f"the model takes 16 column offsets, got {len(parameters.columns)}")
+    values.update(zip(COLUMN_NAMES, parameters.columns))
     lines = [f"# {title}"]
     for name in PARAMETER_ORDER:
         if name not in values or not math.isfinite(values[name]):
@@ -481,28 +575,42 @@ def parameter_text(parameters, title):
 # ------------------------------------------------------------------------------
 # runs
 # ------------------------------------------------------------------------------
-def measure(folder, header, netlist, stacks, singles, devices, vdd, with_noise=True, geometry=ROLES):
+def measure(folder, header, netlist, stacks, singles, devices, vdd, with_noise=True, geometry=ROLES,
+            challenge=CHALLENGE, with_unbalance=True, offsets=()):
     """Block run and, with_noise, the noise run; returns Parameters."""
     folder = Path(folder)
-    roles = role_devices(stacks, singles)
-    text = deck(header, netlist, devices, roles, vdd, current=with_noise, geometry=geometry)
-    run_deck(text, folder, "blockrun", run_names(with_noise, geometry))
-    figures = printed((folder / "blockrun.log").read_text(), with_noise, geometry)
-    return assemble(folder, header, netlist, roles, figures, vdd, devices if with_noise else None, geometry)
+    roles = role_devices(stacks, singles, challenge)
+    text = deck(header, netlist, devices, roles, vdd, challenge, geometry, with_unbalance, offsets)
+    run_deck(text, folder, "blockrun", run_names(geometry, offsets))
+    figures = printed((folder / "blockrun.log").read_text(), geometry, offsets)
+    return assemble(folder, header, netlist, roles, figures, vdd, devices if with_noise else None, geometry,
+                    with_unbalance, offsets)
 
 
-def assemble(folder, header, netlist, roles, figures, vdd, devices=None, geometry=()):
+def assemble(folder, header, netlist, roles, figures, vdd, devices=None, geometry=(), with_unbalance=True,
+             offsets=()):
     """Parameters from the printed figures and waveforms of a block run in
-    folder; given the cell's devices, the noise run is made as well."""
+    folder; given the cell's devices, the noise run is made as well.
+
+    The offset is that of the block run's own challenge, and extra["offsets"]
+    holds that of every further challenge, each the MF that the current
+    which balances it stands for.
+    """
     folder = Path(folder)
     values = readings(figures)
     device_counts = counts(roles)
     derived = derive(values, device_counts, geometry)
-    waveforms = {name: read_waveform(folder / f"blockrun_{name}.txt")
-                 for name in ("reference", "inverter", "unbalance")}
-    column, when = unbalance(waveforms["reference"], waveforms["inverter"], waveforms["unbalance"],
-                             device_counts["inverter_nmos"], derived["wf"])
-    extra = {"gain": derived["gain"], "t_probe": figures["t_probe"], "t_unbalance": when}
+    per_ampere = current_gain(values, derived["gain"])
+    extra = {"gain": derived["gain"], "t_probe": figures["t_probe"], "mf_per_ampere": per_ampere,
+             "offsets": {name: -figures[f"balance_{name}"] * per_ampere for name, _ in offsets}}
+
+    column = 0.0
+    if with_unbalance:
+        waveforms = {name: read_waveform(folder / f"blockrun_{name}.txt")
+                     for name in ("reference", "inverter", "unbalance")}
+        column, when = unbalance(waveforms["reference"], waveforms["inverter"], waveforms["unbalance"],
+                                 device_counts["inverter_nmos"], derived["wf"])
+        extra["t_unbalance"] = when
 
     noise = 0.0
     if devices is not None:
@@ -511,10 +619,67 @@ def assemble(folder, header, netlist, roles, figures, vdd, devices=None, geometr
                           ["noise_balance", "noise_input"])
         # .noise refers the noise of every device to a current into Q over the bandwidth 1/(2T) of the race
         # to the probe time; the known-current run turns that current into volts of MF.
-        noise = result["noise_input"] * current_gain(values, derived["gain"])
+        noise = result["noise_input"] * per_ampere
         extra.update(noise_bandwidth=bandwidth, noise_balance=result["noise_balance"],
                      noise_input=result["noise_input"])
-    return Parameters(wf=derived["wf"], offset=derived["offset"], noise=noise, unbalance=column,
-                      weight=derived["weight"], idgm=derived["idgm"], kw=derived["kw"], kl=derived["kl"],
-                      sizes=drawn_sizes(roles),
-                      sigmas=kit_sigmas(**drawn_sizes(roles)), extra=extra)
+    return Parameters(wf=derived["wf"], offset=-figures["balance_reference"] * per_ampere, noise=noise,
+                      unbalance=column, weight=derived["weight"], idgm=derived["idgm"], kw=derived["kw"],
+                      kl=derived["kl"], sizes=drawn_sizes(roles), sigmas=kit_sigmas(**drawn_sizes(roles)),
+                      extra=extra)
+
+
+# ------------------------------------------------------------------------------
+# offsets of the columns
+# ------------------------------------------------------------------------------
+def enabled_bits(challenge):
+    return [bit for bit in range(16) if challenge >> bit & 1]
+
+
+def column_offsets(measured):
+    """A constant and 16 column terms whose sums give the measured offsets.
+
+    measured maps challenges to their offsets. Balanced challenges cannot
+    tell a left term raised by x from a right term lowered by x, so of all
+    fits the one with the least sum of squares is taken. Returns (constant,
+    terms, residuals by challenge).
+    """
+    words = sorted(measured)
+    if len(words) < 17:
+        raise ValueError(f"a constant and 16 column terms need at least 17 challenges, got {len(words)}")
+    matrix = np.zeros((len(words), 17))
+    for row, word in enumerate(words):
+        matrix[row, 0] = 1.0
+        for bit in enabled_bits(word):
+            matrix[row, 1 + bit] = 1.0
+    target = np.array([measured[word] for word in words])
+    if np.linalg.matrix_rank(matrix) < 16:
+        raise ValueError("the challenges do not tell the column terms apart")
+    solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    residuals = dict(zip(words, matrix @ solution - target))
+    return float(solution[0]), [float(value) for value in solution[1:]], residuals
+
+
+def two_challenge_offsets(first, first_offset, second, second_offset):
+    """Column terms that give two challenges exactly their offsets.
+
+    Each offset is spread evenly over the columns that one challenge enables
+    and the other does not, so both challenges need such columns.
+    """
+    own_first = [bit for bit in enabled_bits(first) if not second >> bit & 1]
+    own_second = [bit for bit in enabled_bits(second) if not first >> bit & 1]
+    if not own_first or not own_second:
+        raise ValueError(f"0x{first:04X} and 0x{second:04X} share every column of one of them")
+    terms = [0.0] * 16
+    for bit in own_first:
+        terms[bit] = first_offset / len(own_first)
+    for bit in own_second:
+        terms[bit] = second_offset / len(own_second)
+    return terms
+
+
+def one_column_pairs():
+    """(name, challenge) of the fifteen runs with one column a side, Li with Ri
+    and Li+1 with Ri, whose offsets set the column terms."""
+    pairs = [(f"l{column}_r{column}", 1 << column | 1 << (8 + column)) for column in range(8)]
+    pairs += [(f"l{column + 1}_r{column}", 1 << (column + 1) | 1 << (8 + column)) for column in range(7)]
+    return pairs

@@ -6,7 +6,8 @@
 
 module citar_macro_model #(
     parameter int  SEED       = 1,
-    parameter real RESOLVE_NS = 20.0
+    parameter real RESOLVE_NS = 20.0,
+    parameter real NOISE      = 0.0
 ) (
     input  logic [15:0] CH,
     input  logic        CEN,
@@ -59,19 +60,28 @@ module citar_macro_model #(
     // Default model parameters
     // ==========================================================================
 
-    // Block runs of the extracted cell at tt (model bench, CI run of commit
-    // c0876ae), noise left out so that a read repeats. They set the array's
-    // own cells, and the runner replaces every one from its file.
-    real wf        = 0.07900;
-    real offset    = 2.109e-3;
-    real noise     = 0.0;
-    real unbalance = 0.1565;
+    // Block runs of the extracted cell at tt (model bench with the
+    // one-column runs, signoff sim at tt on the tree of this model), noise
+    // left out so that a read repeats. They set the array's own cells, and
+    // the runner replaces every one from its file.
+    real wf        = 0.08776;
+    real offset    = -0.634e-3;
+    real noise     = NOISE;
+    real unbalance = 0.1551;
+
+    // Systematic offset of each enabled branch, L0 to L7 then R0 to R7,
+    // added to the constant offset. The outer strips next to the dummies
+    // carry most of it, with opposite signs on the two sides.
+    real column_offset [0:BRANCHES-1] = '{-0.308e-3, -0.554e-3, -0.499e-3, -0.453e-3,
+                                           -0.389e-3, -0.341e-3, -0.304e-3,  2.415e-3,
+                                            0.193e-3,  0.431e-3,  0.379e-3,  0.330e-3,
+                                            0.277e-3,  0.239e-3,  0.213e-3, -2.496e-3};
 
     //                          inv_n     inv_p     sw_n      sw_p       dis_n      dis_p      pre
-    real weight [0:ROLES-1] = '{1.0,      1.0,      0.1669,   0.2492,    -0.02153,  -0.03228,  -0.5892};
-    real idgm   [0:ROLES-1] = '{0.1698,   0.08679,  0.2108,   0.1802,    0.06304,   0.03652,   0.2875};
-    real kw     [0:ROLES-1] = '{1.852e6,  2.664e6,  2.622e6,  -0.2005e6, -5.015e6,  -19.46e6,  6.511e6};
-    real kl     [0:ROLES-1] = '{0.3799e6, 1.495e6,  0.9331e6, -3.774e6,  -4.244e6,  -14.15e6,  6.686e6};
+    real weight [0:ROLES-1] = '{1.0,      1.0,      0.1650,   0.2227,    -0.02138,  -0.02837,  -0.5374};
+    real idgm   [0:ROLES-1] = '{0.1683,   0.08853,  0.2105,   0.1798,    0.06392,   0.03600,   0.2889};
+    real kw     [0:ROLES-1] = '{1.837e6,  2.528e6,  2.607e6,  -0.2020e6, -4.981e6,  -19.52e6,  6.346e6};
+    real kl     [0:ROLES-1] = '{0.3586e6, 1.470e6,  0.9305e6, -3.697e6,  -4.220e6,  -14.18e6,  6.613e6};
 
     // Drawn sizes (m), from which the runner takes dW and dL
     real width_nmos  = 0.15e-6;
@@ -206,7 +216,7 @@ module citar_macro_model #(
               + unbalance * ($countones(challenge[15:8]) - $countones(challenge[7:0]));
         for (int branch = 0; branch < BRANCHES; branch++)
             if (challenge[branch] === 1'b1)
-                total += step_term[slot * BRANCHES + branch];
+                total += step_term[slot * BRANCHES + branch] + column_offset[branch];
         return total;
     endfunction
 
@@ -235,6 +245,20 @@ module citar_macro_model #(
         return word;
     endfunction
 
+    // A read of the array adds a fresh noise sample to every cell when NOISE
+    // is set, and is noise-free by default.
+    function automatic logic [15:0] noisy_read(int row, logic [15:0] challenge);
+        logic [15:0] word;
+
+        word = expected(row, challenge);
+        if (noise > 0.0 && !$isunknown(word))
+            for (int column = 0; column < COLUMNS; column++)
+                word[column] = margin(row * COLUMNS + column, challenge) + noise_sample() > 0.0;
+        return word;
+    endfunction
+
+    initial noise_state = stream_seed(SEED, CELLS, NOISE_STREAM);
+
     // ==========================================================================
     // Read timing
     // ==========================================================================
@@ -248,7 +272,7 @@ module citar_macro_model #(
     always @(posedge EVAL) begin
         eval_rise = $realtime;
         disturbed = CEN !== 1'b1 || $isunknown(CH) || $isunknown(ROW);
-        decision  = expected(int'(ROW), CH);
+        decision  = noisy_read(int'(ROW), CH);
     end
 
     // The cell races once, so any change of its inputs after PRE rose spoils the read.

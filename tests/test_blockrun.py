@@ -11,10 +11,11 @@ import numpy as np
 import pytest
 
 from citar import blockrun
-from citar.blockrun import (DELVTO_STEP, ENABLED_ROLES, FACTUO_STEP, KNOWN_CURRENT, LENGTH_STEP, PMOS_ROLES, ROLES,
-                            WIDTH_STEP, Parameters, current_gain, derive, drawn_sizes, first_crossing, kit_sigmas,
-                            moves, noise_bandwidth, parameter_text, printed, read_waveform, readings, role_devices,
-                            run_names, unbalance)
+from citar.blockrun import (DELVTO_STEP, ENABLED_ROLES, FACTUO_STEP, FINDING_STEP, KNOWN_CURRENT, LENGTH_STEP,
+                            PMOS_ROLES, ROLES, WIDTH_STEP, Parameters, column_offsets, current_gain, derive,
+                            drawn_sizes, enabled_bits, first_crossing, kit_sigmas, moves, noise_bandwidth,
+                            one_column_pairs, parameter_text, printed, read_waveform, readings, role_devices,
+                            run_names, two_challenge_offsets, unbalance)
 from citar.finder import Device, find_stacks, flatten
 from citar.spice import SimulationError
 
@@ -49,9 +50,11 @@ def fake_stacks(swapped=()):
     return stacks, singles
 
 
-def synthetic_readings(gain, wf, offset, weights=WEIGHTS, idgm=IDGM, counts=COUNTS, geometry=()):
-    """Probe readings that a linear cell with these parameters would give."""
-    values = {"reference": gain * offset}
+def synthetic_readings(gain, wf, residual, weights=WEIGHTS, idgm=IDGM, counts=COUNTS, geometry=(), per_ampere=2e6):
+    """Probe readings that a linear cell with these parameters would give,
+    its reference balanced but for a residual MF."""
+    values = {"reference": gain * residual}
+    values["current"] = values["reference"] + gain * per_ampere * KNOWN_CURRENT
     for role in ROLES:
         # MF moved by one left device of the role stepped up by 1 V
         per_volt = (-wf if role in PMOS_ROLES else 1 - wf) * weights[role]
@@ -93,10 +96,10 @@ def test_moves_step_the_q_side_up_and_the_qb_side_down():
     by_name = {move.name: move for move in moves(roles, geometry=ROLES)}
     assert len(by_name) == 4 * len(ROLES)
     lines = by_name["delvto_inverter_nmos"].lines
-    assert "alter @n.xcopy.x4_inverter_nmos.nsg13_lv_nmos[delvto] = 1.000000e-03" in lines
-    assert "alter @n.xcopy.x8_inverter_nmos.nsg13_lv_nmos[delvto] = -1.000000e-03" in lines
-    assert "alter @n.xcopy.xpqb.nsg13_lv_pmos[factuo] = 9.950000e-01" in by_name["factuo_precharge"].lines
-    assert "alter @n.xcopy.x5_switch_pmos.nsg13_lv_pmos[w] = 1.540000e-07" in by_name["w_switch_pmos"].lines
+    assert "alter @n.xcopy.x4_inverter_nmos.nsg13_lv_nmos[delvto] = 1.000000e-04" in lines
+    assert "alter @n.xcopy.x8_inverter_nmos.nsg13_lv_nmos[delvto] = -1.000000e-04" in lines
+    assert "alter @n.xcopy.xpqb.nsg13_lv_pmos[factuo] = 9.995000e-01" in by_name["factuo_precharge"].lines
+    assert "alter @n.xcopy.x5_switch_pmos.nsg13_lv_pmos[w] = 1.504000e-07" in by_name["w_switch_pmos"].lines
     assert all(line.endswith("= 1.300000e-07") for line in by_name["l_switch_nmos"].undo)
 
 
@@ -106,7 +109,7 @@ def test_geometry_of_the_enabled_roles_alone():
     assert len(names) == 2 * len(ROLES) + 2 * len(ENABLED_ROLES)
     assert "w_switch_pmos" in names and "l_inverter_nmos" in names
     assert not any(name in names for name in ("w_precharge", "l_disabled_inverter_nmos"))
-    assert [name for name in run_names(geometry=ENABLED_ROLES)[3:]] == [f"blockrun_{name}" for name in names]
+    assert [name for name in run_names(geometry=ENABLED_ROLES)[5:]] == [f"blockrun_{name}" for name in names]
     with pytest.raises(ValueError, match="no role named"):
         moves(roles, geometry="inverter_nmos")
 
@@ -114,12 +117,11 @@ def test_geometry_of_the_enabled_roles_alone():
 # ------------------------------------------------------------------------------
 # arithmetic
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("wf, offset", [(0.16, -2.2e-3), (0.4, 1.5e-3)])
-def test_derive_recovers_a_linear_cell(wf, offset):
-    derived = derive(synthetic_readings(11.0, wf, offset), COUNTS)
+@pytest.mark.parametrize("wf, residual", [(0.16, -2.2e-4), (0.4, 1.5e-4)])
+def test_derive_recovers_a_linear_cell(wf, residual):
+    derived = derive(synthetic_readings(11.0, wf, residual), COUNTS)
     assert derived["wf"] == pytest.approx(wf, rel=1e-9)
     assert derived["gain"] == pytest.approx(11.0, rel=1e-9)
-    assert derived["offset"] == pytest.approx(offset, rel=1e-9)
     for role in ROLES:
         assert derived["weight"][role] == pytest.approx(WEIGHTS[role], rel=1e-9)
         assert derived["idgm"][role] == pytest.approx(IDGM[role], rel=1e-9)
@@ -192,7 +194,7 @@ def test_unbalance_of_exponential_waveforms():
     grow = np.exp(time / 0.1e-9) * 1e-6
     reference, inverter, extra = -2 * grow, 6 * grow, 38 * grow
     column, when = unbalance((time, reference), (time, inverter), (time, extra), 8, 0.2)
-    assert column == pytest.approx(40 / 8 * 8 * 0.8 * DELVTO_STEP, rel=1e-6)
+    assert column == pytest.approx(40 / 8 * 8 * 0.8 * FINDING_STEP, rel=1e-6)
     assert abs(np.interp(when, time, extra)) == pytest.approx(blockrun.UNBALANCE_SPLIT, rel=1e-4)
 
 
@@ -208,7 +210,7 @@ def test_unbalance_of_a_stronger_left_side_is_negative():
     time = np.linspace(0, 1e-9, 101)
     grow = np.exp(time / 0.1e-9) * 1e-6
     column, _ = unbalance((time, 0 * grow), (time, 4 * grow), (time, -40 * grow), 8, 0.5)
-    assert column == pytest.approx(-10 * 8 * 0.5 * DELVTO_STEP, rel=1e-6)
+    assert column == pytest.approx(-10 * 8 * 0.5 * FINDING_STEP, rel=1e-6)
 
 
 def test_first_crossing_interpolates_and_fails_when_never_reached():
@@ -260,28 +262,93 @@ def test_bad_waveforms_fail(name, message):
         read_waveform(CASES / name)
 
 
-def log_text(values, drawn_error=0.0, t_probe=8e-10):
-    lines = ["Circuit: * CITAR block run", f"blockrun_drawn_error = {drawn_error}", f"blockrun_t_probe = {t_probe}"]
+def log_text(values, drawn_error=0.0, t_probe=8e-10, balance=-1.9e-8):
+    lines = ["Circuit: * CITAR block run", f"blockrun_drawn_error = {drawn_error}", f"blockrun_t_probe = {t_probe}",
+             f"blockrun_balance_reference = {balance}"]
     lines += [f"blockrun_{name} = {value:.6e}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 
 
 def test_printed_figures_round_trip():
-    values = synthetic_readings(11.0, 0.2, 1e-3)
+    values = synthetic_readings(11.0, 0.2, 1e-4)
     figures = printed(log_text(values))
-    assert figures["t_probe"] == 8e-10
+    assert figures["t_probe"] == 8e-10 and figures["balance_reference"] == -1.9e-8
     assert readings(figures) == pytest.approx(values, rel=1e-6)
 
 
+def test_unbalanced_reference_at_the_probe_fails():
+    limit = blockrun.BALANCED * blockrun.PROBE_SPLIT
+    for residual in (1.2 * limit / 11.0, -1.2 * limit / 11.0):
+        with pytest.raises(SimulationError, match="balanced reference"):
+            readings(printed(log_text(synthetic_readings(11.0, 0.2, residual))))
+    assert readings(printed(log_text(synthetic_readings(11.0, 0.2, 0.8 * limit / 11.0))))
+
+
+def test_balance_of_further_challenges_is_printed_and_required():
+    values = synthetic_readings(11.0, 0.2, 1e-4)
+    text = log_text(values) + "blockrun_balance_a = 1.0e-8\n"
+    assert printed(text, offsets=(("a", 0x0F0F),))["balance_a"] == 1.0e-8
+    with pytest.raises(SimulationError, match="blockrun_balance_b"):
+        printed(text, offsets=(("a", 0x0F0F), ("b", 0x0FF0)))
+
+
+# ------------------------------------------------------------------------------
+# offsets of the columns
+# ------------------------------------------------------------------------------
+def test_one_column_pairs_are_balanced_and_distinct():
+    pairs = one_column_pairs()
+    words = [word for _, word in pairs]
+    assert len(set(words)) == 15
+    for word in words:
+        assert bin(word & 0xFF).count("1") == 1 and bin(word >> 8).count("1") == 1
+    assert dict(pairs)["l1_r0"] == 0x0102 and dict(pairs)["l7_r7"] == 0x8080
+
+
+def measured_offsets(constant, terms, words):
+    return {word: constant + sum(terms[bit] for bit in enabled_bits(word)) for word in words}
+
+
+def test_column_offsets_recover_a_constant_and_every_balanced_sum():
+    rng = np.random.default_rng(3)
+    terms = list(rng.normal(0, 1e-3, 16))
+    terms[7] = -2.5e-3
+    words = [word for _, word in one_column_pairs()] + [0x0F0F, 0x0FF0]
+    constant, fitted, residuals = column_offsets(measured_offsets(-0.6e-3, terms, words))
+    assert constant == pytest.approx(-0.6e-3, abs=1e-12)
+    assert max(abs(value) for value in residuals.values()) < 1e-12
+    for word in (0x0F0F, 0x0FF0, 0x3C3C, 0x5AA5):
+        assert constant + sum(fitted[bit] for bit in enabled_bits(word)) == pytest.approx(
+            -0.6e-3 + sum(terms[bit] for bit in enabled_bits(word)), abs=1e-12)
+
+
+def test_column_offsets_need_enough_challenges_that_tell_columns_apart():
+    words = [word for _, word in one_column_pairs()] + [0x0F0F]
+    with pytest.raises(ValueError, match="at least 17"):
+        column_offsets(measured_offsets(0.0, [0.0] * 16, words))
+    # Li always enabled with Ri
+    paired = [0x0101 << column for column in range(8)] + [0x0303 << column for column in range(7)] + [0x0F0F, 0xF0F0]
+    with pytest.raises(ValueError, match="tell the column terms apart"):
+        column_offsets(measured_offsets(0.0, [0.0] * 16, paired))
+
+
+def test_two_challenge_offsets_give_both_exactly():
+    terms = two_challenge_offsets(0x0F0F, -1.1e-3, 0x0FF0, 2.1e-3)
+    assert sum(terms[bit] for bit in enabled_bits(0x0F0F)) == pytest.approx(-1.1e-3)
+    assert sum(terms[bit] for bit in enabled_bits(0x0FF0)) == pytest.approx(2.1e-3)
+    assert terms[0] == pytest.approx(-1.1e-3 / 4) and terms[4] == pytest.approx(2.1e-3 / 4) and terms[8] == 0
+    with pytest.raises(ValueError, match="share every column"):
+        two_challenge_offsets(0x0F0F, 1e-3, 0x0F0F, 2e-3)
+
+
 def test_missing_reading_fails():
-    values = synthetic_readings(11.0, 0.2, 1e-3)
+    values = synthetic_readings(11.0, 0.2, 1e-4)
     del values["factuo_switch_pmos"]
     with pytest.raises(SimulationError, match="blockrun_factuo_switch_pmos"):
         printed(log_text(values))
 
 
 def test_unmeasured_reading_fails():
-    values = synthetic_readings(11.0, 0.2, 1e-3)
+    values = synthetic_readings(11.0, 0.2, 1e-4)
     values["delvto_switch_nmos"] = blockrun.UNREAD
     with pytest.raises(SimulationError, match="delvto_switch_nmos was not measured"):
         readings(printed(log_text(values)))
