@@ -470,3 +470,156 @@ bench's stop time, since every figure is read by 349 ns; and the symmetry of
 the new node tracks and their Metal3 ties. The digital clock and the 5 ns
 maximum step of the row bench were later taken out again, after one CI run
 stopped in the co-simulation at ff_hot (Design failures, section 7).
+
+9. Review of the drawn cell, the model and the logic
+----------------------------------------------------
+
+The landed macro was read by three reviewers who had no part in it, one on
+the drawn cell and its extraction, one on the model and its agreement, and
+one on the sequencer, the flow and the row bench. A fourth measured where
+the CI time goes. Each ran short benches of its own in a separate clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - The model takes its systematic offset at B and adds it to every
+       challenge. The transistors' own offset is -0.97 mV of MF at A and
+       +1.70 mV at B (tt), so a left PMOS +30 mV at A reads 1 on the model at
+       ss_cold and 0 on the cell. The WF probe at ss_cold fell before the
+       PMOS conduct (WF 0.0095), and agreement at ss_cold was 0.925
+     - high
+     - The block run balances its copy with a current into Q before it
+       probes, and probes where the known current alone has split Q and QB
+       by 25 mV, after the PMOS conduct (WF 0.020 at ss_cold, 0.088 at tt).
+       The model holds a term for each column and side from fifteen runs
+       with one column a side, and the offset of a challenge is the sum over
+       its enabled columns (fit error 0.035 mV of MF over 17 challenges)
+     - row ``model_known`` at every corner; row ``agreement`` at tt;
+       agreement at ss_cold and ff_hot recorded in the datasheet, section 8
+     - yes
+   * - Only 12,869 challenges are balanced, and the sequencer passes any
+       challenge, so a reader that draws random ones stores predictable
+       pairs
+     - high
+     - A sequencer that refuses an unbalanced challenge
+     - sequencer bench checks on refused requests
+     - no, left to the later work on the sequencer
+   * - The PRE-coupling fault alone moved the offset by 0.187 sigma at
+       ff_hot and was caught only because the cell's own offset points the
+       same way
+     - medium
+     - The stub hangs 1 um down the Q side and across the Q cross link
+       (about 120 aF), so the patch alone moves the offset by at least
+       0.355 sigma at every corner and challenge
+     - fault ``pre_coupling`` on the offset row of the drawn cell
+     - yes
+   * - Intra-HD was taken against a read without noise, which no chip has
+     - medium
+     - The enrolment read carries noise as well, and the bench prints the
+       comparison with a noise-free enrolment beside it
+     - stretch row ``intra_hd_model`` and the figure beside it
+     - yes
+   * - A decoded CEN or EVAL, and swapped request priorities, passed the
+       sequencer bench
+     - low
+     - Proof from the synthesised netlist that the macro controls come
+       from flops, and a check that raises both requests at once
+     - sequencer bench
+     - no, left to the later work on the sequencer
+   * - RESP floats while OE is low
+     - medium
+     - A weak keeper on each RESP bit in the read buffer
+     - a read-buffer row on RESP held with OE low
+     - no, left to the later work on the drawn periphery
+   * - The flow leaves its electrical violations unjudged, and its output
+       loads are light
+     - low
+     - A row on electrical violations, loads from citar_row
+     - the flow bench
+     - no, left to the later work on the sequencer
+   * - The CI time goes to the PSP evaluation of 126 devices, the agree
+       block run, fault 2 on the 200-sample agree bench, and the offset
+       search (15 bisections and 56 probe runs a challenge)
+     - medium
+     - Fault 2 on the known-answer bench, the configurations side by side,
+       the row bench listed first, and a shorter offset search
+     - bench CPU record of the README, from the final CI run
+     - yes
+
+10. Review of the plan for the floorplan, the modes and the model's offset
+--------------------------------------------------------------------------
+
+The changed plan was read by one reviewer who had no part in it, with short
+calculations and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - The CPU budget did not add up and left the cell, flip and row
+       benches uncut, so CI could not land on a 2-core machine
+     - high
+     - A budget table from one measured run, fault 2 on a short bench, and
+       a solver setting only where a whole CI run shows every response
+       unchanged
+     - bench CPU record of the README; a 2-core run with taskset
+     - partly, the 2-core run was not made
+   * - Sixteen per-row challenge tracks do not fit a 7.2 um tile
+     - medium
+     - Each address row drawn as a vertical stack of 16 tiles
+     - the floorplan and the drawn leaves' pitches
+     - no, the periphery is not drawn yet
+   * - Uneven stubs over the nodes break the 40 aF node match
+     - medium
+     - Every wire across a tile on its centre line, across its whole width
+       or mirrored
+     - ``node_match`` and ``pre_coupling_match`` on the drawn tile
+     - no, the tile is not drawn yet
+   * - Fault 2 is invisible at A, which sets both bits 3 and 11
+     - medium
+     - The known-answer bench reads every case at A and at B. Its block run
+       is taken at A, so the model is not fitted to the fault, and at B the
+       faulty cell enables five left columns against three right
+     - fault ``challenge_swap`` on row ``model_known`` (4 of 10 cases
+       differ at every corner)
+     - yes
+   * - Sixteen one-column runs a sample would cost the agree bench more
+       than its reads
+     - high
+     - The model bench makes the one-column runs once a corner, and the
+       agree bench balances its copy at A and at B directly
+     - the agree bench's CPU a sample, measured on two samples
+     - yes
+
+11. Larger runs of the review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - Over 1,000 instances at tt the cell bench read A 0.500 and B 0.505,
+       and missed the three history rows in instance 727 alone, the most
+       balanced of the thousand for B (decision 0.88 ns)
+     - medium
+     - The bit-equality rows stay. A history shift of B's trip point in
+       millivolts of MF, after A and after T0 against after B, with
+       mismatch off, is held below a tenth of the noise-equivalent offset
+     - row ``history_shift`` at every corner
+     - see the README, section 5

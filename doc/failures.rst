@@ -377,3 +377,48 @@ seconds, against about 17,500 s and 48 minutes before, and ended SIGNOFF PASS
 on both configurations with the same ratios, flips, agreement and fault
 results. The budget of 9,000 s is still not met: the cell bench alone took
 6,007 s, and its tolerance stays.
+
+11. The model took one offset for every challenge and probed too early
+----------------------------------------------------------------------
+
+The block run took its systematic offset at challenge B and added it to
+every challenge, and it probed where its unbalanced reference first split Q
+and QB by 25 mV. At tt the transistors' own offset is -1.1 mV of MF at A and
++2.1 mV at B, so the model's offset was 3 mV off at A. At ss_cold the
+reference split before the PMOS conducted, and WF came out at 0.0095 where
+the settled share of the PMOS is about 0.02. Agreement at ss_cold was 0.925.
+
+A current into Q now balances the copy in two secant steps before anything
+is probed. The known current alone then splits the balanced copy slowly, and
+the probe is taken where it reaches 25 mV (1.85 ns after PRE at ss_cold,
+0.45 ns at tt). The steps of the probe runs were cut tenfold so that every
+reading stays linear there. Read over time on a balanced copy at ss_cold,
+WF rises from 0.0003 at 0.4 ns to 0.017 at 2.8 ns and then stays, so the
+probe sits on the settled share. The offset of a challenge is the MF that
+its balancing current stands for. The model bench balances fifteen
+challenges with one column a side and A, and fits a constant and a term for
+each column and side to them and to B. The fit leaves 0.035 mV of MF over
+the 17 challenges, so the offset is a sum over the enabled columns. Most of
+it sits in the outer strips L7 (+2.4 mV at tt) and R7 (-2.5 mV), which stand
+next to the dummy strips.
+
+12. A PMOS shifted up could not clear the offset at ss_cold
+-----------------------------------------------------------
+
+The known-answer bench first moved one left inverter PMOS up by 0.5 V, which
+the model puts at -10 mV of MF at ss_cold. The cell read 1 at B. A PMOS
+shifted that far is off, and its share of the decision saturates near 1 mV,
+below the cell's own +1.6 mV at B. Both PMOS cases now make the device
+stronger (delvto -0.4 V, factuo 12), which the model puts at +8.2 mV and
++7.4 mV at ss_cold, three times the largest offset of the model bench, and
+every case agrees at every corner.
+
+13. The balanced block run costs more a sample
+----------------------------------------------
+
+The probe runs of a balanced copy end later in the race (0.47 ns after PRE
+against 0.38 ns at tt), where the steps are shortest, and each took about
+0.4 s against 0.2 s. With the two balance steps of A and of B, one agree
+sample took about 17 s of CPU on this machine against 12.4 s before (3.4 s
+of it the reads of the sampled cell). Fault 2 no longer reruns the 200
+samples, which saves more than the block run added.

@@ -300,3 +300,14 @@ def test_macro_reads(tmp_path):
     passed, failed = (int(count) for count in closing[0].groups())
     assert failed == 0, output
     assert passed == MACRO_CHECKS, output
+
+
+def test_macro_noise_is_off_by_default(tmp_path):
+    image = build(tmp_path, [MODEL, CASES / "model_macro_noise_top.sv"], "model_macro_noise_top")
+    result = subprocess.run([tool("vvp"), "-n", str(image)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    closing = [match for match in map(CLOSING.match, result.stdout.splitlines()) if match]
+    assert len(closing) == 1, "closing line missing\n" + output
+    assert [int(count) for count in closing[0].groups()] == [3, 0], output
