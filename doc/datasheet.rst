@@ -609,10 +609,14 @@ parameters at tt are listed below.
      - 2.1 mV, 157 mV
 
 The agree bench reads A and B on 200 extracted instances and predicts both
-with the model, whose parameters come from its own block run at the same
-corner. CI runs it at tt (0.975, section 4). Outside CI, ``signoff sim
-signoff/citar.toml agree --corner CORNER --samples 200`` with the benches of
-commit 3169466 gave the following at two other corners.
+with the model. Its parameters come from its own block run at the same
+corner, on a mismatch-free copy in the same deck that is balanced at A and
+at B, so the model takes the offsets of both challenges as measured. CI runs
+it at tt (section 4). Outside CI, ``signoff sim signoff/citar.toml agree
+--corner CORNER --samples 200`` with the benches of commit 59673a8 gave the
+following at two other corners. The same runs on the benches of commit
+3169466, whose model took the offset of B for every challenge and probed WF
+before the PMOS conducted, are listed beside them.
 
 .. list-table::
    :header-rows: 1
@@ -620,15 +624,15 @@ commit 3169466 gave the following at two other corners.
    * - Corner
      - Agreement
      - HD of A and B, model less transistors
-   * - tt (CI run)
+     - Agreement, benches of 3169466
+   * - ss_cold
+     - 0.970
+     - -0.01
+     - 0.925
+   * - ff_hot
      - 0.975
      - +0.01
-   * - ss_cold
-     - 0.925
-     - +0.03
-   * - ff_hot
      - 0.970
-     - +0.02
 
 The histogram below gives the HD of each pair of the 64 challenges (two
 enabled inverters a side) that differ in at least 8 bits, over 1,000 model
