@@ -103,7 +103,7 @@ CROSSINGS := ff_low_hot ff_high_cold ss_high_hot ss_low_hot sf_low_cold sf_high_
 crossings: all
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	for bench in cell:40 offset:0 row:2; do \
+	for bench in cell:40 offset:0 sign:0 row:2; do \
 	    for corner in $(CROSSINGS); do \
 	        signoff sim signoff/crossings/crossings.toml $${bench%:*} --corner $$corner --samples $${bench#*:} \
 	            -j 2 --out build/crossings/$$corner.$${bench%:*} > build/crossings/$$corner.$${bench%:*}.txt 2>&1 & \

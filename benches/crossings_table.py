@@ -6,7 +6,7 @@ import csv
 import sys
 from pathlib import Path
 
-BENCHES = ("cell", "offset", "row")
+BENCHES = ("cell", "offset", "sign", "row")
 
 
 def rows(folder):

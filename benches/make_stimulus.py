@@ -29,6 +29,12 @@ CELL_READS = [("B", 0x0FF0, True), ("A", 0x0F0F, True), ("B", 0x0FF0, True),
               ("B after test mode", 0x0FF0, True), ("one branch", 0x0101, True), ("two branches", 0x0303, True)]
 FLIP_READS = [("A", 0x0F0F, True), ("B", 0x0FF0, True)]
 
+# B read after one read of A, of T0 and of B, for the history shift of the
+# sign bench; each pair starts from a clean cell
+HISTORY_READS = {"a":  [("A", 0x0F0F, True), ("B after A", 0x0FF0, True)],
+                 "t0": [("T0", 0x01FF, True), ("B after T0", 0x0FF0, True)],
+                 "b":  [("B", 0x0FF0, True), ("B after B", 0x0FF0, True)]}
+
 #                  CEN EVAL READ OE
 PHASES = [("PRECHARGE", 0, 0, 0, 0),
           ("CONFIGURE", 1, 0, 0, 0),
@@ -94,3 +100,5 @@ if __name__ == "__main__":
         (cases / old).unlink(missing_ok=True)
     (cases / "cell_lines.spice").write_text(sources(CELL_READS, "cell bench reads"))
     (cases / "flip_lines.spice").write_text(sources(FLIP_READS, "flip bench reads"))
+    for name, reads in HISTORY_READS.items():
+        (cases / f"history_after_{name}.spice").write_text(sources(reads, f"sign bench reads, B after {name.upper()}"))

@@ -4,13 +4,12 @@
 # ==============================================================================
 import os
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from citar.finder import find_cell
-from citar.offset import inject, measure_challenge, measure_footer, measure_signs, offset_sigma, worst_ratio
+from citar.offset import measure_challenge, offset_sigma, worst_ratio
 from citar.spice import kit_mismatch
 
 CHALLENGES = {"a": 0x0F0F, "b": 0x0FF0}
@@ -20,38 +19,25 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    cell = find_cell(text)
-    netlist = folder / "cell_injected.spice"
-    netlist.write_text(inject(text))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    cell = find_cell(netlist.read_text())
     table = kit_mismatch()
 
     # trip current and sigma, each challenge
     trips, sigmas = {}, {}
     for name, challenge in CHALLENGES.items():
-        trip, probe_list, sensitivities, figures = measure_challenge(folder, header, netlist, cell,
-                                                                     challenge, vdd)
+        trip, probe_list, sensitivities, figures = measure_challenge(folder, header, netlist, cell, challenge, vdd)
         trips[name] = trip
         sigmas[name] = offset_sigma(sensitivities, probe_list, table)
         print(f"trip_{name}_na = {trip * 1e9:.4f}")
         print(f"sigma_{name}_na = {sigmas[name] * 1e9:.4f}")
         print(f"ratio_{name} = {abs(trip) / sigmas[name]:.5f}")
         print(f"probe_{name}_ns = {(figures['t_probe'] - 20e-9) * 1e9:.4f}")
-
-        by_role = defaultdict(list)
         for probe in probe_list:
-            by_role[(probe.role, probe.side)].append(sensitivities[probe.name])
-        for (role, side), values in sorted(by_role.items()):
-            per_threshold = sum(value[0] for value in values) / len(values)
-            per_factor = sum(value[1] for value in values) / len(values)
-            print(f"weight_{name}_{role}_{side}_na_per_mv = {per_threshold * 1e9 * 1e-3:.5f}")
-            print(f"weight_{name}_{role}_{side}_na_per_pct = {per_factor * 1e9 * 1e-2:.5f}")
+            per_threshold, per_factor = sensitivities[probe.name]
+            print(f"weight_{name}_{probe.role}_{probe.side}_na_per_mv = {per_threshold * 1e9 * 1e-3:.5f}")
+            print(f"weight_{name}_{probe.role}_{probe.side}_na_per_pct = {per_factor * 1e9 * 1e-2:.5f}")
     print(f"ratio = {worst_ratio(trips, sigmas):.5f}")
-
-    signs = measure_signs(folder, header, netlist, cell, vdd)
-    print(f"sign_nmos = {signs['sign_nmos']:.0f}")
-    print(f"sign_pmos = {signs['sign_pmos']:.0f}")
-    print(f"vg_fraction = {measure_footer(folder, header, netlist, vdd):.5f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from citar.finder import NetlistError, find_cell, find_stacks, flatten, stack_devices
-from citar.offset import measure_signs
+from citar.sign import SIGN_CASES, measure_signs
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build/netlist/puf_cell.spice"
@@ -133,9 +133,14 @@ def test_sign_deck_on_the_flat_netlist(tmp_path):
     assert shutil.which("ngspice"), "ngspice is needed for the sign deck"
     text, _ = flat_netlist(seed=3)
     netlist = tmp_path / "flat.spice"
-    netlist.write_text(text.replace(".ends puf_cell", "IINJ QB Q 0\n.ends puf_cell"))
+    netlist.write_text(text)
     signs = measure_signs(tmp_path, kit_header(tmp_path), netlist, find_cell(text), 1.2)
-    assert signs == {"sign_nmos": 1.0, "sign_pmos": 0.0}
+    assert {name: signs[name] for name in ("sign_nmos", "sign_pmos", "sign_nmos_factuo", "sign_nmos_width")} == {
+        "sign_nmos": 1.0, "sign_pmos": 0.0, "sign_nmos_factuo": 0.0, "sign_nmos_width": 1.0}
+    # every case resolves fully, with its split on the side of its bit
+    for case in SIGN_CASES:
+        assert abs(signs[f"{case.name}_split_mv"]) > 0.9 * 1200
+        assert (signs[f"{case.name}_split_mv"] > 0) == (signs[case.name] == 1)
 
 
 # ------------------------------------------------------------------------------

@@ -8,9 +8,9 @@ import shutil
 import pytest
 
 from citar.finder import Device
-from citar.offset import (Probe, cell_capacitors, coupling_difference, factor_weights, inject, matching,
-                          offset_sigma, probes,
-                          side_columns, worst_ratio)
+from citar.offset import (OFFSET_RACE, Probe, Search, cell_capacitors, coupling_difference, inject, matching,
+                          moved_lines, offset_sigma, probes, search_lines, sensitivities, side_columns, stimulus,
+                          worst_ratio)
 from citar.spice import SimulationError, device_sigmas, kit_mismatch, parse_figures, run_deck
 
 TABLE = {("nmos", "delvto"): 0.0039, ("nmos", "factuo"): 0.005, ("nmos", "dw"): 4e-9, ("nmos", "dl"): 2e-9,
@@ -118,60 +118,85 @@ def test_unbalanced_challenge_fails():
         side_columns(0x0000)
 
 
-def test_probes_cover_every_enabled_column_on_both_sides():
-    found = probes(fake_cell(), 0x0FF0)
-    enabled = {probe.device.path for probe in found if probe.count == 1 and not probe.role.startswith(("pre", "acc"))}
-    assert "left4.inverter_nmos" in enabled and "left7.switch_pmos" in enabled
-    assert "right0.inverter_nmos" in enabled and "right3.switch_nmos" in enabled
-    assert len(enabled) == 32
-    disabled = [probe for probe in found if probe.role == "disabled_inverter_nmos"]
-    assert sorted((probe.device.path, probe.count) for probe in disabled) == [
-        ("left0.inverter_nmos", 4), ("right4.inverter_nmos", 4)]
-    assert sum(probe.count for probe in found if probe.role == "footer") == 16
+def test_probes_group_every_enabled_column_by_role_and_side():
+    found = {probe.name: probe for probe in probes(fake_cell(), 0x0FF0)}
+    assert sorted(device.path for device in found["inverter_nmos_left"].devices) == [
+        f"left{column}.inverter_nmos" for column in (4, 5, 6, 7)]
+    assert sorted(device.path for device in found["switch_pmos_right"].devices) == [
+        f"right{column}.switch_pmos" for column in (0, 1, 2, 3)]
+    assert sorted(device.path for device in found["disabled_inverter_nmos_left"].devices) == [
+        f"left{column}.inverter_nmos" for column in (0, 1, 2, 3)]
+    assert [device.path for device in found["precharge_right"].devices] == ["precharge_right"]
+    assert len(found["footer"].devices) == 16
+    assert len(found) == 15
 
 
-def test_factor_moved_on_the_first_enabled_column_of_each_side():
+def test_probes_read_every_device_of_the_cell_once_except_off_switches_and_access():
     found = probes(fake_cell(), 0x0F0F)
-    moved = sorted(probe.name for probe in found if probe.factor and probe.count == 1 and probe.role != "precharge")
-    assert moved == sorted(f"{role}_{side}0" for side in ("left", "right")
-                           for role in ("inverter_pmos", "switch_pmos", "switch_nmos", "inverter_nmos"))
-    assert not any(probe.role.startswith(("access", "disabled_switch")) for probe in found)
-
-
-def test_factor_weights_carry_the_ratio_by_role_and_side():
-    probe_list = [Probe("first", "inverter_nmos", "left", nmos("x"), 1, True),
-                  Probe("second", "inverter_nmos", "left", nmos("y"), 1, False),
-                  Probe("mirror", "inverter_nmos", "right", nmos("z"), 1, True)]
-    readings = {"first": (10.0, -14.0), "second": (12.0, 0.0), "mirror": (-9.0, 18.0)}
-    weights = factor_weights(readings, probe_list)
-    assert weights["first"] == (10.0, -14.0)
-    assert weights["second"] == pytest.approx((12.0, -16.8))
-    assert weights["mirror"] == (-9.0, 18.0)
-
-
-def test_factor_weights_without_a_moved_probe_fail():
-    probe_list = [Probe("second", "inverter_nmos", "left", nmos("y"), 1, False)]
-    with pytest.raises(ValueError, match="no factor reading"):
-        factor_weights({"second": (12.0, 0.0)}, probe_list)
+    paths = [device.path for probe in found for device in probe.devices]
+    assert len(paths) == len(set(paths)) == 8 * 4 + 8 * 2 + 2 + 16
+    assert not any(path.startswith("access") or path.endswith(("left5.switch_nmos", "right7.switch_pmos"))
+                   for path in paths)
 
 
 def test_offset_sigma_known_answer():
-    probe_list = [Probe("one", "inverter_nmos", "left", nmos("x"), 1, True), Probe("eight", "inverter_nmos", "right", nmos("y"), 8, True)]
+    probe_list = [Probe("one", "inverter_nmos", "left", (nmos("x"),)),
+                  Probe("eight", "inverter_nmos", "right", tuple(nmos(f"y{k}") for k in range(8)))]
     sigma = offset_sigma({"one": (1e-6, 0.0), "eight": (2e-6, 0.0)}, probe_list, TABLE)
     threshold, _ = device_sigmas(TABLE, "nmos", 0.15e-6, 0.13e-6)
     assert sigma == pytest.approx(math.sqrt(1 + 8 * 4) * 1e-6 * threshold, rel=1e-9)
 
 
 def test_offset_sigma_adds_the_factor_term():
-    probe_list = [Probe("one", "inverter_nmos", "left", nmos("x"), 1, True)]
+    probe_list = [Probe("one", "inverter_nmos", "left", (nmos("x"),))]
     threshold, factor = device_sigmas(TABLE, "nmos", 0.15e-6, 0.13e-6)
     sigma = offset_sigma({"one": (1e-6, 2e-6)}, probe_list, TABLE)
     assert sigma == pytest.approx(math.hypot(1e-6 * threshold, 2e-6 * factor), rel=1e-9)
 
 
+def test_offset_sigma_takes_each_device_at_its_own_size():
+    wide = Device("wide", "nmos", "d", "g", "s", "vss", 0.6e-6, 0.13e-6)
+    probe_list = [Probe("pair", "footer", "both", (nmos("x"), wide))]
+    narrow_sigma, _ = device_sigmas(TABLE, "nmos", 0.15e-6, 0.13e-6)
+    sigma = offset_sigma({"pair": (1e-6, 0.0)}, probe_list, TABLE)
+    assert sigma == pytest.approx(1e-6 * narrow_sigma * math.sqrt(1 + 0.25), rel=1e-9)
+
+
 def test_offset_sigma_without_sensitivity_fails():
     with pytest.raises(ValueError, match="zero"):
-        offset_sigma({"one": (0.0, 0.0)}, [Probe("one", "footer", "both", nmos("x"), 16, True)], TABLE)
+        offset_sigma({"one": (0.0, 0.0)}, [Probe("one", "footer", "both", (nmos("x"),))], TABLE)
+
+
+def test_sensitivities_per_device_known_answer():
+    group = Probe("inverter_nmos_left", "inverter_nmos", "left", tuple(nmos(f"x{k}") for k in range(4)))
+    # gain 0.2 mV per nA; a 2 mV group step reads 5.44 mV, a 0.01 factor step -9.6 mV
+    figures = {"base": 0.1e-3, "known": 4.1e-3, "inverter_nmos_left_delvto": 5.54e-3,
+               "inverter_nmos_left_factuo": -9.5e-3}
+    per_threshold, per_factor = sensitivities(figures, [group], 20e-9, 2e-3, 0.01)["inverter_nmos_left"]
+    assert per_threshold == pytest.approx(13.6e-6, rel=1e-9)
+    assert per_factor == pytest.approx(-4.8e-6, rel=1e-9)
+
+
+def test_sensitivities_with_a_falling_known_reading_fail():
+    figures = {"base": 4.1e-3, "known": 0.1e-3, "footer_delvto": 0.0, "footer_factuo": 0.0}
+    with pytest.raises(ValueError, match="did not raise"):
+        sensitivities(figures, [Probe("footer", "footer", "both", (nmos("x"),))], 20e-9, 2e-3, 0.01)
+
+
+def test_moved_lines_share_the_step_among_the_group():
+    devices = tuple(nmos(f"x{k}") for k in range(4))
+    text = "\n".join(moved_lines(OFFSET_RACE, "group", devices, "delvto", 0, 2e-3))
+    assert text.count("[delvto] = 5.000000e-04") == 4
+    assert text.count("[delvto] = 0") == 4
+    assert 'echo "group_delvto = $&reading"' in text
+    text = "\n".join(moved_lines(OFFSET_RACE, "group", devices[:2], "factuo", 1, 0.01))
+    assert text.count("[factuo] = 1.005000e+00") == 2
+
+
+def test_stimulus_injects_from_qb_into_q_at_pre():
+    lines = stimulus(0x0F0F, 1.2).splitlines()
+    assert "IINJ xdut.qb xdut.q PWL(0 0 2.0000e-08 0 2.0010e-08 0)" in lines
+    assert inject(OFFSET_RACE, "trip") == "alter @iinj[pwl] = [ 0 0 2.0000e-08 0 2.0010e-08 $&trip ]"
 
 
 # ------------------------------------------------------------------------------
@@ -211,22 +236,6 @@ def test_worst_ratio_mismatched_keys_fail():
         worst_ratio({"a": 1.0}, {"b": 1.0})
 
 
-# ------------------------------------------------------------------------------
-# netlist with the test current
-# ------------------------------------------------------------------------------
-def test_inject_adds_current_inside_the_cell():
-    netlist = ".subckt other A\n.ends\n.subckt puf_cell BL BLB\nR1 Q QB 1\n.ends\n"
-    lines = inject(netlist).splitlines()
-    assert lines.index("R1 Q QB 1") < [i for i, line in enumerate(lines) if line.startswith("IINJ")][0]
-    assert lines[-1] == ".ends"
-    assert lines[1] == ".ends"
-
-
-def test_inject_without_cell_fails():
-    with pytest.raises(ValueError, match="puf_cell"):
-        inject(".subckt other A\n.ends\n")
-
-
 def test_vg_coupling_difference_in_both_orders():
     netlist = ".subckt puf_cell Q QB VG\nC1 VG Q 30a\nC2 QB VG 10a\nC3 Q QB 1f\n.ends\n"
     assert coupling_difference(cell_capacitors(netlist), "vg") == pytest.approx(20e-18)
@@ -234,3 +243,63 @@ def test_vg_coupling_difference_in_both_orders():
     assert coupling_difference(cell_capacitors(swapped), "vg") == pytest.approx(-20e-18)
     with pytest.raises(ValueError):
         coupling_difference(cell_capacitors(netlist), "pre")
+
+
+# ------------------------------------------------------------------------------
+# trip search, run in ngspice on known functions
+# ------------------------------------------------------------------------------
+def search(tmp_path, function, settings=Search()):
+    """Runs the search on a reading given as a function of the vector current."""
+    evaluate = [f"let reading = {function}"]
+    deck = "\n".join(["* search on a known function", "V1 a 0 1", "R1 a 0 1k", ".control", "set num_threads=1",
+                      *search_lines(evaluate, evaluate, "search test", settings), 'echo "trip = $&trip"',
+                      "quit 0", ".endc", ".end", ""])
+    return run_deck(deck, tmp_path, "search", ["trip", "trip_runs"])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+def test_search_finds_the_root_of_a_line_in_three_runs(tmp_path):
+    found = search(tmp_path, "(current - 37e-9)*1e5")
+    assert found["trip"] == pytest.approx(37e-9, abs=1e-12)
+    assert found["trip_runs"] == 3
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+def test_search_finds_the_root_of_a_saturating_reading(tmp_path):
+    found = search(tmp_path, "tanh((current - 37e-9)*1e8)")
+    assert found["trip"] == pytest.approx(37e-9, abs=Search().tolerance)
+    assert 4 <= found["trip_runs"] <= Search().runs
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+def test_search_widens_its_step_to_a_distant_negative_root(tmp_path):
+    found = search(tmp_path, "tanh((current + 2.5e-6)*1e6)")
+    assert found["trip"] == pytest.approx(-2.5e-6, abs=Search().tolerance)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+def test_search_from_a_start_next_to_the_root_takes_two_runs(tmp_path):
+    found = search(tmp_path, "(current + 28.70e-9)*1e5", Search(start=-28.69e-9, first_step=2e-9))
+    assert found["trip"] == pytest.approx(-28.70e-9, abs=1e-12)
+    assert found["trip_runs"] == 2
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+def test_search_without_a_bracket_fails(tmp_path):
+    with pytest.raises(SimulationError, match="exited with 1"):
+        search(tmp_path, "1 + abs(current)*1e3")
+    assert "keeps its sign up to" in (tmp_path / "search.log").read_text()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+def test_search_that_does_not_converge_fails(tmp_path):
+    with pytest.raises(SimulationError, match="exited with 1"):
+        search(tmp_path, "(current gt 37e-9) - 0.5", Search(runs=8))
+    assert "no convergence in 8 runs" in (tmp_path / "search.log").read_text()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is required")
+def test_search_with_an_unread_reading_fails(tmp_path):
+    with pytest.raises(SimulationError, match="exited with 1"):
+        search(tmp_path, "99")
+    assert "was not measured" in (tmp_path / "search.log").read_text()
