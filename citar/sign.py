@@ -23,11 +23,17 @@ class SignCase:
     step:      float    # added to the drawn value
 
 
-SIGN_CASES = (SignCase("sign_nmos",        "inverter_nmos", "delvto", 0.03),
-              SignCase("sign_pmos",        "inverter_pmos", "delvto", 0.03),
-              SignCase("sign_nmos_factuo", "inverter_nmos", "factuo", 0.10),
-              SignCase("sign_pmos_factuo", "inverter_pmos", "factuo", 0.10),
-              SignCase("sign_nmos_width",  "inverter_nmos", "w",      10e-9))
+# A left PMOS with factuo 1.10 moves MF by WF x 0.1 x Id/gm, 0.3 to 1.3 mV,
+# less than the cell's own offset at A (-1.0 to -1.2 mV of MF), so that case
+# is decided by the offset and is printed without a row. The PMOS factor case
+# of the row uses the factor of the known-answer bench, factuo 12, which
+# clears the largest offset by three where WF is smallest.
+SIGN_CASES = (SignCase("sign_nmos",              "inverter_nmos", "delvto", 0.03),
+              SignCase("sign_pmos",              "inverter_pmos", "delvto", 0.03),
+              SignCase("sign_nmos_factuo",       "inverter_nmos", "factuo", 0.10),
+              SignCase("sign_pmos_factuo",       "inverter_pmos", "factuo", 11.0),
+              SignCase("sign_pmos_factuo_small", "inverter_pmos", "factuo", 0.10),
+              SignCase("sign_nmos_width",        "inverter_nmos", "w",      10e-9))
 
 # B read of the history line files: its EVAL edge, and the end of a full run
 # just before WL rises

@@ -118,7 +118,7 @@ def sign_log(skip=None, garble=None):
 
 def test_sign_figures_are_read():
     figures = parse_figures(sign_log(), sign_names())
-    assert len(figures) == 10
+    assert len(figures) == 12
     assert figures["sign_nmos_width"] == 1.0 and figures["sign_pmos_factuo_split_mv"] == 1199.8
 
 
@@ -137,6 +137,7 @@ def test_sign_cases_move_their_own_device_and_restore_it():
     expected = [("left0.inverter_nmos", "delvto", "3.000000e-02", "0.000000e+00"),
                 ("left0.inverter_pmos", "delvto", "3.000000e-02", "0.000000e+00"),
                 ("left0.inverter_nmos", "factuo", "1.100000e+00", "1.000000e+00"),
+                ("left0.inverter_pmos", "factuo", "1.200000e+01", "1.000000e+00"),
                 ("left0.inverter_pmos", "factuo", "1.100000e+00", "1.000000e+00"),
                 ("left0.inverter_nmos", "w", "1.600000e-07", "1.500000e-07")]
     alters = [line for line in text.splitlines() if line.startswith("alter")]
