@@ -217,12 +217,15 @@ temperature ranges.
 4. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the CI run of commit 3169466 on 2026-12-24
+Every figure below comes from the CI run of commit ac5273a on 2026-12-24
 (``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
-the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations. The source column says
-whether a figure comes from the extracted cell (the drawn puf_cell, extracted
-with every coupling capacitance, inside periphery simulated from its SPICE
-netlists), from the real-number model, or from the logic. A sampled figure
+the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations. The
+source column says whether a figure comes from the extracted cell (the drawn
+puf_cell, extracted with every coupling capacitance), from the real-number
+model, or from the logic. Where a bench also holds blocks that are still
+SPICE netlists, the cell bench's read buffer and the row bench's periphery,
+signoff labels the figure met on the schematic, and the source column names
+both parts. A sampled figure
 is the mean or the worst over fixed-seed mismatch instances, as the
 condition says. The limits are the specification's unless the row is marked
 as the project's own.
@@ -242,29 +245,29 @@ as the project's own.
      - 0.40 to 0.60
      - 0.575
      - ss_cold, sf
-     - extracted
+     - extracted cell, read buffer schematic
    * - '1' ratio, challenge B
      - 200 instances a corner
      - 0.40 to 0.60
      - 0.540
      - ss_cold
-     - extracted
+     - extracted cell, read buffer schematic
    * - '1' ratio, stretch band
      - A and B, 200 instances
      - 0.45 to 0.55
      - A 0.575 (missed), B 0.540
      - 
-     - extracted
+     - extracted cell, read buffer schematic
    * - Test challenge T1 reads 1, T0 reads 0
      - 200 instances a corner
      - every instance
      - 1000 of 1000
      - all
-     - extracted
+     - extracted cell, read buffer schematic
    * - Systematic offset over mismatch offset sigma
      - mismatch off, worse of A and B
      - at most 0.2
-     - 0.032
+     - 0.035
      - ff_hot
      - extracted
    * - Responses that flip over supply and temperature
@@ -300,13 +303,13 @@ as the project's own.
    * - Model against transistors
      - responses to A and B, 200 instances
      - at least 0.90
-     - 0.975
+     - 0.978
      - tt
      - model and extracted
    * - Model intra-HD, stretch
-     - 10 noisy reads against the noise-free one
+     - 10 noisy reads against a noisy enrolment read
      - below 0.03
-     - 0.069 (missed)
+     - 0.089 (missed)
      - ff_hot
      - model, noise estimated
    * - Sequencer testbench around the model
@@ -350,32 +353,50 @@ The project's own rows hold the following, on the same run.
      - every instance
      - 1000 of 1000 each
      - all
-     - extracted
+     - extracted cell, read buffer schematic
    * - Bit-line value equals Q before WL, every read
      - every instance
      - 1000 of 1000
      - all
-     - extracted
+     - extracted cell, read buffer schematic
    * - Rise of the low node when WL opens
      - at most 150 mV
      - 119.1 mV
      - ff_hot
-     - extracted
+     - extracted cell, read buffer schematic
    * - PRE at 50% to Q and QB split by 0.8 VDD, worst of nine reads
      - at most 20 ns
      - 10.4 ns
      - ss_cold
-     - extracted
+     - extracted cell, read buffer schematic
    * - VG over VDD in EVALUATE, every branch on
      - at most 0.10
      - 0.011
      - ss_cold
      - extracted
-   * - Left inverter NMOS, PMOS 30 mV high reads 1, 0
+   * - Left inverter NMOS, PMOS 30 mV high, challenge A, reads 1, 0
      - 1, 0
      - 1, 0
      - all
      - extracted
+   * - Left inverter NMOS with factuo 1.10, PMOS with factuo 12, NMOS
+       10 nm wider, challenge A, reads 0, 1, 1
+     - 0, 1, 1
+     - 0, 1, 1
+     - all
+     - extracted
+   * - Shift of B's trip point after A and after T0 against after B, over
+       the noise-equivalent offset (estimate), mismatch off
+     - at most 0.1
+     - 0.0036 (0.017 mV of MF)
+     - sf
+     - extracted
+   * - Known-answer cases at A and B where the model and the transistors
+       differ, mismatch off
+     - 0
+     - 0 of 10
+     - all
+     - model and extracted
    * - Flip bench resolved, mismatch kept over its nine conditions
      - every instance
      - 200 of 200
@@ -388,12 +409,12 @@ The project's own rows hold the following, on the same run.
      - extracted
    * - Model HD at challenge distance 2, 4, 6 against arccos(1 - d/8)/pi
      - within 0.03
-     - 0.234, 0.341, 0.431
-     - tt
+     - 0.236, 0.343, 0.433
+     - ss_cold
      - model
    * - HD of A and B, model less transistors
      - within 0.08
-     - +0.01
+     - +0.005
      - tt
      - model and extracted
    * - PRE-to-Q less PRE-to-QB, VG-to-Q less VG-to-QB, Q less QB
@@ -402,10 +423,13 @@ The project's own rows hold the following, on the same run.
      - 
      - extracted
 
-The offset bench bisects a differential current into Q and QB until the
-decision flips, with mismatch off, and weights the sensitivity of every
-device that it finds by its nets by the kit's mismatch. Its trip currents and
-sigmas are listed below.
+The offset bench finds the differential current into Q and QB at which the
+decision flips, with mismatch off, by a regula falsi search on Q - QB at the
+time the common mode falls to VDD/2, checked by a run 20 nA either side. It
+weights the sensitivity of every device that it finds by its nets by the
+kit's mismatch. Its trip currents and sigmas are listed below. They lie
+within 4 nA (0.005 sigma) of the 15-step bisection of the CI run of commit
+3169466, and the sigmas within 0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -417,21 +441,21 @@ sigmas are listed below.
      - sf
      - fs
    * - trip current A, B (nA)
-     - 15.6, -26.6
-     - 10.1, -8.2
-     - 21.7, -44.3
-     - 15.6, -25.9
-     - 16.8, -29.0
+     - 15.9, -28.2
+     - 8.1, -12.1
+     - 23.9, -47.3
+     - 14.2, -25.1
+     - 17.2, -30.0
    * - mismatch offset sigma (nA)
      - 1,149
-     - 818
-     - 1,370
+     - 819
+     - 1,369
      - 1,105
      - 1,180
    * - offset over sigma, worse of A and B
-     - 0.023
-     - 0.012
-     - 0.032
+     - 0.025
+     - 0.015
+     - 0.035
      - 0.023
      - 0.025
 
@@ -468,6 +492,52 @@ The ratios of each corner are listed below.
      - 0.525
      - 0.535
      - 0.530
+
+Outside CI, the cell bench over 1,000 instances at tt (``signoff sim
+signoff/citar.toml cell --corner tt --samples 1000``, benches of commit
+3169466) read A 0.500 and B 0.505, so the 0.57 of A over the 200 instances
+of CI is the sampling of that seed set. In that run one instance, 727, read
+B as 1 from a clean start and as 0 after every other read, and so missed the
+three history rows. It is the most balanced of the thousand for B (decided
+0.88 ns after PRE, against 0.28 to 0.84 ns for the rest), and the residual
+that moved it is far below the noise-equivalent offset, so a chip's own
+noise decides such a cell afresh on every read (Design failures, section
+15). The history shift in millivolts stands beside the bit-equality rows for
+that reason. With mismatch off, the sign bench finds B's trip current on the
+cell bench's lines after a read of B, of A and of T0, and scales the shift
+to MF by the trip sensitivities of one left inverter NMOS and PMOS. The
+shifts of the CI run are listed below, against the noise-equivalent offset
+of the same B read (an estimate from .noise over its own race, which is
+shorter than the model bench's probe, hence a smaller figure than that of
+section 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - shift after A, after T0 (uV of MF)
+     - 0.1, -2.2
+     - 0.7, -0.7
+     - -0.4, -0.4
+     - 17.2, 16.4
+     - 0.0, -3.1
+   * - noise-equivalent offset of the B read (mV of MF)
+     - 5.96
+     - 1.21
+     - 10.18
+     - 4.81
+     - 6.63
+   * - larger shift over the noise-equivalent offset (limit 0.1)
+     - 0.0004
+     - 0.0006
+     - 0.00004
+     - 0.0036
+     - 0.0005
 
 5. Test mode, energy and area
 -----------------------------
@@ -540,8 +610,13 @@ transient, so the evaluation noise is an estimate. The mismatch-free cell is
 held at its balanced point with the footer on, .noise integrates the noise
 of Q - QB from 1 MHz up to 1/(2T), where T runs from the PRE edge to the time
 at which the block run reads the decision, and a known current into Q refers
-it to volts of MF. The estimate and what it gives in the model are listed
-below.
+it to volts of MF. The model bench reads each of 1,000 model cells twelve
+times at every challenge: once without noise, once with noise as the
+enrolment, and ten more times with a fresh noise sample each. Intra-HD is
+the mean distance of those ten reads from the noisy enrolment, which is what
+a reader that enrols a chip once would see. Their distance from the
+noise-free read, which no chip gives, is listed beside it. The figures of the CI
+run of commit ac5273a are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -553,23 +628,29 @@ below.
      - sf
      - fs
    * - noise-equivalent offset, estimate (mV of MF)
-     - 7.4
-     - 1.7
-     - 11.3
-     - 7.3
-     - 7.6
+     - 6.6
+     - 1.3
+     - 10.1
+     - 6.5
+     - 6.7
    * - MF sigma over model cells (mV)
-     - 55.1
-     - 62.4
-     - 51.6
-     - 53.7
-     - 55.9
-   * - model intra-HD, 10 noisy reads
-     - 0.043
-     - 0.009
-     - 0.069
-     - 0.043
-     - 0.043
+     - 54.5
+     - 57.3
+     - 51.1
+     - 53.2
+     - 55.5
+   * - model intra-HD, 10 noisy reads against a noisy enrolment
+     - 0.054
+     - 0.010
+     - 0.089
+     - 0.055
+     - 0.054
+   * - the same against a noise-free enrolment
+     - 0.039
+     - 0.007
+     - 0.063
+     - 0.039
+     - 0.038
 
 The stretch row of 3% intra-HD is therefore not met by this estimate at four
 of the five corners. A reader that repeats a read and takes the majority, or
@@ -581,14 +662,24 @@ helper data, would be needed to bring it down, which is later work.
 The real-number model (rtl/citar_model.sv) computes, for each challenge, the
 mismatch metric MF = WF dP - (1 - WF) dN, where dP and dN are the weighted
 threshold shifts of the enabled right devices less the enabled left ones, and
-reads 1 when MF plus the systematic offset and a noise sample is positive.
+reads 1 when MF plus the systematic offset of that challenge and a noise
+sample is positive. The macro model holds its noise behind the parameter
+NOISE, the noise-equivalent offset in volts of MF, which is 0 by default, so
+that a macro simulation reads the same response every time unless noise is
+asked for.
 Every device enters as V_eq = delvto - (factuo - 1) IdGm + KW dW + KL dL.
 At minimum size a wider device is weaker in this kit, because W moves it
 mainly through its threshold, so W and L take their own coefficients (Design
 review, section 7). WF, the role weights, IdGm, KW, KL, the offset, the
 unbalance term and the noise estimate come from block runs of a
-mismatch-free copy of the extracted cell at the same corner. The main
-parameters at tt are listed below.
+mismatch-free copy of the extracted cell at the same corner. Each block run
+first balances the copy with a current into Q, in two secant steps, and
+probes WF and the role weights where the known current alone has split Q
+and QB by 25 mV, after the PMOS conduct at every corner. The systematic
+offset is a sum over the enabled columns: the model bench balances fifteen
+challenges with one column a side, and A and B, and fits a constant and a
+term for each column and side to them. The main parameters at tt, from the
+CI run of commit ac5273a, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -596,23 +687,103 @@ parameters at tt are listed below.
    * - Parameter
      - tt
    * - WF (PMOS share)
-     - 0.079
+     - 0.088
    * - weight of the switch NMOS, switch PMOS, against the inverter devices
-     - 0.167, 0.249
+     - 0.165, 0.223
    * - weight of the pre-charge PMOS
-     - -0.589
+     - -0.537
    * - IdGm of the inverter NMOS, PMOS
-     - 170 mV, 87 mV
+     - 168 mV, 89 mV
    * - KW of the inverter NMOS, PMOS
-     - 1.85 mV/nm, 2.66 mV/nm
-   * - systematic offset, unbalance per column
-     - 2.1 mV, 157 mV
+     - 1.84 mV/nm, 2.53 mV/nm
+   * - offset constant; terms of L7, R7; L0 to L6 and R0 to R6
+     - -0.63 mV; +2.41 mV, -2.50 mV; -0.55 to +0.43 mV
+   * - unbalance per column
+     - 155 mV
+
+The outer strips L7 and R7, next to the dummy strips, carry most of the
+systematic offset. The figures that change most with the corner are listed
+below. The fit error is the RMS difference between the measured offsets of
+the 17 balanced challenges and the sum of their terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - WF
+     - 0.088
+     - 0.020
+     - 0.171
+     - 0.107
+     - 0.074
+   * - probe after PRE (ns)
+     - 0.45
+     - 1.85
+     - 0.33
+     - 0.47
+     - 0.47
+   * - offset of A, B (mV of MF)
+     - -1.12, +2.09
+     - -0.99, +1.59
+     - -1.17, +2.40
+     - -1.10, +2.11
+     - -1.10, +2.00
+   * - fit error (mV of MF)
+     - 0.033
+     - 0.036
+     - 0.035
+     - 0.037
+     - 0.024
+
+The known-answer bench moves one device of the first enabled left column of
+the mismatch-free extracted cell at a time, reads A and B, and compares each
+response with the model's prediction from that corner's parameters, which it
+takes from its own block run at A. The PMOS cases make the device stronger,
+by enough to clear the largest offset of the model bench (2.4 mV) by three
+where WF is smallest (Design failures, section 12). The cases and their MF
+by the model are listed below. In the CI run every case agreed at every
+corner (row model_known, 0 of 10 differ), and with challenge bits 3 and 11
+swapped inside the cell (fault 2) four of the ten differed at every corner,
+the B reads of the cases that must read 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, left inverter
+     - Reads
+     - MF at tt (mV)
+     - MF at ss_cold (mV)
+   * - NMOS delvto +30 mV
+     - 1
+     - +26.3
+     - +28.4
+   * - PMOS delvto -0.4 V
+     - 1
+     - +34.0
+     - +7.2
+   * - NMOS factuo 1.10
+     - 0
+     - -16.4
+     - -12.7
+   * - PMOS factuo 12
+     - 1
+     - +84.5
+     - +6.5
+   * - NMOS 10 nm wider
+     - 1
+     - +15.7
+     - +15.3
 
 The agree bench reads A and B on 200 extracted instances and predicts both
 with the model. Its parameters come from its own block run at the same
 corner, on a mismatch-free copy in the same deck that is balanced at A and
 at B, so the model takes the offsets of both challenges as measured. CI runs
-it at tt (section 4). Outside CI, ``signoff sim signoff/citar.toml agree
+it at tt (0.978 in the run of commit ac5273a, section 4). Outside CI, ``signoff sim signoff/citar.toml agree
 --corner CORNER --samples 200`` with the benches of commit 59673a8 gave the
 following at two other corners. The same runs on the benches of commit
 3169466, whose model took the offset of B for every challenge and probed WF
@@ -648,7 +819,7 @@ for a given cell. A logistic regression on the 16 challenge bits therefore
 learns it. doc/model_attack.py runs the model at tt over 100 cells and 3,000
 random balanced challenges of every weight, trains on growing sets and tests
 on 1,000 held-out challenges. With the parameters of the model bench of the
-run above it gave the following.
+CI run of commit ac5273a it gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -661,12 +832,12 @@ run above it gave the following.
      - 500
      - 2000
    * - Responses predicted
-     - 0.724
-     - 0.882
-     - 0.935
-     - 0.968
+     - 0.723
+     - 0.884
+     - 0.936
+     - 0.969
      - 0.987
-     - 0.996
+     - 0.997
 
 About 200 challenge-response pairs a cell are enough to predict 95% of its
 responses. A reader must therefore never expose more than a few tens of
@@ -686,9 +857,13 @@ CI prints.
    * - Item
      - Status
    * - Bench CPU time
-     - 14,526 s of CPU and 40 minutes 42 seconds of wall time for the CI run of commit 3169466 on 8 cores, against 9,000 s and 30 minutes; the cell bench alone takes about 6,000 s at the solver tolerance that its figures need (README, section 5.1)
+     - 13,856 s of CPU and 31 minutes 41 seconds of wall time for the CI
+       run of commit ac5273a on 8 cores, against 12,500 s and 32 minutes;
+       the cell, flip and row benches take 11,300 s of it at the solver
+       settings that their figures need (README, section 5.1)
    * - Model intra-HD (stretch)
-     - 0.069 at ff_hot and 0.043 at tt against 0.03, from the noise estimate
+     - 0.089 at ff_hot and 0.054 at tt against 0.03, from the noise
+       estimate, against a noisy enrolment read
    * - '1' ratio within 45 to 55% (stretch)
      - A reads 0.565 to 0.575, B meets it
    * - Per-row test challenges

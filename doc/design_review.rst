@@ -622,4 +622,21 @@ calculations and no simulation.
        millivolts of MF, after A and after T0 against after B, with
        mismatch off, is held below a tenth of the noise-equivalent offset
      - row ``history_shift`` at every corner
-     - see the README, section 5
+     - yes
+   * - A left inverter PMOS with factuo 1.10 at A read 0 at tt, ss_cold, sf
+       and fs, and 1 at ff_hot only: it moves MF by 0.3 to 1.3 mV, less
+       than the cell's own offset at A (-1.0 to -1.2 mV)
+     - low
+     - The row takes the factor of the known-answer bench, factuo 12; the
+       factuo 1.10 case is printed beside it without a row (Design
+       failures, section 14)
+     - row ``sign_pmos_factuo`` at every corner
+     - yes
+   * - A left inverter PMOS 30 mV high reads 0 at A with the PMOS sign wrong
+       as well, since the cell's offset at A points the same way
+     - low
+     - None in the sign bench: the plan's answer stands. The PMOS sign is
+       fixed by the known-answer bench's two PMOS cases, which make the
+       device stronger and read 1 against the offset at A and at B
+     - row ``model_known`` at every corner
+     - yes

@@ -422,3 +422,76 @@ against 0.38 ns at tt), where the steps are shortest, and each took about
 sample took about 17 s of CPU on this machine against 12.4 s before (3.4 s
 of it the reads of the sampled cell). Fault 2 no longer reruns the 200
 samples, which saves more than the block run added.
+
+14. A ten-percent PMOS factor was decided by the cell's own offset
+------------------------------------------------------------------
+
+The sign bench first read a left inverter PMOS with factuo 1.10 at A and
+expected 1, as the plan's known answers have it. On the extracted cell of
+commit 7e1d55c it read 0 at tt, ss_cold, sf and fs and 1 at ff_hot only
+(``signoff sim signoff/citar.toml sign --corner CORNER``, one run each). The
+factor moves MF by WF times a tenth of the PMOS's Id/gm, 0.3 to 1.3 mV from
+ss_cold to tt, while the cell's own offset at A is -1.0 to -1.2 mV of MF, so
+that read tells the offset and not the sign. The row now takes the factor of
+the known-answer bench, factuo 12, which clears the largest offset by three
+where WF is smallest, and read 1 at all five corners in the CI run of
+commit ac5273a. The factuo 1.10 case is still read and printed beside it,
+without a row. In that run it read 0 at tt, ss_cold and fs and 1 at ff_hot,
+and at sf it had not resolved at the end of its race (Q - QB = -1.1 mV),
+which shows how close to balance that case holds the cell.
+
+The row of a left PMOS 30 mV high that reads 0 is met at every corner, but
+the offset at A points the same way, so it would read 0 with the PMOS sign
+wrong as well. The PMOS sign is fixed by the two PMOS cases of the
+known-answer bench, which make the device stronger and read against the
+offset at A and at B.
+
+15. The history rows missed one instance of a thousand
+------------------------------------------------------
+
+A run of the cell bench over 1,000 instances at tt on the extracted cell
+(``signoff sim signoff/citar.toml cell --corner tt --samples 1000``, benches
+of commit 3169466) read A 0.500 and B 0.505, so the 0.57 of the 200 instances
+of CI is the sampling of that seed set. The same run missed history,
+history_rows and history_test in one instance, 727: its B read from a clean
+start gave 1 and every later B read gave 0. It is the most balanced instance
+of the thousand for B, deciding 0.88 ns after PRE against 0.28 to 0.84 ns for
+the rest, so the residual that moved it is far below the noise-equivalent
+offset at tt (6.6 mV of MF by the model bench, an estimate from .noise), and
+a real chip's noise decides such a cell afresh on each read.
+
+The bit-equality rows cannot tell such a residual from a real history effect,
+so they stay as they are and a figure in millivolts stands beside them. The
+sign bench finds B's trip current with mismatch off on the cell bench's own
+lines after a read of B, of A and of T0, and scales the shift of the trip
+point to MF by the trip sensitivities of one left inverter NMOS and PMOS.
+Project row history_shift holds the larger shift below a tenth of the
+noise-equivalent offset of each corner.
+
+16. CI still takes more CPU than its budget
+-------------------------------------------
+
+The budget of CI is 12,500 CPU s and 32 minutes on 8 cores, so that a
+2-core machine lands in about 110 minutes. The CI run of commit 9556689 took
+14,773 s and 42 minutes 39 seconds, and a run of the same clone on 2 cores
+took 2 hours 8 minutes. This round changed the structure of the benches and
+kept every sample, corner, read, row and fault:
+
+- fault 2 runs on the known-answer bench (77 s with the clean bench) instead
+  of the 200-sample agree bench (1,001 s);
+- the offset bench finds its trip current by regula falsi on Q - QB with a
+  check 20 nA either side, in place of 15 bisection steps, and moves each
+  group of devices in one run. The offset runs of both configurations and
+  their three faults fell from about 1,700 s to 724 s, with trips within
+  4 nA (0.005 sigma) of the bisection and sigmas within 0.1%;
+- the two configurations run side by side, with the row bench first.
+
+The CI run of commit ac5273a took 13,856 s and 31 minutes 41 seconds (README,
+section 5.1). The wall time is met and the CPU is 1,356 s over. The agree
+bench grew from 5.0 s to 9.3 s a sample, since its block run now balances a
+copy at A and at B before it probes (section 13), and the cell, flip and row
+benches, unchanged, took 6 to 10% more than in the run of 3169466. A solver
+setting for the cell and flip benches, the lever that is left, is kept only
+where a second whole CI run shows every response unchanged against this
+one, and it was not tried. At this CPU a 2-core machine would take about
+two hours, at CI's limit; that run was not made.

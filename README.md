@@ -119,43 +119,57 @@ The first drawing ran the two node tracks side by side and each input gate wire 
 
 ## 5. Results
 
-The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit 3169466 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), where the cell is the extracted layout in every bench and the periphery is simulated from its SPICE netlists. That run ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit ac5273a (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml. The cell is the extracted layout in every bench. The cell bench's read buffer and the row bench's periphery are still simulated from their SPICE netlists, so signoff labels the figures of those two benches met on the schematic, and the source column says so.
 
 | row | limit | figure (worst) | corner | source |
 |---|---|---|---|---|
-| ratio_a, ratio_b | 0.40 to 0.60 | 0.575, 0.540 | ss_cold | extracted |
-| ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | extracted |
-| test_one, test_zero | every instance | 1000 of 1000 | all | extracted |
-| offset (both configurations) | at most 0.2 | 0.032 | ff_hot | extracted |
+| ratio_a, ratio_b | 0.40 to 0.60 | 0.575, 0.540 | ss_cold | met on the schematic: extracted cell, read buffer schematic |
+| ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | on the schematic: extracted cell, read buffer schematic |
+| test_one, test_zero | every instance | 1000 of 1000 | all | met on the schematic: extracted cell, read buffer schematic |
+| offset (both configurations) | at most 0.2 | 0.035 | ff_hot | extracted |
 | flips | at most 0.10 | 0.045 | tt | extracted |
-| function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | extracted cell, periphery schematic |
-| energy | at most 1.0 pJ per bit | 0.451 pJ | tt | extracted cell, periphery schematic |
-| hd_model | 0.40 to 0.60 | 0.511 to 0.513 | all | model |
-| agreement | at least 0.90 | 0.975 | tt | model and extracted |
-| intra_hd_model (stretch) | below 0.03 | 0.069 missed | ff_hot | model, noise estimate |
+| function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | met on the schematic: extracted cell, periphery schematic |
+| energy | at most 1.0 pJ per bit | 0.451 pJ | tt | met on the schematic: extracted cell, periphery schematic |
+| hd_model | 0.40 to 0.60 | 0.511 to 0.515 | all | model |
+| agreement | at least 0.90 | 0.978 | tt | model and extracted |
+| intra_hd_model (stretch) | below 0.03 | 0.089 missed (0.063 against a noise-free enrolment) | ff_hot | model, noise estimate, noisy enrolment |
 | logic_bench, logic_reset | 0 | 0, 0 | | logic |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.17 ns, 0.092 ns, 0 | slow, fast | logic |
 
-Every other project row was met in the same run, among them `resolve` at 10.4 ns (ss_cold, limit 20 ns) on the lighter node tracks, `low_node` at 119.1 mV, the model's HD at distances 2, 4 and 6 within 0.01 of arccos(1 - d/8)/pi, and `ab_distance` at +0.01.
+Every project row was met in the same run. The cell bench's rows are met on the schematic for the reason above: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 119.1 mV, and history, history_rows, history_test and read_ok in 1000 of 1000 instances. On the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0036 of the noise-equivalent offset (sf, 0.017 mV of MF), `footer` at 0.011, and the flip bench's three rows. For the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
 
-The planted faults and what they did are listed below.
+The planted faults and what they did are listed below. The fault's own share of a layout fault is its faulty trip current less the clean one, over sigma, from the same run.
 
 | fault | configuration | must fail | result |
 |---|---|---|---|
-| precharge_buffer: the right pre-charge PMOS takes PRE through a buffer pair, schematic and layout | citar | offset | caught, 44 to 120 at the five corners |
-| challenge_swap: bits 3 and 11 swapped inside the cell, schematic and layout | citar | agreement | caught, 0.7125 |
+| precharge_buffer: the right pre-charge PMOS takes PRE through a buffer pair, schematic and layout | citar | offset | caught, 44.6 to 119.5 at the five corners |
+| challenge_swap: bits 3 and 11 swapped inside the cell, schematic and layout | citar | model_known | caught, 4 of 10 cases differ at every corner (the B reads of the cases that must read 1) |
 | read_with_eval: the sequencer raises READ together with EVAL | citar | logic_bench | caught, 79 failed checks |
-| q_detour: the Q wire takes a Metal4 detour, 0.72 fF more on Q | puf_cell | offset | caught, 0.51 to 1.00 |
-| pre_coupling: a PRE stub beside the Q wire, 46 aF more PRE-to-Q | puf_cell | offset | caught at ff_hot only, 0.219 (0.15 to 0.22 at the five corners) |
-| pre_coupling_budget: the same patch | puf_cell | pre_coupling_match | caught, 46.3 aF |
+| q_detour: the Q wire takes a Metal4 detour, 0.72 fF more on Q | puf_cell | offset | caught, 0.52 to 1.00; own share 0.545 (ss_cold, B) to 0.984 (ff_hot, A) |
+| pre_coupling: a PRE stub 1 um down the Q side, across the Q cross link, 120 aF more PRE-to-Q | puf_cell | offset | caught at every corner, 0.36 to 0.51; own share 0.360 (ss_cold, B) to 0.478 (ff_hot, A) |
+| pre_coupling_budget: the same patch | puf_cell | pre_coupling_match | caught, 120.2 aF |
 
-signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (0.032 worst), `pre_coupling_match` (-0.8 aF), `vg_coupling_match` (3.0 aF), `node_match` (-4.3 aF) and its three faults.
+signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (0.035 worst), `pre_coupling_match` (-0.8 aF), `vg_coupling_match` (3.0 aF), `node_match` (-4.3 aF) and its three faults.
 
 ### 5.1 Bench CPU time
 
-Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The CI run of commit 3169466 took 14,526 s of CPU (14,342 s user and 184 s system, from `/usr/bin/time` around `.ci/run`) and 40 minutes 42 seconds of wall time for the build, the tests and both configurations with their six faults. The bench runs' own times, summed from their files, were: cell bench 6,007 s (1,000 runs), flip bench 2,283 s, row bench 2,266 s, agree bench 1,001 s and as much again under fault 2, the offset bench of both configurations and its three faults about 1,700 s, the model, flow and matching benches about 140 s. The run before the changes of Design failures, section 10 (commit c2596c3, with the flip bench since moved to a 0.5 ns step) took about 17,500 s and 48 minutes. The CI run of commit 8b93e65, with the same benches and the same figures in every row and fault, took 15,927 s and 42 minutes 47 seconds, the cell, flip and row benches 8 to 18% longer, so the measure moves by about a tenth between runs on this machine.
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The two configurations ran side by side. The CI run of commit ac5273a took 13,856 s of CPU (13,701 s user and 155 s system, from `/usr/bin/time` around `.ci/run`) and 31 minutes 41 seconds of wall time for the build, the tests and both configurations with their six faults. The bench times below are the wall times of each run's folder (from its first file to its last), summed over the runs. They add up to 14,264 s, more than the CPU time, because the 16 runs of both configurations shared the 8 processors while signoff/puf_cell.toml ran.
 
-The design budget of 9,000 CPU s and 30 minutes is not met. The cell bench alone takes about 6,000 s: 1,000 runs of eleven reads on the extracted cell at the tolerance that its ratio and history figures need. At reltol 1e-3 the same bench took 38% fewer iterations but read one of 200 instances at tt the other way (Design failures, section 10), and no read, sample or corner is dropped. Design failures, sections 5, 7 and 10, record what was tried.
+| bench | runs | seconds | plan budget, CPU s |
+|---|---|---|---|
+| cell | 1,000 | 6,367 | 5,400 |
+| flip | 200 | 2,513 | 2,100 |
+| row | 10 | 2,421 | 2,300 |
+| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 724 (86 + 167, and 181, 141, 149) | 800 |
+| sign | 5 | 85 | (in the offset budget) |
+| agree | 200 (9.3 s a run) | 1,858 | 600 |
+| known, and fault challenge_swap on it | 5 + 5 | 77 (36 + 41) | 300 |
+| model | 5 | 131 | 300 |
+| flow, sequencer with fault read_with_eval, matching with fault pre_coupling_budget | 1, 1 + 1, 5 + 5 | 88 | 400 with the build and tests |
+
+The CI run of commit 3169466 took 14,526 s and 40 minutes 42 seconds, and the run of 9556689 14,773 s and 42 minutes 39 seconds. Fault 2 on the short known-answer bench saved the 1,001 s of its agree rerun, and the offset search by regula falsi with one run a device group brought the offset family from about 1,700 s to 724 s (with the sign bench, 809 s). The configurations side by side with the row bench first brought the wall time under 32 minutes. The agree bench's balanced block run costs 9.3 s a sample against 5.0 s before and about 3 s planned (Design failures, section 13), and the cell, flip and row benches, unchanged, took 6 to 10% more than in the run of 3169466, so the measure moves by about a tenth between runs on this machine.
+
+The budget of 12,500 CPU s is not met, by 1,356 s (11%); the wall time of 32 minutes is met. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). A solver setting for the cell and flip benches was not tried, since it needs a second whole CI run compared response by response with this one, and CI was not run on 2 cores for this commit.
 
 ## 6. Use
 
