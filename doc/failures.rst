@@ -490,8 +490,37 @@ The CI run of commit ac5273a took 13,856 s and 31 minutes 41 seconds (README,
 section 5.1). The wall time is met and the CPU is 1,356 s over. The agree
 bench grew from 5.0 s to 9.3 s a sample, since its block run now balances a
 copy at A and at B before it probes (section 13), and the cell, flip and row
-benches, unchanged, took 6 to 10% more than in the run of 3169466. A solver
-setting for the cell and flip benches, the lever that is left, is kept only
-where a second whole CI run shows every response unchanged against this
-one, and it was not tried. At this CPU a 2-core machine would take about
-two hours, at CI's limit; that run was not made.
+benches, unchanged, took 6 to 10% more than in the run of 3169466. At this
+CPU a 2-core machine would take about two hours, at CI's limit; that run was
+not made.
+
+The lever that is left is a solver setting for the cell and flip benches,
+kept only where a whole CI run shows every response unchanged against the
+run before it. Before such a run, the eight most balanced instances of each
+corner in the CI run of ac5273a (those with the longest decision time of A
+or B, 40 in all) were rerun with two settings, and their printed responses
+and bit-equality figures compared with that run's, instance by instance.
+On three instances of each corner the settings cut the Newton iterations of
+a run as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Setting (reltol 1e-4 kept)
+     - Iterations
+     - Instances of the 40 that changed
+   * - charge tolerance 2e-14 C and trtol 10
+     - -12 to -16%
+     - 3: B of tt 111 and fs 130 read the other way, and ff_hot 2 missed
+       history, history_rows and history_test
+   * - charge tolerance 5e-14 C and trtol 10
+     - -20 to -23%
+     - 6: B of tt 111, ff_hot 2 and fs 130, A of ss_cold 151, and the
+       history rows of tt 111, ss_cold 60 and fs 126
+
+Neither setting is kept, and the whole CI run was not made, since the
+screen already shows changed responses and, at ff_hot, a history row that
+would fail. The decision of the most balanced instances follows the
+integration error of the race at these tolerances, so the cell and flip
+benches keep the kit's defaults with reltol 1e-4.
