@@ -745,8 +745,9 @@ the mismatch-free extracted cell at a time, reads A and B, and compares each
 response with the model's prediction from that corner's parameters, which it
 takes from its own block run at A. The PMOS cases make the device stronger,
 by enough to clear the largest offset of the model bench (2.4 mV) by three
-where WF is smallest (Design failures, section 12). The cases and their MF
-by the model are listed below. In the CI run every case agreed at every
+where WF is smallest (Design failures, section 12): at ss_cold they move MF
+by 8.2 and 7.4 mV before the offset. The cases and their MF by the model,
+with the offset of A, are listed below. In the CI run every case agreed at every
 corner (row model_known, 0 of 10 differ), and with challenge bits 3 and 11
 swapped inside the cell (fault 2) four of the ten differed at every corner,
 the B reads of the cases that must read 1.
