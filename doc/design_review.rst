@@ -548,7 +548,8 @@ the CI time goes. Each ran short benches of its own in a separate clone.
        search (15 bisections and 56 probe runs a challenge)
      - medium
      - Fault 2 on the known-answer bench, the configurations side by side,
-       the row bench listed first, and a shorter offset search
+       the row bench listed first (signoff does not follow the order of the
+       file, Design failures, section 16), and a shorter offset search
      - bench CPU record of the README, from the final CI run
      - yes
 

@@ -484,7 +484,10 @@ kept every sample, corner, read, row and fault:
   group of devices in one run. The offset runs of both configurations and
   their three faults fell from about 1,700 s to 724 s, with trips within
   4 nA (0.005 sigma) of the bisection and sigmas within 0.1%;
-- the two configurations run side by side, with the row bench first.
+- the two configurations run side by side, and the row bench stands first
+  in citar.toml. signoff does not run the benches in the order of the file,
+  though: in the CI run below the row runs started 19 minutes in, after the
+  cell, offset and flip runs, and signoff has no setting for the order.
 
 The CI run of commit ac5273a took 13,856 s and 31 minutes 41 seconds (README,
 section 5.1). The wall time is met and the CPU is 1,356 s over. The agree
