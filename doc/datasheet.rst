@@ -861,7 +861,9 @@ CI prints.
      - 13,856 s of CPU and 31 minutes 41 seconds of wall time for the CI
        run of commit ac5273a on 8 cores, against 12,500 s and 32 minutes;
        the cell, flip and row benches take 11,300 s of it at the solver
-       settings that their figures need (README, section 5.1)
+       settings that their figures need. On 2 cores the same benches took
+       2 hours 1 minute 17 seconds, past CI's 120 minutes (README,
+       section 5.1)
    * - Model intra-HD (stretch)
      - 0.089 at ff_hot and 0.054 at tt against 0.03, from the noise
        estimate, against a noisy enrolment read

@@ -575,7 +575,8 @@ calculations and no simulation.
        a solver setting only where a whole CI run shows every response
        unchanged
      - bench CPU record of the README; a 2-core run with taskset
-     - partly, the 2-core run was not made
+     - yes, and the budget is not met: 13,856 s on 8 cores, and 2 h 1 min
+       17 s on 2 cores (Design failures, section 16)
    * - Sixteen per-row challenge tracks do not fit a 7.2 um tile
      - medium
      - Each address row drawn as a vertical stack of 16 tiles

@@ -493,9 +493,11 @@ The CI run of commit ac5273a took 13,856 s and 31 minutes 41 seconds (README,
 section 5.1). The wall time is met and the CPU is 1,356 s over. The agree
 bench grew from 5.0 s to 9.3 s a sample, since its block run now balances a
 copy at A and at B before it probes (section 13), and the cell, flip and row
-benches, unchanged, took 6 to 10% more than in the run of 3169466. At this
-CPU a 2-core machine would take about two hours, at CI's limit; that run was
-not made.
+benches, unchanged, took 6 to 10% more than in the run of 3169466. A clean
+clone of commit d178c88 (the same benches) run on 2 cores with ``taskset -c
+6,7`` took 14,295 s and 2 hours 1 minute 17 seconds, 77 seconds past CI's
+limit of 120 minutes, and ended SIGNOFF PASS with every row and fault figure
+equal to those of the 8-core run.
 
 The lever that is left is a solver setting for the cell and flip benches,
 kept only where a whole CI run shows every response unchanged against the

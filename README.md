@@ -169,7 +169,7 @@ Each bench run is one single-threaded process, and signoff ran as many at once a
 
 The CI run of commit 3169466 took 14,526 s and 40 minutes 42 seconds, and the run of 9556689 14,773 s and 42 minutes 39 seconds. Fault 2 on the short known-answer bench saved the 1,001 s of its agree rerun, and the offset search by regula falsi with one run a device group brought the offset family from about 1,700 s to 724 s (with the sign bench, 809 s). The configurations side by side brought the wall time under 32 minutes. The row bench stands first in citar.toml, but signoff does not run the benches in the order of the file: in this run the cell runs came first, then the offset and flip runs, and the row runs only from 19 to 27 minutes in, beside the model and agree runs; signoff has no setting for the order. The agree bench's balanced block run costs 9.3 s a sample against 5.0 s before and about 3 s planned (Design failures, section 13), and the cell, flip and row benches, unchanged, took 6 to 10% more than in the run of 3169466, so the measure moves by about a tenth between runs on this machine.
 
-The budget of 12,500 CPU s is not met, by 1,356 s (11%); the wall time of 32 minutes is met. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of this run, so neither was kept and no second whole CI run was made. CI was not run on 2 cores for this commit.
+The budget of 12,500 CPU s is not met, by 1,356 s (11%); the wall time of 32 minutes is met. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of this run, so neither was kept and no second whole CI run was made. A clean clone of commit d178c88 (the benches of ac5273a, with later changes to docs only) run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes, and ended SIGNOFF PASS on both configurations with every row and fault figure equal to those of the 8-core run.
 
 ## 6. Use
 
