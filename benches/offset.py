@@ -8,11 +8,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from citar.challenges import CHALLENGE_A, CHALLENGE_B
 from citar.finder import find_cell
-from citar.offset import measure_challenge, offset_sigma, worst_ratio
+from citar.offset import PRE_AT, measure_challenge, offset_sigma, worst_ratio
 from citar.spice import kit_mismatch
 
-CHALLENGES = {"a": 0x0F0F, "b": 0x0FF0}
+CHALLENGES = {"a": CHALLENGE_A, "b": CHALLENGE_B}
 
 
 def main():
@@ -32,7 +33,7 @@ def main():
         print(f"trip_{name}_na = {trip * 1e9:.4f}")
         print(f"sigma_{name}_na = {sigmas[name] * 1e9:.4f}")
         print(f"ratio_{name} = {abs(trip) / sigmas[name]:.5f}")
-        print(f"probe_{name}_ns = {(figures['t_probe'] - 20e-9) * 1e9:.4f}")
+        print(f"probe_{name}_ns = {(figures['t_probe'] - PRE_AT) * 1e9:.4f}")
         for probe in probe_list:
             per_threshold, per_factor = sensitivities[probe.name]
             print(f"weight_{name}_{probe.role}_{probe.side}_na_per_mv = {per_threshold * 1e9 * 1e-3:.5f}")
