@@ -217,15 +217,17 @@ temperature ranges.
 4. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the CI run of commit ac5273a on 2026-12-24
+Every figure below comes from the CI run of commit 729c5b3 on 2026-12-24
 (``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
-the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations. The
+the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations. The CI
+run of commit ac5273a, with the same benches, gave every figure the same. The
 source column says whether a figure comes from the extracted cell (the drawn
 puf_cell, extracted with every coupling capacitance), from the real-number
 model, or from the logic. Where a bench also holds blocks that are still
 SPICE netlists, the cell bench's read buffer and the row bench's periphery,
 signoff labels the figure met on the schematic, and the source column names
-both parts. A sampled figure
+both parts. The last column gives signoff's own label for each figure
+(met, met on the schematic, or missed) and then its source. A sampled figure
 is the mean or the worst over fixed-seed mismatch instances, as the
 condition says. The limits are the specification's unless the row is marked
 as the project's own.
@@ -239,103 +241,103 @@ as the project's own.
      - Limit
      - Figure (worst)
      - Corner
-     - Source
+     - signoff's label; source
    * - '1' ratio, challenge A
      - 200 instances a corner
      - 0.40 to 0.60
      - 0.575
      - ss_cold, sf
-     - extracted cell, read buffer schematic
+     - met on the schematic; extracted cell, read buffer schematic
    * - '1' ratio, challenge B
      - 200 instances a corner
      - 0.40 to 0.60
      - 0.540
      - ss_cold
-     - extracted cell, read buffer schematic
+     - met on the schematic; extracted cell, read buffer schematic
    * - '1' ratio, stretch band
      - A and B, 200 instances
      - 0.45 to 0.55
      - A 0.575 (missed), B 0.540
      - 
-     - extracted cell, read buffer schematic
+     - A missed on the schematic, B met on the schematic (stretch); extracted cell, read buffer schematic
    * - Test challenge T1 reads 1, T0 reads 0
      - 200 instances a corner
      - every instance
      - 1000 of 1000
      - all
-     - extracted cell, read buffer schematic
+     - met on the schematic; extracted cell, read buffer schematic
    * - Systematic offset over mismatch offset sigma
      - mismatch off, worse of A and B
      - at most 0.2
      - 0.035
      - ff_hot
-     - extracted
+     - met; extracted
    * - Responses that flip over supply and temperature
      - 1.2 V and 27 C against 1.08 to 1.32 V and -20 to 85 C, 200 instances
      - at most 0.10
      - 0.045
      - tt
-     - extracted
+     - met; extracted
    * - Columns that return their resolved state, whole row at 20 MHz
      - sequencer acting, 2 instances
      - 16
      - 16 in all 10 runs
      - all
-     - extracted cell, periphery schematic
+     - met on the schematic; extracted cell, periphery schematic
    * - Test mode reads its pattern, whole row
      - 2 instances
      - pass
      - pass in all 10 runs
      - all
-     - extracted cell, periphery schematic
+     - met on the schematic; extracted cell, periphery schematic
    * - Energy per response bit, array and drivers
      - B read, from its PRECHARGE edge to the next read's
      - at most 1.0 pJ
      - 0.451 pJ
      - tt
-     - extracted cell, periphery schematic
+     - met on the schematic; extracted cell, periphery schematic
    * - Mean HD between responses to 64 balanced challenges
      - 1,000 model cells, pairs at least 8 bits apart
      - 0.40 to 0.60
      - 0.511 to 0.513
      - all
-     - model
+     - met; model
    * - Model against transistors
      - responses to A and B, 200 instances
      - at least 0.90
      - 0.978
      - tt
-     - model and extracted
+     - met; model and extracted
    * - Model intra-HD, stretch
      - 10 noisy reads against a noisy enrolment read
      - below 0.03
      - 0.089 (missed)
      - ff_hot
-     - model, noise estimated
+     - missed (stretch); model, noise estimated
    * - Sequencer testbench around the model
      - failed checks of 895
      - 0
      - 0
      - 
-     - logic
+     - met; logic
    * - Outputs unknown after reset
      - Icarus, 8 cycles after release
      - 0
      - 0
      - 
-     - logic
+     - met; logic
    * - Setup and hold slack of the routed sequencer
      - slow and fast Liberty, 5% derate
      - at least 0
      - 13.17 ns, 0.092 ns
      - 
-     - logic
+     - met; logic
    * - Routing violations of the sequencer
      - after detailed routing
      - 0
      - 0
      - 
-     - logic
+     - met; logic
 
 The project's own rows hold the following, on the same run.
 
@@ -347,81 +349,81 @@ The project's own rows hold the following, on the same run.
      - Limit
      - Figure (worst)
      - Corner
-     - Source
+     - signoff's label; source
    * - B read after A, after reads of other rows, after test mode, equals B
        from a clean start
      - every instance
      - 1000 of 1000 each
      - all
-     - extracted cell, read buffer schematic
+     - met on the schematic; extracted cell, read buffer schematic
    * - Bit-line value equals Q before WL, every read
      - every instance
      - 1000 of 1000
      - all
-     - extracted cell, read buffer schematic
+     - met on the schematic; extracted cell, read buffer schematic
    * - Rise of the low node when WL opens
      - at most 150 mV
      - 119.1 mV
      - ff_hot
-     - extracted cell, read buffer schematic
+     - met on the schematic; extracted cell, read buffer schematic
    * - PRE at 50% to Q and QB split by 0.8 VDD, worst of nine reads
      - at most 20 ns
      - 10.4 ns
      - ss_cold
-     - extracted cell, read buffer schematic
+     - met on the schematic; extracted cell, read buffer schematic
    * - VG over VDD in EVALUATE, every branch on
      - at most 0.10
      - 0.011
      - ss_cold
-     - extracted
+     - met; extracted
    * - Left inverter NMOS, PMOS 30 mV high, challenge A, reads 1, 0
      - 1, 0
      - 1, 0
      - all
-     - extracted
+     - met; extracted
    * - Left inverter NMOS with factuo 1.10, PMOS with factuo 12, NMOS
        10 nm wider, challenge A, reads 0, 1, 1
      - 0, 1, 1
      - 0, 1, 1
      - all
-     - extracted
+     - met; extracted
    * - Shift of B's trip point after A and after T0 against after B, over
        the noise-equivalent offset (estimate), mismatch off
      - at most 0.1
      - 0.0036 (0.017 mV of MF)
      - sf
-     - extracted
+     - met; extracted
    * - Known-answer cases at A and B where the model and the transistors
        differ, mismatch off
      - 0
      - 0 of 10
      - all
-     - model and extracted
+     - met; model and extracted
    * - Flip bench resolved, mismatch kept over its nine conditions
      - every instance
      - 200 of 200
      - tt
-     - extracted
+     - met; extracted
    * - Temperature reaches the devices (common-mode fall, -20 against 85 C)
      - at least 1 ps
      - 4 ps
      - tt
-     - extracted
+     - met; extracted
    * - Model HD at challenge distance 2, 4, 6 against arccos(1 - d/8)/pi
      - within 0.03
      - 0.236, 0.343, 0.433
      - ss_cold
-     - model
+     - met; model
    * - HD of A and B, model less transistors
      - within 0.08
      - +0.005
      - tt
-     - model and extracted
+     - met; model and extracted
    * - PRE-to-Q less PRE-to-QB, VG-to-Q less VG-to-QB, Q less QB
      - 10 aF, 15 aF, 40 aF
      - -0.8 aF, 3.0 aF, -4.3 aF
      - 
-     - extracted
+     - met; extracted
 
 The offset bench finds the differential current into Q and QB at which the
 decision flips, with mismatch off, by a regula falsi search on Q - QB at the
@@ -858,9 +860,9 @@ CI prints.
    * - Item
      - Status
    * - Bench CPU time
-     - 13,856 s of CPU and 31 minutes 41 seconds of wall time for the CI
-       run of commit ac5273a on 8 cores, against 12,500 s and 32 minutes;
-       the cell, flip and row benches take 11,300 s of it at the solver
+     - 13,915 s of CPU and 31 minutes 52 seconds of wall time for the CI
+       run of commit 729c5b3 on 8 cores, against 12,500 s and 32 minutes;
+       the cell, flip and row benches take 11,400 s of it at the solver
        settings that their figures need. On 2 cores the same benches took
        2 hours 1 minute 17 seconds, past CI's 120 minutes (README,
        section 5.1)

@@ -490,7 +490,9 @@ kept every sample, corner, read, row and fault:
   cell, offset and flip runs, and signoff has no setting for the order.
 
 The CI run of commit ac5273a took 13,856 s and 31 minutes 41 seconds (README,
-section 5.1). The wall time is met and the CPU is 1,356 s over. The agree
+section 5.1). The wall time is met and the CPU is 1,356 s over. The final
+CI run, of commit 729c5b3 with the same benches, took 13,915 s and 31
+minutes 52 seconds with every figure the same. The agree
 bench grew from 5.0 s to 9.3 s a sample, since its block run now balances a
 copy at A and at B before it probes (section 13), and the cell, flip and row
 benches, unchanged, took 6 to 10% more than in the run of 3169466. A clean

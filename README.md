@@ -119,24 +119,24 @@ The first drawing ran the two node tracks side by side and each input gate wire 
 
 ## 5. Results
 
-The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit ac5273a (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml. The cell is the extracted layout in every bench. The cell bench's read buffer and the row bench's periphery are still simulated from their SPICE netlists, so signoff labels the figures of those two benches met on the schematic, and the source column says so.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit 729c5b3 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml, with every figure equal to that of the CI run of ac5273a. The cell is the extracted layout in every bench. The cell bench's read buffer and the row bench's periphery are still simulated from their SPICE netlists, so signoff labels the figures of those two benches met on the schematic, and the source column says so.
 
-| row | limit | figure (worst) | corner | source |
+| row | limit | figure (worst) | corner | signoff's label; source |
 |---|---|---|---|---|
-| ratio_a, ratio_b | 0.40 to 0.60 | 0.575, 0.540 | ss_cold | met on the schematic: extracted cell, read buffer schematic |
-| ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | on the schematic: extracted cell, read buffer schematic |
-| test_one, test_zero | every instance | 1000 of 1000 | all | met on the schematic: extracted cell, read buffer schematic |
-| offset (both configurations) | at most 0.2 | 0.035 | ff_hot | extracted |
-| flips | at most 0.10 | 0.045 | tt | extracted |
-| function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | met on the schematic: extracted cell, periphery schematic |
-| energy | at most 1.0 pJ per bit | 0.451 pJ | tt | met on the schematic: extracted cell, periphery schematic |
-| hd_model | 0.40 to 0.60 | 0.511 to 0.515 | all | model |
-| agreement | at least 0.90 | 0.978 | tt | model and extracted |
-| intra_hd_model (stretch) | below 0.03 | 0.089 missed (0.063 against a noise-free enrolment) | ff_hot | model, noise estimate, noisy enrolment |
-| logic_bench, logic_reset | 0 | 0, 0 | | logic |
-| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.17 ns, 0.092 ns, 0 | slow, fast | logic |
+| ratio_a, ratio_b | 0.40 to 0.60 | 0.575, 0.540 | ss_cold | met on the schematic; extracted cell, read buffer schematic |
+| ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | A missed on the schematic, B met on the schematic (stretch); extracted cell, read buffer schematic |
+| test_one, test_zero | every instance | 1000 of 1000 | all | met on the schematic; extracted cell, read buffer schematic |
+| offset (both configurations) | at most 0.2 | 0.035 | ff_hot | met; extracted |
+| flips | at most 0.10 | 0.045 | tt | met; extracted |
+| function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | met on the schematic; extracted cell, periphery schematic |
+| energy | at most 1.0 pJ per bit | 0.451 pJ | tt | met on the schematic; extracted cell, periphery schematic |
+| hd_model | 0.40 to 0.60 | 0.511 to 0.515 | all | met; model |
+| agreement | at least 0.90 | 0.978 | tt | met; model and extracted |
+| intra_hd_model (stretch) | below 0.03 | 0.089 missed (0.063 against a noise-free enrolment) | ff_hot | missed (stretch); model, noise estimate, noisy enrolment |
+| logic_bench, logic_reset | 0 | 0, 0 | | met; logic |
+| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.17 ns, 0.092 ns, 0 | slow, fast | met; logic |
 
-Every project row was met in the same run. The cell bench's rows are met on the schematic for the reason above: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 119.1 mV, and history, history_rows, history_test and read_ok in 1000 of 1000 instances. On the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0036 of the noise-equivalent offset (sf, 0.017 mV of MF), `footer` at 0.011, and the flip bench's three rows. For the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
+Every project row was met in the same run. The cell bench's rows are labelled met on the schematic for the reason above: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 119.1 mV, and history, history_rows, history_test and read_ok in 1000 of 1000 instances. Labelled met, on the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0036 of the noise-equivalent offset (sf, 0.017 mV of MF), `footer` at 0.011, and the flip bench's three rows. Labelled met, for the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
 
 The planted faults and what they did are listed below. The fault's own share of a layout fault is its faulty trip current less the clean one, over sigma, from the same run.
 
@@ -153,23 +153,24 @@ signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (
 
 ### 5.1 Bench CPU time
 
-Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The two configurations ran side by side. The CI run of commit ac5273a took 13,856 s of CPU (13,701 s user and 155 s system, from `/usr/bin/time` around `.ci/run`) and 31 minutes 41 seconds of wall time for the build, the tests and both configurations with their six faults. The bench times below are the wall times of each run's folder (from its first file to its last), summed over the runs. They add up to 14,264 s, more than the CPU time, because the 16 runs of both configurations shared the 8 processors while signoff/puf_cell.toml ran.
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The two configurations ran side by side. The CI run of commit 729c5b3 took 13,915 s of CPU (13,762 s user and 152 s system, from `/usr/bin/time` around `.ci/run`) and 31 minutes 52 seconds of wall time for the build, the tests and both configurations with their six faults. Every row and fault figure of that run equals those of the CI run of ac5273a (13,856 s, 31 minutes 41 seconds), whose benches it shares. The bench times below are the wall times of each run's folder (from its first file to its last), summed over the runs of 729c5b3, against the budget of the plan. They add up to 14,305 s, more than the CPU time, because the 16 runs of both configurations shared the 8 processors while signoff/puf_cell.toml ran.
 
 | bench | runs | seconds | plan budget, CPU s |
 |---|---|---|---|
-| cell | 1,000 | 6,367 | 5,400 |
-| flip | 200 | 2,513 | 2,100 |
-| row | 10 | 2,421 | 2,300 |
-| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 724 (86 + 167, and 181, 141, 149) | 800 |
-| sign | 5 | 85 | (in the offset budget) |
-| agree | 200 (9.3 s a run) | 1,858 | 600 |
-| known, and fault challenge_swap on it | 5 + 5 | 77 (36 + 41) | 300 |
-| model | 5 | 131 | 300 |
-| flow, sequencer with fault read_with_eval, matching with fault pre_coupling_budget | 1, 1 + 1, 5 + 5 | 88 | 400 with the build and tests |
+| cell | 1,000 | 6,715 | 5,400 |
+| flip | 200 | 2,365 | 2,100 |
+| row | 10 | 2,315 | 2,300 |
+| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 700 (83 + 128, and 190, 150, 149) | 800 |
+| sign | 5 | 77 | (in the offset budget) |
+| agree | 200 (9.1 s a run) | 1,814 | 600 |
+| known, and fault challenge_swap on it | 5 + 5 | 79 (33 + 46) | 300 |
+| model | 5 | 141 | 300 |
+| flow, sequencer with fault read_with_eval, matching with fault pre_coupling_budget | 1, 1 + 1, 5 + 5 | 99 | 400 with the build and tests |
+| total | | 14,305 (13,915 CPU s by `/usr/bin/time`) | 12,500 |
 
-The CI run of commit 3169466 took 14,526 s and 40 minutes 42 seconds, and the run of 9556689 14,773 s and 42 minutes 39 seconds. Fault 2 on the short known-answer bench saved the 1,001 s of its agree rerun, and the offset search by regula falsi with one run a device group brought the offset family from about 1,700 s to 724 s (with the sign bench, 809 s). The configurations side by side brought the wall time under 32 minutes. The row bench stands first in citar.toml, but signoff does not run the benches in the order of the file: in this run the cell runs came first, then the offset and flip runs, and the row runs only from 19 to 27 minutes in, beside the model and agree runs; signoff has no setting for the order. The agree bench's balanced block run costs 9.3 s a sample against 5.0 s before and about 3 s planned (Design failures, section 13), and the cell, flip and row benches, unchanged, took 6 to 10% more than in the run of 3169466, so the measure moves by about a tenth between runs on this machine.
+The CI run of commit 3169466 took 14,526 s and 40 minutes 42 seconds, and the run of 9556689 14,773 s and 42 minutes 39 seconds. Fault 2 on the short known-answer bench saved the 1,001 s of its agree rerun, and the offset search by regula falsi with one run a device group brought the offset family from about 1,700 s to 700 s (with the sign bench, 777 s). The configurations side by side brought the wall time under 32 minutes. The row bench stands first in citar.toml, but signoff does not run the benches in the order of the file: in the run of ac5273a the cell runs came first, then the offset and flip runs, and the row runs only from 19 to 27 minutes in, beside the model and agree runs; signoff has no setting for the order. The agree bench's balanced block run costs about 9 s a sample against 5.0 s before and about 3 s planned (Design failures, section 13). The cell, flip and row benches, unchanged, took 2 to 12% more than in the run of 3169466, so the measure moves by about a tenth between runs on this machine.
 
-The budget of 12,500 CPU s is not met, by 1,356 s (11%); the wall time of 32 minutes is met. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of this run, so neither was kept and no second whole CI run was made. A clean clone of commit d178c88 (the benches of ac5273a, with later changes to docs only) run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes, and ended SIGNOFF PASS on both configurations with every row and fault figure equal to those of the 8-core run.
+The budget of 12,500 CPU s is not met, by 1,415 s (11%); the wall time of 32 minutes is met. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept and no second whole CI run was made for them. A clean clone of commit d178c88 (the same benches) run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes, and ended SIGNOFF PASS on both configurations with every row and fault figure equal to those of the 8-core runs.
 
 ## 6. Use
 
