@@ -12,7 +12,7 @@ XSCHEM  := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memor
 
 CELL_SCHEMATICS := $(wildcard cells/puf_cell/*.sch cells/puf_cell/*.sym)
 
-.PHONY: all netlist layout rtl stimulus plots attack lint test signoff row sequencer flow crossings clean
+.PHONY: all netlist layout rtl stimulus plots attack lint test signoff row sequencer flow pin-loads crossings clean
 
 all: netlist layout rtl
 
@@ -78,9 +78,14 @@ flow:
 	mkdir -p build/flow
 	$(PYTHON) benches/flow.py build/flow
 
+# load of citar_row on each pin the sequencer drives, copied by hand into
+# flow/constraint.sdc
+pin-loads: netlist
+	cd benches && ngspice -b pin_loads.sp
+
 lint:
 	verilator --lint-only -Wall rtl/citar_seq.sv
-	yosys -q -p 'read_verilog -sv rtl/citar_seq.sv; synth -top citar_seq; select -assert-none t:$$*latch*'
+	yosys -q -p 'read_slang rtl/citar_seq.sv; synth -top citar_seq; select -assert-none t:$$*latch*'
 
 # ------------------------------------------------------------------------------
 # tests and sign-off

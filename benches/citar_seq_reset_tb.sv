@@ -25,6 +25,7 @@ module citar_seq_reset_tb;
     logic        start_test;
     logic [15:0] request_challenge;
     logic [2:0]  request_row;
+    logic [1:0]  votes;
     logic [15:0] RESP;
     wire         busy;
     wire  [15:0] CH;
@@ -35,6 +36,7 @@ module citar_seq_reset_tb;
     wire         OE;
     wire  [15:0] response;
     wire         response_valid;
+    wire         refused;
     wire  [15:0] test_fail;
     wire         test_pass;
     wire         test_done;
@@ -45,10 +47,10 @@ module citar_seq_reset_tb;
     // Unknown output count
     // ==========================================================================
 
-    localparam int OUTPUT_BITS = 59;
+    localparam int OUTPUT_BITS = 60;
 
     wire [OUTPUT_BITS-1:0] outputs = {busy, CH, CEN, ROW, EVAL, READ, OE, response,
-                                      response_valid, test_fail, test_pass, test_done};
+                                      response_valid, refused, test_fail, test_pass, test_done};
 
     function automatic int unknown_bits();
         int count = 0;
@@ -90,6 +92,7 @@ module citar_seq_reset_tb;
         start_test        = 1'b0;
         request_challenge = 16'h0000;
         request_row       = 3'd0;
+        votes             = 2'd0;
         RESP              = 16'hzzzz;
         rst_n             = 1'b1;
         #SETTLE unknown_outputs = unknown_bits();

@@ -70,6 +70,17 @@ def worst_slacks(corners):
             for name in ("setup_slack_ns", "hold_slack_ns")}
 
 
+def electrical_total(corners):
+    """Max slew, capacitance and fanout violations, summed over the corners."""
+    if not corners:
+        raise FlowError("no corner was timed")
+    counts = {corner: figures["electrical_violations"] for corner, figures in corners.items()}
+    for corner, count in counts.items():
+        if count < 0 or not float(count).is_integer():
+            raise FlowError(f"electrical_violations at the {corner} corner is {count}, not a count")
+    return sum(int(count) for count in counts.values())
+
+
 def route_violations(metrics_path):
     """Violations left after detailed routing, from the metrics of the route step."""
     try:
@@ -80,6 +91,21 @@ def route_violations(metrics_path):
     if not isinstance(value, int) or isinstance(value, bool) or value < 0:
         raise FlowError(f"{ROUTE_ERRORS} is {value!r} in {metrics_path}")
     return value
+
+
+def summary(corners, violations):
+    """The lines the bench prints: each corner, then the worst and total over the corners."""
+    lines = []
+    for corner, figures in corners.items():
+        lines.append(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
+        lines.append(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
+        lines.append(f"electrical_violations_{corner} = {figures['electrical_violations']:.0f}")
+    worst = worst_slacks(corners)
+    lines.append(f"setup_slack_ns = {worst['setup_slack_ns'][0]:.4f}")
+    lines.append(f"hold_slack_ns = {worst['hold_slack_ns'][0]:.4f}")
+    lines.append(f"electrical_violations = {electrical_total(corners)}")
+    lines.append(f"route_violations = {violations}")
+    return lines
 
 
 # ==============================================================================
@@ -102,19 +128,12 @@ def main():
             text = orfs(work, folder / f"timing_{corner}.log", "run", f"RUN_SCRIPT={TIMING}",
                         f"RUN_LOG_NAME_STEM=timing_{corner}", environment={"TIMING_CORNER": corner})
             corners[corner] = corner_figures(text)
-        violations = route_violations(work / ROUTE_METRICS)
+        lines = summary(corners, route_violations(work / ROUTE_METRICS))
     except (FlowError, subprocess.TimeoutExpired) as error:
         print(f"flow stopped: {error}", file=sys.stderr)
         return 1
 
-    for corner, figures in corners.items():
-        print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.4f}")
-        print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
-        print(f"electrical_violations_{corner} = {figures['electrical_violations']:.0f}")
-    worst = worst_slacks(corners)
-    print(f"setup_slack_ns = {worst['setup_slack_ns'][0]:.4f}")
-    print(f"hold_slack_ns = {worst['hold_slack_ns'][0]:.4f}")
-    print(f"route_violations = {violations}")
+    print("\n".join(lines))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -16,11 +16,22 @@ from citar import blockrun
 from citar.challenges import CHALLENGE_A, CHALLENGE_B, choose_challenges, far_pairs
 from citar.finder import find_stacks
 from citar.metrics import hamming_weight, hd_by_distance, intra_hd, mean_inter_hd, pair_hd
+from citar.reliability import false_accept_rate, false_reject_rate, majority, masked_error_rate, stable_bits
 
 CELLS     = 1000
-READS     = 12        # read 0 is noise-free, read 1 is the noisy enrolment, reads 2 to 11 are checked
 SEED      = 1
 DISTANCES = (2, 4, 6)
+
+# Reads of every cell and challenge
+READS     = 26
+CLEAN     = 0         # noise-free
+ENROLMENT = range(1, 16)
+CHECKED   = range(16, 26)
+MAJORITY  = 5
+
+# Authentication on one challenge over all 8 rows, passed at 32 differing bits or fewer
+AUTHENTICATION_BITS  = 128
+AUTHENTICATION_LIMIT = 32
 
 
 # ------------------------------------------------------------------------------
@@ -51,33 +62,49 @@ def read_model_output(path, challenges, reads):
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"the model runner wrote no {path}")
+
+    # Typed fields parse several times faster than text fields over the
+    # million lines of a run, and each distinct word is parsed once.
+    fields = np.dtype([("cell", np.int64), ("word", "U16"), ("read", np.int64),
+                       ("response", np.int64), ("mf", np.float64)])
     try:
-        table = np.loadtxt(path, dtype=str, ndmin=2)
-        cell = table[:, 0].astype(int)
-        word = np.array([int(text, 16) for text in table[:, 1]])
-        read = table[:, 2].astype(int)
-        response = table[:, 3].astype(int)
-        margin = table[:, 4].astype(float)
+        table = np.loadtxt(path, dtype=fields, ndmin=1)
+        if table.size == 0:
+            raise RuntimeError(f"{path} holds no line")
+        texts, word_index = np.unique(table["word"], return_inverse=True)
+        words = [int(text, 16) for text in texts]
     except (ValueError, IndexError) as error:
         raise RuntimeError(f"{path} is not 'cell challenge read response mf' on every line: {error}") from error
-    if table.shape[1] != 5:
-        raise RuntimeError(f"{path} has {table.shape[1]} fields a line, expected 5")
+    cell, read, response, margin = table["cell"], table["read"], table["response"], table["mf"]
+
     column = {int(value): index for index, value in enumerate(challenges)}
-    if not set(np.unique(word)) <= set(column):
+    if not set(words) <= set(column):
         raise RuntimeError(f"{path} answers a challenge that was not asked")
     cells = cell.max() + 1
-    if len(table) != cells * len(column) * reads or read.max() >= reads or cell.min() < 0:
+    if len(table) != cells * len(column) * reads or not 0 <= read.min() <= read.max() < reads \
+            or cell.min() < 0:
         raise RuntimeError(f"{path} holds {len(table)} lines, expected {cells * len(column) * reads}")
     if np.any((response != 0) & (response != 1)) or np.any((margin > 0) != (response == 1)):
         raise RuntimeError(f"{path} gives a response that is not 0 or 1, or that disagrees with its MF")
     responses = np.full((cells, len(column), reads), -1, dtype=np.int8)
     margins = np.zeros((cells, len(column), reads))
-    place = (cell, np.array([column[value] for value in word]), read)
+    place = (cell, np.array([column[value] for value in words])[word_index], read)
     responses[place] = response
     margins[place] = margin
     if np.any(responses < 0):
         raise RuntimeError(f"{path} leaves a response out")
     return responses, margins
+
+
+def read_stack(responses, reads):
+    """The given reads of every cell and challenge as a reads x bits array."""
+    return responses[:, :, list(reads)].transpose(2, 0, 1).reshape(len(reads), -1)
+
+
+def majorities(responses, reads):
+    """Majorities of consecutive groups of MAJORITY reads, as a majorities x bits array."""
+    return np.array([majority(read_stack(responses, reads[start:start + MAJORITY]))
+                     for start in range(0, len(reads) - MAJORITY + 1, MAJORITY)])
 
 
 # ------------------------------------------------------------------------------
@@ -105,18 +132,40 @@ def main():
     # model over the challenge set
     challenges = choose_challenges(64, weight=2, seed=0)
     responses, margins = run_model(folder, parameter_file, challenges)
-    clean = responses[:, :, 0]
+    clean = responses[:, :, CLEAN]
 
     hd_mean = pair_hd(clean, far_pairs(challenges)).mean
-    enrolment = responses[:, :, 1].reshape(-1)
-    checked = responses[:, :, 2:].transpose(2, 0, 1).reshape(READS - 2, -1)
+    enrolment = read_stack(responses, ENROLMENT[:1])[0]
+    checked = read_stack(responses, CHECKED)
+    single_hd = intra_hd(enrolment, checked).mean
+    inter_hd = mean_inter_hd(clean)
     print(f"hd_mean = {hd_mean:.5f}")
-    print(f"intra_hd = {intra_hd(enrolment, checked).mean:.5f}")
+    print(f"intra_hd = {single_hd:.5f}")
     print(f"intra_hd_noise_free_enrolment = {intra_hd(clean.reshape(-1), checked).mean:.5f}")
     print(f"ratio = {hamming_weight(clean.reshape(-1)).fraction:.5f}")
     for distance in DISTANCES:
         print(f"hd_distance_{distance} = {hd_by_distance(clean, challenges, distance):.5f}")
-    print(f"inter_hd = {mean_inter_hd(clean):.5f}")
+    print(f"inter_hd = {inter_hd:.5f}")
+
+    # model with the noise estimate, five-read majorities
+    majority_enrolment = majority(read_stack(responses, ENROLMENT[:MAJORITY]))
+    majority_checked = majorities(responses, CHECKED)
+    majority_hd = intra_hd(majority_enrolment, majority_checked).mean
+    print(f"intra_hd_majority = {majority_hd:.5f}")
+    print(f"intra_hd_majority_single_enrolment = {intra_hd(enrolment, majority_checked).mean:.5f}")
+
+    # model with the noise estimate, bits stable over 15 enrolment reads
+    stable = stable_bits(read_stack(responses, ENROLMENT))
+    print(f"kept_share = {stable.mean():.5f}")
+    print(f"kept_error_rate = {masked_error_rate(enrolment, checked, stable):.4e}")
+
+    # model with the noise estimate, 128-bit authentication
+    print(f"false_accept_rate = "
+          f"{false_accept_rate(inter_hd, AUTHENTICATION_BITS, AUTHENTICATION_LIMIT):.4e}")
+    print(f"false_reject_rate = "
+          f"{false_reject_rate(single_hd, AUTHENTICATION_BITS, AUTHENTICATION_LIMIT):.4e}")
+    print(f"false_reject_rate_majority = "
+          f"{false_reject_rate(majority_hd, AUTHENTICATION_BITS, AUTHENTICATION_LIMIT):.4e}")
 
     # analog quantities of the block runs
     print(f"wf = {parameters.wf:.5f}")

@@ -22,20 +22,23 @@ VDD   vdd      0  PWL(0 0 20n {vdd})
 VCLK  clk_src  0  PULSE(0 {vdd} 25n 100p 100p 24.9n 50n)
 RCLK  clk_src  clk  500
 XLCLK clk      0  cparasitic C=5f
-VRST  rst_src  0  PWL(0 0 110n 0 110.1n {vdd})
+* The reset pulse starts with a falling edge at 1 ns, because the sequencer
+* sees no event for a level held from time zero and no clock edge falls
+* inside the pulse.
+VRST  rst_src  0  PWL(0 {vdd} 1n {vdd} 1.1n 0 21n 0 21.1n {vdd})
 RRST  rst_src  rst  500
 XLRST rst      0  cparasitic C=5f
 
 * The corners of the pace source are breakpoints, one every 1 ns for 12 ns
-* from each EVAL edge of the sequencer's schedule (reset released at 110 ns,
+* from each EVAL edge of the sequencer's schedule (reset released at 21 ns,
 * 20 MHz clock), so the solver takes no long step while a cell sits balanced.
 * The measurement checks each EVAL edge against the start of its window.
 VPACE pace 0 PWL(0 0
-+ 275n 0 276n 0 277n 0 278n 0 279n 0 280n 0 281n 0 282n 0 283n 0 284n 0 285n 0 286n 0 287n 0
-+ 625n 0 626n 0 627n 0 628n 0 629n 0 630n 0 631n 0 632n 0 633n 0 634n 0 635n 0 636n 0 637n 0
-+ 975n 0 976n 0 977n 0 978n 0 979n 0 980n 0 981n 0 982n 0 983n 0 984n 0 985n 0 986n 0 987n 0
-+ 1325n 0 1326n 0 1327n 0 1328n 0 1329n 0 1330n 0 1331n 0 1332n 0 1333n 0 1334n 0 1335n 0 1336n 0 1337n 0
-+ 1525n 0 1526n 0 1527n 0 1528n 0 1529n 0 1530n 0 1531n 0 1532n 0 1533n 0 1534n 0 1535n 0 1536n 0 1537n 0)
++ 325n 0 326n 0 327n 0 328n 0 329n 0 330n 0 331n 0 332n 0 333n 0 334n 0 335n 0 336n 0 337n 0
++ 675n 0 676n 0 677n 0 678n 0 679n 0 680n 0 681n 0 682n 0 683n 0 684n 0 685n 0 686n 0 687n 0
++ 1025n 0 1026n 0 1027n 0 1028n 0 1029n 0 1030n 0 1031n 0 1032n 0 1033n 0 1034n 0 1035n 0 1036n 0 1037n 0
++ 1375n 0 1376n 0 1377n 0 1378n 0 1379n 0 1380n 0 1381n 0 1382n 0 1383n 0 1384n 0 1385n 0 1386n 0 1387n 0
++ 1575n 0 1576n 0 1577n 0 1578n 0 1579n 0 1580n 0 1581n 0 1582n 0 1583n 0 1584n 0 1585n 0 1586n 0 1587n 0)
 
 * ------------------------------------------------------------------------------
 * sequencer
@@ -156,7 +159,7 @@ while k lt 5
 end
 
 * each EVAL edge within 1 ns after the start of its paced window
-compose pace_start values 275e-9 625e-9 975e-9 1325e-9 1525e-9
+compose pace_start values 325e-9 675e-9 1025e-9 1375e-9 1575e-9
 let late = t_eval - pace_start
 if vecmin(late) lt 0 | vecmax(late) gt 1n
   echo "row bench: an EVAL edge lies outside its paced window"

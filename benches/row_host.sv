@@ -72,6 +72,7 @@ module row_host (
         .start_test        (start_test),
         .request_challenge (request_challenge),
         .request_row       (BENCH_ROW),
+        .votes             (2'd0),
         .busy              (busy),
         .CH                (CH),
         .CEN               (CEN),
@@ -82,6 +83,7 @@ module row_host (
         .RESP              (RESP),
         .response          (response),
         .response_valid    (response_valid),
+        .refused           (),
         .test_fail         (test_fail),
         .test_pass         (test_pass),
         .test_done         (test_done)
@@ -91,8 +93,7 @@ module row_host (
     // Request stepping
     // ==========================================================================
 
-    // The test step ends on the strobe of T0, which is the only strobe that
-    // comes with test_done set.
+    // A test request ends on its one strobe, after T0, with test_done set.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step       <= STEP_READ_A;

@@ -2,12 +2,15 @@
 # ==============================================================================
 # sequencer.py   Icarus bench and reset test of citar_seq
 # ==============================================================================
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from sequencer_formal import prove
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -16,6 +19,10 @@ BENCH_SOURCES = ["rtl/citar_seq.sv", "rtl/citar_model.sv", "benches/citar_seq_tb
 RESET_TOP     = "citar_seq_reset_tb"
 RESET_SOURCES = ["rtl/citar_seq.sv", "benches/citar_seq_reset_tb.sv"]
 RESET_FIGURES = ["output_bits", "samples", "unknown_before_reset", "unknown_in_reset", "unknown_outputs"]
+
+DESIGN        = "rtl/citar_seq.sv"
+FLOP_PORTS    = ["CEN", "EVAL", "READ", "OE", "CH", "ROW"]
+FLOP_TYPE     = re.compile(r"^\$_(S?DFFE?|DFFSRE?|ALDFFE?)_[NP01]+_$")
 
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$")
 FIGURE  = re.compile(r"^(\w+) = (\S+)$")
@@ -58,9 +65,58 @@ def simulate(top, sources, folder):
     return ran.returncode, output
 
 
+def synthesise(folder):
+    """Generic gate netlist of the sequencer from Yosys, as JSON."""
+    netlist = folder.resolve() / "citar_seq_synth.json"
+    log = folder.resolve() / "citar_seq_synth.log"
+    script = f"read_slang {ROOT / DESIGN}; synth -top citar_seq; write_json {netlist}"
+    done = subprocess.run([tool("yosys"), "-q", "-l", str(log), "-p", script], cwd=folder,
+                          capture_output=True, text=True, timeout=MINUTES * 60)
+    if done.returncode != 0:
+        raise BenchError(f"yosys failed on {DESIGN}, see {log}")
+    try:
+        return json.loads(netlist.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"the synthesised netlist is unreadable: {error}") from None
+
+
 # ==============================================================================
 # Figures
 # ==============================================================================
+
+def flop_outputs(design, ports=FLOP_PORTS, top="citar_seq"):
+    """Port bits that a flop clocked by clk drives straight, and the rest.
+
+    Returns the count of bits checked and one line for each bit that comes
+    from anything else, a gate, a constant, a flop on another clock or an
+    input.
+    """
+    try:
+        module = design["modules"][top]
+        clock = module["ports"]["clk"]["bits"]
+        drivers = {}
+        for name, cell in module["cells"].items():
+            for pin, direction in cell["port_directions"].items():
+                if direction == "output":
+                    for bit in cell["connections"][pin]:
+                        drivers[bit] = (name, cell, pin)
+        bits = [(port, index, bit) for port in ports
+                for index, bit in enumerate(module["ports"][port]["bits"])]
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"the synthesised netlist lacks {error}") from None
+
+    faults = []
+    for port, index, bit in bits:
+        name, cell, pin = drivers.get(bit, (None, None, None))
+        if cell is None:
+            faults.append(f"{port}[{index}] has no driving cell ({bit!r})")
+        elif not FLOP_TYPE.match(cell["type"]) or pin != "Q":
+            faults.append(f"{port}[{index}] comes from {cell['type']} {name}, not from a flop")
+        elif cell["connections"].get("C") != clock:
+            faults.append(f"{port}[{index}] comes from a flop that clk does not clock")
+    return len(bits), faults
+
+
 
 def bench_counts(output):
     """Passed and failed checks from the closing line of the self-checking bench."""
@@ -114,8 +170,16 @@ def main():
         returncode, output = simulate(BENCH_TOP, BENCH_SOURCES, folder)
         passed, failed = bench_result(returncode, output)
         first_failures = [line for line in output.splitlines() if line.startswith("FAIL ")][:5]
+
+        # one check for each macro control bit of the synthesised netlist
+        flop_bits, flop_faults = flop_outputs(synthesise(folder))
+        passed += flop_bits - len(flop_faults)
+        failed += len(flop_faults)
+        first_failures += [f"FAIL  netlist  {fault}" for fault in flop_faults]
+
         returncode, output = simulate(RESET_TOP, RESET_SOURCES, folder)
         reset = reset_counts(returncode, output)
+        formal = prove(folder)
     except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"sequencer bench stopped: {error}", file=sys.stderr)
         return 1
@@ -124,9 +188,15 @@ def main():
         print(line)
     print(f"checks = {passed}")
     print(f"failures = {failed}")
+    print(f"flop_output_bits = {flop_bits}")
+    print(f"flop_output_faults = {len(flop_faults)}")
     print(f"reset_samples = {reset['samples']}")
     print(f"unknown_in_reset = {reset['unknown_in_reset']}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
+    for line in formal["lines"]:
+        print(f"proof  {line}")
+    print(f"formal_properties = {formal['properties']}")
+    print(f"formal_failed = {formal['failed']}")
     return 0
 
 

@@ -82,7 +82,11 @@ The digital inputs are full-swing CMOS at VDD.
    * - CH[15:0]
      - in
      - challenge. CH[7:0] enable the left inverters L0 to L7, CH[15:8] the
-       right inverters R0 to R7. Changes only while CEN is low
+       right inverters R0 to R7. Changes only while CEN is low. A read must
+       be balanced, with as many ones in CH[15:8] as in CH[7:0] and at least
+       one, since an unbalanced one follows from its popcount. The
+       sequencer refuses any other read, and only test mode applies T1 and
+       T0
    * - CEN
      - in
      - challenge enable, low in PRECHARGE
@@ -134,6 +138,71 @@ falls once WL rises.
 Test mode reads T1 = 0xFF01 and then T0 = 0x01FF on the addressed row. T1
 enables eight right inverters against one left, so every column must read 1,
 and T0 the mirror, so every column must read 0.
+
+The sequencer citar_seq sits beside the macro in the same power domain and is
+the only block that drives its inputs. Its ports are listed in the following
+table. A request is a one-cycle pulse of start_read or start_test, taken on a
+rising edge while busy is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 20 MHz, one phase a cycle
+   * - rst_n
+     - in
+     - reset, asserted at once. Its release passes a two-flop synchroniser,
+       so it needs no timing against clk
+   * - start_read, start_test
+     - in
+     - one-cycle requests. A test request wins when both are raised, and
+       the read request is then dropped
+   * - request_challenge[15:0]
+     - in
+     - challenge of a read, sampled with start_read. It must be balanced,
+       with as many ones in [15:8] as in [7:0] and at least one. Any other
+       read is refused
+   * - request_row[2:0]
+     - in
+     - row, sampled with either request
+   * - votes[1:0]
+     - in
+     - sampled with start_read. 0 or 1 gives one read, 2 gives three and 3
+       gives five of the same challenge and row, and response is their
+       bitwise majority. Test mode ignores it
+   * - busy
+     - out
+     - high in reset and until the release has passed the synchroniser, and
+       from the edge that takes a request to the edge that ends its last
+       READ
+   * - response[15:0]
+     - out
+     - the response of the last request, or the majority of its reads.
+       After a test request it holds the word read with T0
+   * - response_valid
+     - out
+     - high for one cycle once per taken request, after the edge that ends
+       its last READ
+   * - refused
+     - out
+     - high for one cycle, in place of response_valid, after the edge that
+       samples an unbalanced read. No macro pin moves and busy stays low
+   * - test_fail[15:0], test_pass, test_done
+     - out
+     - test result of the addressed row: the columns that read 0 with T1 or
+       1 with T0, pass when there is none, and done after T0
+
+busy falls on the same edge that raises response_valid, so a host can raise
+its next request in the strobe cycle, and a single read repeats every five
+cycles. After reset, busy falls on the third rising edge after rst_n rises.
+The macro controls CEN, EVAL, READ and OE and the challenge and row lines
+come straight from flops, which the sequencer bench checks in the synthesised
+netlist.
 
 3. Operating conditions and corners
 -----------------------------------

@@ -531,3 +531,37 @@ screen already shows changed responses and, at ff_hot, a history row that
 would fail. The decision of the most balanced instances follows the
 integration error of the race at these tolerances, so the cell and flip
 benches keep the kit's defaults with reltol 1e-4.
+
+17. The row bench's sequencer never left reset
+----------------------------------------------
+
+With the reset synchroniser in the sequencer, the row bench at tt stopped
+with "the sequencer never finished": no EVAL edge came in 1.8 us. The bench
+held rst low from time zero and released it at 21 ns, before the first
+rising clock edge at 25 ns, so that the first read kept its place in the
+schedule. The co-simulated sequencer sees no event for a level that holds
+from time zero, so its asynchronous reset never fired, and with no clock
+edge inside the pulse nothing else cleared its flops. The old bench had
+released reset at 110 ns, after two clock edges that cleared the flops
+through the reset branch of each flop.
+
+The reset pulse now starts with a falling edge at 1 ns and ends at 21 ns.
+The synchroniser and the busy flag then delay the first request by one
+cycle against the old schedule, so the paced windows of the bench moved by
+50 ns. Both instances at tt read the same three words and test mode as in
+the CI run of 729c5b3, with energy within 0.001%.
+
+18. EVAL and READ latched onto their own pins
+---------------------------------------------
+
+The pin loads measured for the sequencer's flow showed EVAL and READ
+carrying more than the one inverter input that the row decoder's netlist
+gives each of them. The decoder named the outputs of its input buffer pairs
+eval and read, and SPICE does not tell these from the ports EVAL and READ,
+so each buffer pair closed a latch on its own input pin. Through the 500 ohm
+pin resistors of the row bench the sequencer overpowered the latch on every
+edge, which is why every read passed, with the crowbar current of the fight
+in the energy figure. The buffered copies are now named eval_buf and
+read_buf. The row bench at tt read the same three words and test mode in both
+instances, and the energy per bit moved from 0.451331 to 0.451076 pJ
+(instance 2).

@@ -19,7 +19,7 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 # Every input is launched on the rising edge by a flop behind a clock tree like
 # this one (the host's, or READ through the macro for RESP). The least input
 # delay is that tree's latency and a clock-to-output delay at the fast corner.
-set request_ports [get_ports {start_read start_test request_challenge[*] request_row[*] rst_n}]
+set request_ports [get_ports {start_read start_test request_challenge[*] request_row[*] votes[*] rst_n}]
 
 set_input_delay -max 10.0 -clock clk $request_ports
 set_input_delay -min 0.25 -clock clk $request_ports
@@ -36,4 +36,21 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]
 # ------------------------------------------------------------------------------
 set_output_delay -max 10.0 -clock clk [all_outputs]
 set_output_delay -min 0.0  -clock clk [all_outputs]
-set_load 0.02 [all_outputs]
+
+# ------------------------------------------------------------------------------
+# loads
+# ------------------------------------------------------------------------------
+# busy, refused and the results go to the host logic beside the macro. Their
+# load allows four gate inputs of about 2 fF in the kit's Liberty and 120 um of
+# route at 0.1 fF/um, the figure of the project's wire estimate.
+set_load 0.020 [get_ports {busy refused response[*] response_valid test_fail[*] test_pass test_done}]
+
+# Each macro pin carries the load of citar_row, measured by the pin-load deck
+# (benches/pin_loads.sp) at tt and 1.2 V as the charge of a full rise over VDD.
+# Run the deck again and copy its figures here when a block of the row changes.
+set_load 0.0673 [get_ports CEN]
+set_load 0.0531 [get_ports OE]
+set_load 0.0018 [get_ports {ROW[*]}]
+set_load 0.0016 [get_ports {CH[*]}]
+set_load 0.0009 [get_ports EVAL]
+set_load 0.0009 [get_ports READ]

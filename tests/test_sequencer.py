@@ -2,6 +2,7 @@
 # test_sequencer.py   Sequencer bench, reset test and flow figures
 # ==============================================================================
 
+import json
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from flow import FlowError, corner_figures, route_violations, worst_slacks  # noqa: E402
 from sequencer import (BENCH_SOURCES, BENCH_TOP, RESET_SOURCES, RESET_TOP, BenchError,  # noqa: E402
-                       bench_result, reset_counts, simulate)
+                       bench_result, flop_outputs, reset_counts, simulate, synthesise)
 
 
 def case(name):
@@ -32,10 +33,48 @@ def test_bench_passes(tmp_path):
 
 def test_reset_leaves_no_unknown_output(tmp_path):
     figures = reset_counts(*simulate(RESET_TOP, RESET_SOURCES, tmp_path))
-    assert figures["unknown_before_reset"] == figures["output_bits"] == 59
+    assert figures["unknown_before_reset"] == figures["output_bits"] == 60
     assert figures["samples"] == 17
     assert figures["unknown_in_reset"] == 0
     assert figures["unknown_outputs"] == 0
+
+
+def test_macro_controls_come_from_flops(tmp_path):
+    bits, faults = flop_outputs(synthesise(tmp_path))
+    assert bits == 23
+    assert faults == []
+
+
+# ------------------------------------------------------------------------------
+# macro controls in the synthesised netlist
+# ------------------------------------------------------------------------------
+def netlist(name):
+    return json.loads(case(name))
+
+
+def test_flop_outputs_known_answer():
+    assert flop_outputs(netlist("sequencer_synth_flops.json"), ["CEN", "CH"]) == (3, [])
+
+
+def test_flop_outputs_gate_fails():
+    bits, faults = flop_outputs(netlist("sequencer_synth_gate.json"), ["CEN", "CH"])
+    assert bits == 3
+    assert len(faults) == 1 and faults[0].startswith("CEN[0] comes from $_OR_")
+
+
+def test_flop_outputs_constant_fails():
+    bits, faults = flop_outputs(netlist("sequencer_synth_constant.json"), ["CEN", "CH"])
+    assert len(faults) == 1 and "no driving cell" in faults[0]
+
+
+def test_flop_outputs_other_clock_fails():
+    bits, faults = flop_outputs(netlist("sequencer_synth_other_clock.json"), ["CEN", "CH"])
+    assert len(faults) == 2 and all("does not clock" in fault for fault in faults)
+
+
+def test_flop_outputs_missing_port_fails():
+    with pytest.raises(BenchError, match="lacks"):
+        flop_outputs(netlist("sequencer_synth_flops.json"), ["CEN", "EVAL"])
 
 
 # ------------------------------------------------------------------------------

@@ -43,7 +43,7 @@ The macro's digital inputs are full-swing CMOS at VDD.
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| CH[15:0] | in | challenge. CH[7:0] enable left inverters L0 to L7, CH[15:8] enable right inverters R0 to R7. Changes only in PRECHARGE, while CEN is low |
+| CH[15:0] | in | challenge. CH[7:0] enable left inverters L0 to L7, CH[15:8] enable right inverters R0 to R7. Changes only in PRECHARGE, while CEN is low. A read must be balanced, with as many ones in CH[15:8] as in CH[7:0] and at least one, since an unbalanced one follows from its popcount. The sequencer refuses any other read, and only test mode applies T1 and T0 |
 | CEN | in | challenge enable. Low in PRECHARGE, when every NMOS challenge switch is off and every PMOS challenge switch on |
 | ROW[2:0] | in | row address. Changes only in PRECHARGE, while CEN is low |
 | EVAL | in | high in EVALUATE and READ. Raises PRE of the addressed row |
@@ -61,6 +61,24 @@ The sequencer changes CEN, EVAL, READ and OE on the rising clock edge, and CH an
 | READ | held | 1 | 1 | 1 | 1 |
 
 RESP is captured on the edge that ends READ. Test mode reads T1 = 0xFF01 and then T0 = 0x01FF on the addressed row, and every column must read 1 and then 0.
+
+The sequencer citar_seq is the only block that drives the macro. A request is a one-cycle pulse of start_read or start_test, taken on a rising edge while busy is low. Its ports are listed below.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 20 MHz, one phase a cycle |
+| rst_n | in | reset, asserted at once. Its release passes a two-flop synchroniser, so it needs no timing against clk |
+| start_read, start_test | in | one-cycle requests. A test request wins when both are raised, and the read request is dropped |
+| request_challenge[15:0] | in | challenge of a read, sampled with start_read. An unbalanced one is refused |
+| request_row[2:0] | in | row, sampled with either request |
+| votes[1:0] | in | sampled with start_read. 0 or 1 gives one read, 2 gives three and 3 gives five, back to back, and response is their bitwise majority. Test mode ignores it |
+| busy | out | high in reset and until the release has passed the synchroniser, and from the edge that takes a request to the edge that ends its last READ |
+| response[15:0] | out | response of the last request, or the majority of its reads. After a test request, the word read with T0 |
+| response_valid | out | high for one cycle once per taken request, after the edge that ends its last READ |
+| refused | out | high for one cycle in place of response_valid, after the edge that samples an unbalanced read. No macro pin moves and busy stays low |
+| test_fail[15:0], test_pass, test_done | out | test result of the addressed row: columns that read 0 with T1 or 1 with T0, pass when there is none, done after T0 |
+
+busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
 ## 3. Operating conditions and corners
 
