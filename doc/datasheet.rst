@@ -204,7 +204,198 @@ The macro controls CEN, EVAL, READ and OE and the challenge and row lines
 come straight from flops, which the sequencer bench checks in the synthesised
 netlist.
 
-3. Operating conditions and corners
+3. Modes
+--------
+
+The sequencer runs the macro in the modes listed below. A request names its
+mode, and each read inside it has the four phases of section 2. The time runs
+from the edge that takes the request to the edge that raises the strobe. The
+energy of a majority request is the number of reads times the single read's
+energy, the row bench's B read at tt, since no majority request was
+simulated on transistors. The intra-HD figures are model figures with the
+noise estimate, from the CI run of commit ca7acbf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 10 12 14 28
+
+   * - Mode
+     - Request
+     - Reads
+     - Time
+     - Energy per bit, tt
+     - Model intra-HD, tt and ff_hot
+   * - Single read
+     - start_read, votes 0 or 1
+     - 1
+     - 200 ns
+     - 0.451 pJ
+     - 0.054 and 0.088 against one noisy enrolment read
+   * - Three-read majority
+     - start_read, votes 2
+     - 3
+     - 600 ns
+     - 1.35 pJ
+     - not computed
+   * - Five-read majority
+     - start_read, votes 3
+     - 5
+     - 1,000 ns
+     - 2.26 pJ
+     - 0.030 and 0.047 against a five-read enrolment, 0.043 and 0.070
+       against one noisy enrolment read
+   * - Test mode
+     - start_test
+     - 2 (T1, T0)
+     - 400 ns
+     - not measured
+     - 
+   * - Refused read
+     - start_read with an unbalanced challenge
+     - 0
+     - refused after one edge
+     - none in the macro
+     - 
+
+Single and majority reads
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A majority request repeats the read of the same challenge and row back to
+back, with CEN low and the cell pre-charged in every PRECHARGE, and returns
+the bitwise majority on response with one strobe. The reads differ only by
+the evaluation noise, so the majority trades time and energy for stability.
+At tt a five-read majority against a five-read enrolment brings the model's
+intra-HD to 0.030, about the stretch figure of 3%, and at ff_hot to 0.047.
+The stretch row itself is judged on single reads (section 10).
+
+Test mode
+~~~~~~~~~
+
+A test request reads T1 = 0xFF01 and then T0 = 0x01FF on the requested row
+and ignores votes. It raises one strobe, after T0, with test_done set,
+test_fail holding the columns that read 0 with T1 or 1 with T0, and response
+holding the T0 word. test_done stays high until the next request is
+taken, so a strobe with test_done set always belongs to a test. The two
+reads are unbalanced by design, since each column must be forced, so test
+mode is the only way in which an unbalanced challenge reaches the array.
+
+Refused reads
+~~~~~~~~~~~~~
+
+Only 12,869 of the 65,536 challenges enable as many inverters on each side,
+at least one. On the model an unbalanced challenge reads 0.029 of ones with
+one more on the left and 0.977 with one more on the right, so its response
+follows from the popcount of its halves and carries no secret. The sequencer
+refuses such a read: refused is high for one cycle after the edge that
+samples the request, busy stays low, and no macro pin moves. A reader must
+therefore draw its challenges from the balanced set.
+
+Authentication and masking
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reliability figures below are model figures with the noise estimate,
+taken by the model bench (benches/model.py, with citar/reliability.py) over
+1,000 model cells and 64 balanced challenges at each corner, in the CI run
+of commit ca7acbf. Each cell and challenge is read 26 times: once without
+noise, 15 times as the enrolment, and 10 more times as the checked reads.
+The single-read intra-HD compares the checked reads with the first
+enrolment read, and the majority figures compare the majorities of checked
+reads 1 to 5 and 6 to 10 with the majority of the first five enrolment
+reads, or with the first enrolment read alone.
+
+A verifier can also mask. It enrols each challenge with 15 reads and keeps
+only the bits that read the same in all 15, and the table gives the share of
+bits kept and the share of later single reads that differ from the enrolled
+value on those bits. The mask and the enrolled answers are helper data and
+stay with the verifier. The macro holds no key extractor.
+
+For an authentication that reads one challenge on all 8 rows (128 bits),
+compares them with the stored answer and accepts at most 32 differing bits
+(25%), the false accept rate is P(X <= 32) for X binomial over 128 bits with
+the model's inter-HD between cells, and the false reject rate is P(X > 32)
+with its intra-HD. Both assume independent bits and are summed exactly term
+by term, since 1,000 model cells make only 7 chips of 128 bits and no such
+rate could be counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Model figure, noise estimate
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - noise-equivalent offset (mV of MF)
+     - 6.6
+     - 1.3
+     - 10.1
+     - 6.5
+     - 6.7
+   * - intra-HD, single read against one noisy enrolment read
+     - 0.054
+     - 0.010
+     - 0.088
+     - 0.055
+     - 0.054
+   * - intra-HD, five-read majority against a five-read enrolment
+     - 0.030
+     - 0.006
+     - 0.047
+     - 0.030
+     - 0.029
+   * - intra-HD, five-read majority against one noisy enrolment read
+     - 0.043
+     - 0.008
+     - 0.070
+     - 0.044
+     - 0.043
+   * - bits kept by a 15-read mask
+     - 0.835
+     - 0.968
+     - 0.730
+     - 0.833
+     - 0.835
+   * - error rate of single reads on the kept bits
+     - 0.0034
+     - 0.0006
+     - 0.0061
+     - 0.0033
+     - 0.0033
+   * - inter-HD between model cells
+     - 0.499
+     - 0.500
+     - 0.499
+     - 0.499
+     - 0.499
+   * - false accept, 128 bits, at most 32 differing
+     - 7.1e-9
+     - 6.8e-9
+     - 7.2e-9
+     - 7.0e-9
+     - 7.0e-9
+   * - false reject, single read
+     - 3.7e-14
+     - 6.5e-36
+     - 1.3e-8
+     - 5.2e-14
+     - 3.3e-14
+   * - false reject, five-read majority against a five-read enrolment
+     - 9.4e-22
+     - 1.3e-44
+     - 1.0e-15
+     - 9.4e-22
+     - 7.3e-22
+
+The model cells read 0.49 to 0.50 of ones, while the transistors read up to
+0.575 of ones at A (ss_cold, section 5). Two chips with that ratio differ in
+2 x 0.575 x 0.425 = 0.489 of their bits, which gives a false accept rate of
+2.7e-8 by the same tail. An enrolment at one corner and a read at another adds the
+systematic shift between corners, which the flip bench measures on
+transistors (section 5) and these figures leave out.
+
+4. Operating conditions and corners
 -----------------------------------
 
 The macro is specified over the following conditions.
@@ -283,13 +474,16 @@ steps short through each race (Design failures, section 10), a rerun on the
 tree of commit 3169466 finished every run, that instance resolving in 1.19 ns. The runs are kept in the document Crossings of the supply and
 temperature ranges.
 
-4. Electrical characteristics
+5. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the CI run of commit 729c5b3 on 2026-12-24
+Every figure below comes from the CI run of commit ca7acbf on 2026-12-24
 (``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
-the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations. The CI
-run of commit ac5273a, with the same benches, gave every figure the same. The
+the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations. Against
+the CI run of commit 729c5b3 only the sequencer's rows, the flow's, the
+row bench's energy (0.4511 against 0.4513 pJ, after the row decoder's fix of
+Design failures, section 18) and the model's intra-HD (new read indices,
+section 8) moved, and every other figure is the same. The
 source column says whether a figure comes from the extracted cell (the drawn
 puf_cell, extracted with every coupling capacitance), from the real-number
 model, or from the logic. Where a bench also holds blocks that are still
@@ -380,11 +574,12 @@ as the project's own.
    * - Model intra-HD, stretch
      - 10 noisy reads against a noisy enrolment read
      - below 0.03
-     - 0.089 (missed)
+     - 0.088 (missed)
      - ff_hot
      - missed (stretch); model, noise estimated
    * - Sequencer testbench around the model
-     - failed checks of 895
+     - failed checks of 3,700, with the 23 macro control bits of the
+       synthesised netlist
      - 0
      - 0
      - 
@@ -396,10 +591,11 @@ as the project's own.
      - 
      - met; logic
    * - Setup and hold slack of the routed sequencer
-     - slow and fast Liberty, 5% derate
+     - slow and fast Liberty, 5% derate, macro pins loaded as citar_row
+       loads them
      - at least 0
-     - 13.17 ns, 0.092 ns
-     - 
+     - 13.66 ns, 0.021 ns
+     - slow
      - met; logic
    * - Routing violations of the sequencer
      - after detailed routing
@@ -493,6 +689,19 @@ The project's own rows hold the following, on the same run.
      - -0.8 aF, 3.0 aF, -4.3 aF
      - 
      - met; extracted
+   * - SymbiYosys tasks of the sequencer not proved (CH and ROW stable
+       while CEN is high, READ and OE inside EVAL inside CEN, EVAL pulses
+       and one strobe as votes asks, none for a refused read, T1 before T0,
+       a cover of whole requests)
+     - 0 of 5
+     - 0 of 5
+     - 
+     - met; logic
+   * - Slew, capacitance and fanout violations of the routed sequencer
+     - 0
+     - 0
+     - slow, fast
+     - met; logic
 
 The offset bench finds the differential current into Q and QB at which the
 decision flips, with mismatch off, by a regula falsi search on Q - QB at the
@@ -580,7 +789,7 @@ to MF by the trip sensitivities of one left inverter NMOS and PMOS. The
 shifts of the CI run are listed below, against the noise-equivalent offset
 of the same B read (an estimate from .noise over its own race, which is
 shorter than the model bench's probe, hence a smaller figure than that of
-section 7).
+section 8).
 
 .. list-table::
    :header-rows: 1
@@ -610,7 +819,7 @@ section 7).
      - 0.0036
      - 0.0005
 
-5. Test mode, energy and area
+6. Test mode, energy and area
 -----------------------------
 
 Test mode reads T1 and then T0 on the addressed row. In every one of the
@@ -618,7 +827,7 @@ Test mode reads T1 and then T0 on the addressed row. In every one of the
 test mode equalled B from a clean start, so the eight-against-one reads leave
 no charge behind. The whole row read sixteen 1s and then sixteen 0s in all
 ten row-bench runs. Test mode cannot show a stuck true line of one row's row
-gate, which would need per-row test challenges of two against one (section 9).
+gate, which would need per-row test challenges of two against one (section 10).
 
 Energy is integrated over a whole read, from its PRECHARGE edge to the next
 read's, for the array, its drivers, the decoder, the PRE tree and the read
@@ -653,7 +862,7 @@ The drawn cell measures 27.0 by 7.2 um, 194.4 um2, with 104 devices including
 four dummy columns. The array of 8 by 16 cells is therefore about 0.025 mm2
 before the drivers.
 
-6. Layout
+7. Layout
 ---------
 
 The cell is drawn by one Magic script. The strips run from two dummies over
@@ -673,7 +882,7 @@ lines run over their strips on Metal3.
 The layout is clean in the kit's KLayout DRC deck and matches its schematic
 in Magic and Netgen (104 devices, 38 ports).
 
-7. Noise estimate
+8. Noise estimate
 -----------------
 
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -681,13 +890,15 @@ transient, so the evaluation noise is an estimate. The mismatch-free cell is
 held at its balanced point with the footer on, .noise integrates the noise
 of Q - QB from 1 MHz up to 1/(2T), where T runs from the PRE edge to the time
 at which the block run reads the decision, and a known current into Q refers
-it to volts of MF. The model bench reads each of 1,000 model cells twelve
-times at every challenge: once without noise, once with noise as the
+it to volts of MF. The model bench reads each of 1,000 model cells 26 times
+at every challenge: once without noise, 15 times with noise as the
 enrolment, and ten more times with a fresh noise sample each. Intra-HD is
-the mean distance of those ten reads from the noisy enrolment, which is what
-a reader that enrols a chip once would see. Their distance from the
-noise-free read, which no chip gives, is listed beside it. The figures of the CI
-run of commit ac5273a are listed below.
+the mean distance of those ten reads from the first noisy enrolment read,
+which is what a reader that enrols a chip once would see. Their distance
+from the noise-free read, which no chip gives, is listed beside it. The
+figures of the CI run of commit ca7acbf are listed below. Against the run of
+commit ac5273a, which read each cell twelve times, the intra-HD figures
+moved by at most 0.001, since each noise sample now falls on another read.
 
 .. list-table::
    :header-rows: 1
@@ -713,21 +924,22 @@ run of commit ac5273a are listed below.
    * - model intra-HD, 10 noisy reads against a noisy enrolment
      - 0.054
      - 0.010
-     - 0.089
+     - 0.088
      - 0.055
      - 0.054
    * - the same against a noise-free enrolment
-     - 0.039
+     - 0.038
      - 0.007
-     - 0.063
+     - 0.062
      - 0.039
      - 0.038
 
 The stretch row of 3% intra-HD is therefore not met by this estimate at four
-of the five corners. A reader that repeats a read and takes the majority, or
-helper data, would be needed to bring it down, which is later work.
+of the five corners. The five-read majority and the verifier's mask of
+section 3 bring it down, to 0.030 at tt and 0.047 at ff_hot for the
+majority.
 
-8. Modelling
+9. Modelling
 ------------
 
 The real-number model (rtl/citar_model.sv) computes, for each challenge, the
@@ -855,7 +1067,7 @@ The agree bench reads A and B on 200 extracted instances and predicts both
 with the model. Its parameters come from its own block run at the same
 corner, on a mismatch-free copy in the same deck that is balanced at A and
 at B, so the model takes the offsets of both challenges as measured. CI runs
-it at tt (0.978 in the run of commit ac5273a, section 4). Outside CI, ``signoff sim signoff/citar.toml agree
+it at tt (0.978 in the run of commit ac5273a, section 5). Outside CI, ``signoff sim signoff/citar.toml agree
 --corner CORNER --samples 200`` with the benches of commit 59673a8 gave the
 following at two other corners. The same runs on the benches of commit
 3169466, whose model took the offset of B for every challenge and probed WF
@@ -916,8 +1128,8 @@ responses. A reader must therefore never expose more than a few tens of
 pairs of a cell, or the responses must be used only behind the on-chip key
 extractor that is planned as later work.
 
-9. Known limits
----------------
+10. Known limits
+----------------
 
 The following are not met or not built, each kept in the pending list that
 CI prints.
@@ -929,15 +1141,16 @@ CI prints.
    * - Item
      - Status
    * - Bench CPU time
-     - 13,915 s of CPU and 31 minutes 52 seconds of wall time for the CI
-       run of commit 729c5b3 on 8 cores, against 12,500 s and 32 minutes;
-       the cell, flip and row benches take 11,400 s of it at the solver
-       settings that their figures need. On 2 cores the same benches took
-       2 hours 1 minute 17 seconds, past CI's 120 minutes (README,
-       section 5.1)
+     - 15,870 s of CPU and 38 minutes 15 seconds of wall time for the CI
+       run of commit ca7acbf on 8 cores, against 12,500 s and 32 minutes.
+       The cell, flip and row benches take 12,900 s of it at the solver
+       settings that their figures need. On 2 cores the benches of commit
+       d178c88 took 2 hours 1 minute 17 seconds, past CI's 120 minutes
+       (README, section 5.1)
    * - Model intra-HD (stretch)
-     - 0.089 at ff_hot and 0.054 at tt against 0.03, from the noise
-       estimate, against a noisy enrolment read
+     - 0.088 at ff_hot and 0.054 at tt against 0.03, from the noise
+       estimate, for a single read against a noisy enrolment read. A
+       five-read majority gives 0.047 and 0.030 (section 3)
    * - '1' ratio within 45 to 55% (stretch)
      - A reads 0.565 to 0.575, B meets it
    * - Per-row test challenges
@@ -949,7 +1162,7 @@ through a read at the crossing sf_high_hot. The benches now keep their steps
 short through each race with a pace source and long elsewhere, and that
 instance resolves in 1.19 ns (Design failures, section 10).
 
-10. Stability and start-up
+11. Stability and start-up
 --------------------------
 
 The macro holds no feedback amplifier and no self-biased block, so no

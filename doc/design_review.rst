@@ -501,15 +501,20 @@ the CI time goes. Each ran short benches of its own in a separate clone.
        with one column a side, and the offset of a challenge is the sum over
        its enabled columns (fit error 0.035 mV of MF over 17 challenges)
      - row ``model_known`` at every corner; row ``agreement`` at tt;
-       agreement at ss_cold and ff_hot recorded in the datasheet, section 8
+       agreement at ss_cold and ff_hot recorded in the datasheet, section 9
      - yes
    * - Only 12,869 challenges are balanced, and the sequencer passes any
        challenge, so a reader that draws random ones stores predictable
        pairs
      - high
-     - A sequencer that refuses an unbalanced challenge
-     - sequencer bench checks on refused requests
-     - no, left to the later work on the sequencer
+     - Outside test mode the sequencer refuses a read whose halves differ
+       in ones or that enables nothing, pulses refused and leaves the macro
+       idle
+     - sequencer bench: a refused request at every difference of ones from
+       -8 to +8, with no inverter and with all eight on one side, each
+       followed by a good read; SymbiYosys task read_votes (no EVAL for a
+       refused request), row ``logic_formal``
+     - yes
    * - The PRE-coupling fault alone moved the offset by 0.187 sigma at
        ff_hot and was caught only because the cell's own offset points the
        same way
@@ -530,8 +535,11 @@ the CI time goes. Each ran short benches of its own in a separate clone.
      - low
      - Proof from the synthesised netlist that the macro controls come
        from flops, and a check that raises both requests at once
-     - sequencer bench
-     - no, left to the later work on the sequencer
+     - sequencer bench: each of the 23 bits of CEN, EVAL, READ, OE, CH and
+       ROW is driven by a flop on clk in the Yosys netlist, and both
+       requests are raised in one cycle twice. Faults ``cen_decoded`` and
+       ``request_priority`` on row ``logic_bench``
+     - yes
    * - RESP floats while OE is low
      - medium
      - A weak keeper on each RESP bit in the read buffer
@@ -541,8 +549,10 @@ the CI time goes. Each ran short benches of its own in a separate clone.
        loads are light
      - low
      - A row on electrical violations, loads from citar_row
-     - the flow bench
-     - no, left to the later work on the sequencer
+     - row ``flow_electrical`` (slew, capacitance and fanout at both
+       corners), with each macro pin loaded as the pin-load deck measured
+       citar_row (CEN 67.3 fF, OE 53.1 fF)
+     - yes
    * - The CI time goes to the PSP evaluation of 126 devices, the agree
        block run, fault 2 on the 200-sample agree bench, and the offset
        search (15 bisections and 56 probe runs a challenge)
@@ -642,3 +652,58 @@ calculations and no simulation.
        device stronger and read 1 against the offset at A and at B
      - row ``model_known`` at every corner
      - yes
+
+12. Findings while the sequencer was built
+------------------------------------------
+
+The refusal, the majority reads and the reset synchroniser follow the plan
+as reviewed in section 10, so no new review of the plan was held. The
+findings below came up while the sequencer, its proof and its flow loads
+were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - The row decoder named the outputs of its EVAL and READ buffer pairs
+       eval and read, which SPICE takes for the ports, so each pair latched
+       onto its own pin and fought the sequencer on every edge. EVAL and
+       READ measured 18.1 and 15.1 fF against 0.9 fF for one inverter input
+     - medium
+     - The buffered copies are named eval_buf and read_buf (Design failures,
+       section 18)
+     - a test that no node of a hand-written subcircuit names one of its
+       ports in another case; the row bench's rows
+     - yes
+   * - test_done stayed high after a test, so the strobe of a later read
+       came with test_done set, and a host that tells a test result by
+       test_done took the read for one (SymbiYosys counterexample at step
+       37)
+     - low
+     - A read request clears test_done. test_fail and test_pass keep the
+       last test's result
+     - sequencer bench, a check after every read
+     - yes
+   * - A reset in the middle of a read clears ROW at the instant that CEN
+       falls, so a row gate can pass a short pulse to the true lines of row
+       0 while CEN is still high inside the drivers
+     - low
+     - None. The read is abandoned, row 0 is not evaluating, and the next
+       read pre-charges every cell with CEN low. The proof of CH and ROW
+       stability leaves the reset instant out and says so
+     - SymbiYosys task ch_row_stable outside reset
+     - not needed
+   * - The reset pulse of the row bench ended before the first clock edge,
+       and the co-simulated sequencer saw no falling edge of a reset held
+       from time zero, so it never left reset
+     - low
+     - The pulse starts with a falling edge at 1 ns (Design failures,
+       section 17)
+     - the row bench's rows
+     - yes
+

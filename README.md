@@ -80,6 +80,16 @@ The sequencer citar_seq is the only block that drives the macro. A request is a 
 
 busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
+The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit ca7acbf. Energy per bit is the row bench's B read at tt times the number of reads. Masking, authentication error rates and the other corners are in the datasheet, section 3.
+
+| mode | request | reads | time | energy per bit, tt | model intra-HD, tt and ff_hot |
+|---|---|---|---|---|---|
+| single read | start_read, votes 0 or 1 | 1 | 200 ns | 0.451 pJ | 0.054, 0.088 against one noisy enrolment read |
+| majority of three | start_read, votes 2 | 3 | 600 ns | 1.35 pJ | not computed |
+| majority of five | start_read, votes 3 | 5 | 1,000 ns | 2.26 pJ | 0.030, 0.047 against a five-read enrolment |
+| test mode | start_test | 2 (T1, T0) | 400 ns | not measured | |
+| refused read | start_read, unbalanced challenge | 0 | refused after one edge | none in the macro | |
+
 ## 3. Operating conditions and corners
 
 The macro is specified over the following operating conditions.
@@ -137,7 +147,7 @@ The first drawing ran the two node tracks side by side and each input gate wire 
 
 ## 5. Results
 
-The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit 729c5b3 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml, with every figure equal to that of the CI run of ac5273a. The cell is the extracted layout in every bench. The cell bench's read buffer and the row bench's periphery are still simulated from their SPICE netlists, so signoff labels the figures of those two benches met on the schematic, and the source column says so.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit ca7acbf (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml. Against the CI run of 729c5b3 only the sequencer's and the flow's figures, the row bench's energy (0.4511 against 0.4513 pJ, after the fix of Design failures, section 18) and the model's intra-HD (0.088 against 0.089, new read indices) moved. The cell is the extracted layout in every bench. The cell bench's read buffer and the row bench's periphery are still simulated from their SPICE netlists, so signoff labels the figures of those two benches met on the schematic, and the source column says so.
 
 | row | limit | figure (worst) | corner | signoff's label; source |
 |---|---|---|---|---|
@@ -150,11 +160,11 @@ The datasheet (doc/datasheet.rst) holds the electrical characteristics, each wit
 | energy | at most 1.0 pJ per bit | 0.451 pJ | tt | met on the schematic; extracted cell, periphery schematic |
 | hd_model | 0.40 to 0.60 | 0.511 to 0.515 | all | met; model |
 | agreement | at least 0.90 | 0.978 | tt | met; model and extracted |
-| intra_hd_model (stretch) | below 0.03 | 0.089 missed (0.063 against a noise-free enrolment) | ff_hot | missed (stretch); model, noise estimate, noisy enrolment |
-| logic_bench, logic_reset | 0 | 0, 0 | | met; logic |
-| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.17 ns, 0.092 ns, 0 | slow, fast | met; logic |
+| intra_hd_model (stretch) | below 0.03 | 0.088 missed (0.062 against a noise-free enrolment; 0.047 for a five-read majority against a five-read enrolment) | ff_hot | missed (stretch); model, noise estimate, noisy enrolment |
+| logic_bench, logic_reset | 0 | 0 of 3,700 checks, 0 | | met; logic |
+| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.66 ns, 0.021 ns, 0 | slow | met; logic |
 
-Every project row was met in the same run. The cell bench's rows are labelled met on the schematic for the reason above: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 119.1 mV, and history, history_rows, history_test and read_ok in 1000 of 1000 instances. Labelled met, on the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0036 of the noise-equivalent offset (sf, 0.017 mV of MF), `footer` at 0.011, and the flip bench's three rows. Labelled met, for the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
+Every project row was met in the same run. The cell bench's rows are labelled met on the schematic for the reason above: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 119.1 mV, and history, history_rows, history_test and read_ok in 1000 of 1000 instances. Labelled met, on the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0036 of the noise-equivalent offset (sf, 0.017 mV of MF), `footer` at 0.011, and the flip bench's three rows. Labelled met, for the logic: `logic_formal` with all 5 SymbiYosys tasks proved (CH and ROW stable while CEN is high, READ and OE inside EVAL inside CEN, the EVAL pulses and one strobe that votes asks for and none for a refused read, T1 before T0, and a cover that reaches a whole test request and a whole five-read request), and `flow_electrical` with no slew, capacitance or fanout violation at either corner, the macro pins loaded as citar_row loads them (CEN 67.3 fF, OE 53.1 fF, measured by benches/pin_loads.sp). Labelled met, for the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
 
 The planted faults and what they did are listed below. The fault's own share of a layout fault is its faulty trip current less the clean one, over sigma, from the same run.
 
@@ -162,7 +172,9 @@ The planted faults and what they did are listed below. The fault's own share of 
 |---|---|---|---|
 | precharge_buffer: the right pre-charge PMOS takes PRE through a buffer pair, schematic and layout | citar | offset | caught, 44.6 to 119.5 at the five corners |
 | challenge_swap: bits 3 and 11 swapped inside the cell, schematic and layout | citar | model_known | caught, 4 of 10 cases differ at every corner (the B reads of the cases that must read 1) |
-| read_with_eval: the sequencer raises READ together with EVAL | citar | logic_bench | caught, 79 failed checks |
+| read_with_eval: the sequencer raises READ together with EVAL | citar | logic_bench | caught, 322 failed checks (and 1 of 5 proof tasks) |
+| cen_decoded: CEN decoded from the phase register by gates, with the timing of its flop | citar | logic_bench | caught, 1 failed check: CEN comes from an OR gate in the synthesised netlist (the proof tasks pass, since a zero-delay model cannot show the glitch) |
+| request_priority: a read request wins over a test request raised in the same cycle | citar | logic_bench | caught, 58 failed checks (and 2 of 5 proof tasks) |
 | q_detour: the Q wire takes a Metal4 detour, 0.72 fF more on Q | puf_cell | offset | caught, 0.52 to 1.00; own share 0.545 (ss_cold, B) to 0.984 (ff_hot, A) |
 | pre_coupling: a PRE stub 1 um down the Q side, across the Q cross link, 120 aF more PRE-to-Q | puf_cell | offset | caught at every corner, 0.36 to 0.51; own share 0.360 (ss_cold, B) to 0.478 (ff_hot, A) |
 | pre_coupling_budget: the same patch | puf_cell | pre_coupling_match | caught, 120.2 aF |
@@ -171,30 +183,30 @@ signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (
 
 ### 5.1 Bench CPU time
 
-Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The two configurations ran side by side. The CI run of commit 729c5b3 took 13,915 s of CPU (13,762 s user and 152 s system, from `/usr/bin/time` around `.ci/run`) and 31 minutes 52 seconds of wall time for the build, the tests and both configurations with their six faults. Every row and fault figure of that run equals those of the CI run of ac5273a (13,856 s, 31 minutes 41 seconds), whose benches it shares. The bench times below are the wall times of each run's folder (from its first file to its last), summed over the runs of 729c5b3, against the budget of the plan. They add up to 14,305 s, more than the CPU time, because the 16 runs of both configurations shared the 8 processors while signoff/puf_cell.toml ran.
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The two configurations ran side by side. The CI run of commit ca7acbf took 15,870 s of CPU (15,696 s user and 174 s system, from `/usr/bin/time` around `.ci/run`) and 38 minutes 15 seconds of wall time for the build, the tests and both configurations with their eight faults. The bench times below are the wall times of each run's folder (from its first file to its last), summed over the runs of ca7acbf, against the budget of the plan. They add up to 16,436 s, more than the CPU time, because up to 16 runs of both configurations shared the 8 processors.
 
 | bench | runs | seconds | plan budget, CPU s |
 |---|---|---|---|
-| cell | 1,000 | 6,715 | 5,400 |
-| flip | 200 | 2,365 | 2,100 |
-| row | 10 | 2,315 | 2,300 |
-| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 700 (83 + 128, and 190, 150, 149) | 800 |
-| sign | 5 | 77 | (in the offset budget) |
-| agree | 200 (9.1 s a run) | 1,814 | 600 |
-| known, and fault challenge_swap on it | 5 + 5 | 79 (33 + 46) | 300 |
-| model | 5 | 141 | 300 |
-| flow, sequencer with fault read_with_eval, matching with fault pre_coupling_budget | 1, 1 + 1, 5 + 5 | 99 | 400 with the build and tests |
-| total | | 14,305 (13,915 CPU s by `/usr/bin/time`) | 12,500 |
+| cell | 1,000 | 7,496 | 5,400 |
+| flip | 200 | 2,852 | 2,100 |
+| row | 10 | 2,570 | 2,300 |
+| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 978 (116 + 194, and 337, 167, 164) | 800 |
+| sign | 5 | 88 | (in the offset budget) |
+| agree | 200 (9.6 s a run) | 1,923 | 600 |
+| known, and fault challenge_swap on it | 5 + 5 | 110 (39 + 70) | 300 |
+| model | 5 | 178 | 300 |
+| flow, sequencer with its proof and faults read_with_eval, cen_decoded and request_priority, matching with fault pre_coupling_budget | 1, 1 + 3, 5 + 5 | 242 (134, 87, 22) | 400 with the build and tests |
+| total | | 16,436 (15,870 CPU s by `/usr/bin/time`) | 12,500 |
 
-The CI run of commit 3169466 took 14,526 s and 40 minutes 42 seconds, and the run of 9556689 14,773 s and 42 minutes 39 seconds. Fault 2 on the short known-answer bench saved the 1,001 s of its agree rerun, and the offset search by regula falsi with one run a device group brought the offset family from about 1,700 s to 700 s (with the sign bench, 777 s). The configurations side by side brought the wall time under 32 minutes. The row bench stands first in citar.toml, but signoff does not run the benches in the order of the file: in the run of ac5273a the cell runs came first, then the offset and flip runs, and the row runs only from 19 to 27 minutes in, beside the model and agree runs; signoff has no setting for the order. The agree bench's balanced block run costs about 9 s a sample against 5.0 s before and about 3 s planned (Design failures, section 13). The cell, flip and row benches, unchanged, took 2 to 12% more than in the run of 3169466, so the measure moves by about a tenth between runs on this machine.
+Against the CI run of commit 729c5b3 (13,915 s of CPU, 31 minutes 52 seconds) the whole run took 1,955 s more. The work added here accounts for about 300 s of it: the SymbiYosys proof (about 30 s of CPU) in the sequencer bench and in each of its three logic faults, the real proof in the tests, the longer row schedule (50 ns more a run), the 26 reads of the model bench against 12, and the flow with its heavier loads. The rest is in benches that did not change: the cell, flip and row benches took 11 to 21% more folder time than in the run of 729c5b3, and the earlier runs of 3169466, 9556689 and ac5273a moved by up to a tenth in the same way, so the measure depends on the machine of the day.
 
-The budget of 12,500 CPU s is not met, by 1,415 s (11%); the wall time of 32 minutes is met. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept and no second whole CI run was made for them. A clean clone of commit d178c88 (the same benches) run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes, and ended SIGNOFF PASS on both configurations with every row and fault figure equal to those of the 8-core runs.
+The budget of 12,500 CPU s is not met, by 3,370 s, and neither is the wall time of 32 minutes. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes, and ended SIGNOFF PASS on both configurations. The benches of this commit were not run on 2 cores.
 
 ## 6. Use
 
 The project needs the `signoff` command, which is installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
 
-The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Verilator, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and pytest runs the measurements and tests. The layout picture is drawn with the klayout module of `$PYTHON_EXE`, and the other plots with matplotlib, which `make plots` installs.
+The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Verilator, SymbiYosys with Yices, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and pytest runs the measurements and tests. The layout picture is drawn with the klayout module of `$PYTHON_EXE`, and the other plots with matplotlib, which `make plots` installs.
 
 `make` builds the cell's netlist from its schematic, its layout from the Magic script and the sequencer for the row bench. Run the whole row at typical, with the sequencer acting, and print the captured responses to A, B and 0x0101 of both instances:
 
@@ -211,7 +223,8 @@ The other targets are listed below.
 | `make test` | builds everything and runs the pytest cases |
 | `make signoff` | runs `signoff run` on signoff/citar.toml |
 | `make crossings` | runs the cell, offset and row benches at each crossing, about 25 minutes on 8 cores |
-| `make sequencer` | the sequencer testbench around the model and the reset test, in Icarus |
+| `make sequencer` | the sequencer testbench around the model and the reset test in Icarus, the check of the synthesised netlist, and the SymbiYosys proof |
+| `make pin-loads` | the load of citar_row on each pin that the sequencer drives, at tt, whose figures flow/constraint.sdc holds by hand |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners with a 5% derate |
 | `make plots` | redraws the datasheet's plots: the layout, one read's waveform, and the '1' ratio and model plots from the runs of the last `make signoff` |
 | `make attack` | the logistic-regression learning curve of the model, with the tt parameters of the last `make signoff` |
