@@ -195,7 +195,8 @@ rising edge while busy is low.
    * - test_fail[15:0], test_pass, test_done
      - out
      - test result of the addressed row: the columns that read 0 with T1 or
-       1 with T0, pass when there is none, and done after T0
+       1 with T0, pass when there is none, and done from the strobe after
+       T0 until the next request is taken
 
 busy falls on the same edge that raises response_valid, so a host can raise
 its next request in the strobe cycle, and a single read repeats every five
@@ -283,9 +284,10 @@ Refused reads
 ~~~~~~~~~~~~~
 
 Only 12,869 of the 65,536 challenges enable as many inverters on each side,
-at least one. On the model an unbalanced challenge reads 0.029 of ones with
-one more on the left and 0.977 with one more on the right, so its response
-follows from the popcount of its halves and carries no secret. The sequencer
+at least one. On the model an unbalanced challenge read 0.029 of ones with
+one more on the left and 0.977 with one more on the right (design review,
+section 9), so its response follows from the popcount of its halves and
+carries no secret. The sequencer
 refuses such a read: refused is high for one cycle after the edge that
 samples the request, busy stays low, and no macro pin moves. A reader must
 therefore draw its challenges from the balanced set.

@@ -505,7 +505,9 @@ the CI time goes. Each ran short benches of its own in a separate clone.
      - yes
    * - Only 12,869 challenges are balanced, and the sequencer passes any
        challenge, so a reader that draws random ones stores predictable
-       pairs
+       pairs. On the model over 4,000 random challenges the '1' ratio
+       followed right less left ones alone: 0.000 at -2 or less, 0.029 at
+       -1, 0.490 at 0, 0.977 at +1 and 1.000 at +2 or more
      - high
      - Outside test mode the sequencer refuses a read whose halves differ
        in ones or that enables nothing, pulses refused and leaves the macro

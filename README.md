@@ -76,7 +76,7 @@ The sequencer citar_seq is the only block that drives the macro. A request is a 
 | response[15:0] | out | response of the last request, or the majority of its reads. After a test request, the word read with T0 |
 | response_valid | out | high for one cycle once per taken request, after the edge that ends its last READ |
 | refused | out | high for one cycle in place of response_valid, after the edge that samples an unbalanced read. No macro pin moves and busy stays low |
-| test_fail[15:0], test_pass, test_done | out | test result of the addressed row: columns that read 0 with T1 or 1 with T0, pass when there is none, done after T0 |
+| test_fail[15:0], test_pass, test_done | out | test result of the addressed row: columns that read 0 with T1 or 1 with T0, pass when there is none, done from the strobe after T0 until the next request is taken |
 
 busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
