@@ -78,8 +78,8 @@ flow:
 	mkdir -p build/flow
 	$(PYTHON) benches/flow.py build/flow
 
-# load of citar_row on each pin the sequencer drives, copied by hand into
-# flow/constraint.sdc
+# load of citar_row on each pin the sequencer drives, whose copy in
+# flow/constraint.sdc the flow bench checks against this deck
 pin-loads: netlist
 	cd benches && ngspice -b pin_loads.sp
 

@@ -14,6 +14,8 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = ROOT / "flow" / "config.mk"
 TIMING  = ROOT / "flow" / "timing.tcl"
+SDC     = ROOT / "flow" / "constraint.sdc"
+LOADS   = ROOT / "benches" / "pin_loads.sp"
 CORNERS = ("slow", "fast")
 CORES   = 2
 MINUTES = 20
@@ -22,6 +24,14 @@ ROUTE_METRICS = "logs/ihp-sg13g2/citar_seq/base/5_2_route.json"
 ROUTE_ERRORS  = "detailedroute__route__drc_errors"
 FIGURE        = re.compile(r"^(setup_slack_ns|hold_slack_ns|electrical_violations) = (-?\d+(?:\.\d+)?)$", re.M)
 FIGURES       = ["electrical_violations", "hold_slack_ns", "setup_slack_ns"]
+
+# The SDC gives each macro port in pF to four places, so a copy of the deck's
+# figure is within 0.05 fF of it; 0.1 fF allows that rounding and no more.
+PORT_PINS     = {"CH": [f"ch{bit}" for bit in range(16)], "CEN": ["cen"], "ROW": ["a0", "a1", "a2"],
+                 "EVAL": ["eval"], "READ": ["read"], "OE": ["oe"]}
+LOAD_SLACK_FF = 0.1
+DECK_LOAD     = re.compile(r"^load_(\w+)_ff = (\S+)$", re.M)
+SDC_LOAD      = re.compile(r"^set_load (\S+) \[get_ports \{?([A-Z]+)(?:\[\*\])?\}?\]$", re.M)
 
 
 class FlowError(Exception):
@@ -44,6 +54,51 @@ def orfs(work, log, *arguments, environment=None):
     if done.returncode != 0:
         raise FlowError(f"make {' '.join(arguments)} exited with {done.returncode}, see {log}")
     return log.read_text()
+
+
+# ==============================================================================
+# Macro pin loads
+# ==============================================================================
+
+def deck_loads(text):
+    """Load in fF on each row pin, from the pin-load deck's output."""
+    loads = {}
+    for pin, value in DECK_LOAD.findall(text):
+        try:
+            loads[pin] = float(value)
+        except ValueError:
+            raise FlowError(f"the pin-load deck printed {value!r} for {pin}") from None
+    wanted = sorted(pin for pins in PORT_PINS.values() for pin in pins)
+    if sorted(loads) != wanted:
+        raise FlowError(f"the pin-load deck printed loads for {sorted(loads) or 'no pin'}, expected {', '.join(wanted)}")
+    return loads
+
+
+def sdc_loads(text):
+    """Load in fF that the SDC sets on each macro port, once per port."""
+    found = [(port, value) for value, port in SDC_LOAD.findall(text) if port in PORT_PINS]
+    ports = sorted(port for port, _ in found)
+    if ports != sorted(PORT_PINS):
+        raise FlowError(f"the SDC sets loads on {ports or 'no macro port'}, expected {', '.join(sorted(PORT_PINS))} once each")
+    return {port: float(value) * 1e3 for port, value in found}
+
+
+def load_mismatches(sdc, deck):
+    """Each row pin whose load in the SDC differs from the deck's by more than the slack."""
+    return [f"{port} is {sdc[port]:.3f} fF in the SDC, {pin} draws {deck[pin]:.3f} fF"
+            for port, pins in PORT_PINS.items() for pin in pins
+            if abs(sdc[port] - deck[pin]) > LOAD_SLACK_FF]
+
+
+def measure_loads(folder):
+    """Run the pin-load deck in the run folder and return its loads in fF."""
+    log = folder / "pin_loads.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(LOADS)], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT, timeout=MINUTES * 60)
+    if done.returncode != 0:
+        raise FlowError(f"the pin-load deck exited with {done.returncode}, see {log}")
+    return deck_loads(log.read_text())
 
 
 # ==============================================================================
@@ -122,6 +177,11 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
 
     try:
+        # The flow times the macro pins on the SDC's loads, so a copy that no
+        # longer matches citar_row stops the bench before the flow runs.
+        mismatches = load_mismatches(sdc_loads(SDC.read_text()), measure_loads(folder))
+        if mismatches:
+            raise FlowError("run `make pin-loads` and copy its figures into the SDC: " + "; ".join(mismatches))
         orfs(work, folder / "flow.log", "route")
         corners = {}
         for corner in CORNERS:

@@ -5,8 +5,8 @@
 
 * A plain deck, run as `ngspice -b benches/pin_loads.sp` with PDK_ROOT set. The
 * includes are relative to this file and the cell netlist comes from xschem, so
-* `make netlist` must have been run. The flow's SDC holds a copy of the figures,
-* to be updated by hand after a change to any block of the row.
+* `make netlist` must have been run. The flow's SDC holds a copy of the figures;
+* the flow bench runs this deck and stops when a copy differs by over 0.1 fF.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27

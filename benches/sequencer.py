@@ -117,7 +117,6 @@ def flop_outputs(design, ports=FLOP_PORTS, top="citar_seq"):
     return len(bits), faults
 
 
-
 def bench_counts(output):
     """Passed and failed checks from the closing line of the self-checking bench."""
     closing = [match for match in map(CLOSING.match, output.splitlines()) if match]

@@ -47,7 +47,8 @@ set_load 0.020 [get_ports {busy refused response[*] response_valid test_fail[*] 
 
 # Each macro pin carries the load of citar_row, measured by the pin-load deck
 # (benches/pin_loads.sp) at tt and 1.2 V as the charge of a full rise over VDD.
-# Run the deck again and copy its figures here when a block of the row changes.
+# The flow bench runs the deck first and stops when a figure here differs from
+# the deck's by more than 0.1 fF; `make pin-loads` prints the figures to copy.
 set_load 0.0673 [get_ports CEN]
 set_load 0.0531 [get_ports OE]
 set_load 0.0018 [get_ports {ROW[*]}]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_flow.py   Electrical violation total of the flow bench
+# test_flow.py   Electrical violation total and pin-load check of the flow bench
 # ==============================================================================
 
 import sys
@@ -11,7 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 sys.path.insert(0, str(ROOT / "benches"))
 
-from flow import FlowError, corner_figures, electrical_total, summary  # noqa: E402
+from flow import (FlowError, SDC, corner_figures, deck_loads, electrical_total,  # noqa: E402
+                  load_mismatches, sdc_loads, summary)
+
+DECK_TT = (ROOT / "tests" / "cases" / "pin_loads_tt.txt").read_text()
 
 
 def timing_log(folder, corner, electrical, setup="13.6571", hold="0.0365"):
@@ -92,3 +95,46 @@ def test_summary_prints_total_once(tmp_path):
     assert [line for line in lines if line.startswith("electrical_violations")] == [
         "electrical_violations_slow = 1", "electrical_violations_fast = 4", "electrical_violations = 5"]
     assert lines[-1] == "route_violations = 0"
+
+
+# ------------------------------------------------------------------------------
+# macro pin loads against the pin-load deck
+# ------------------------------------------------------------------------------
+def test_sdc_matches_deck_at_tt():
+    assert load_mismatches(sdc_loads(SDC.read_text()), deck_loads(DECK_TT)) == []
+
+
+def test_grown_load_is_a_mismatch():
+    deck = deck_loads(DECK_TT.replace("load_cen_ff = 67.25", "load_cen_ff = 80.0"))
+    assert load_mismatches(sdc_loads(SDC.read_text()), deck) == ["CEN is 67.300 fF in the SDC, cen draws 80.000 fF"]
+
+
+def test_one_bit_of_a_bus_is_a_mismatch():
+    deck = deck_loads(DECK_TT.replace("load_ch9_ff = 1.565", "load_ch9_ff = 1.8"))
+    assert load_mismatches(sdc_loads(SDC.read_text()), deck) == ["CH is 1.600 fF in the SDC, ch9 draws 1.800 fF"]
+
+
+def test_rounding_of_the_sdc_is_no_mismatch():
+    deck = deck_loads(DECK_TT.replace("load_oe_ff = 53.05", "load_oe_ff = 53.19"))
+    assert load_mismatches(sdc_loads(SDC.read_text()), deck) == []
+
+
+def test_deck_without_a_pin_fails():
+    with pytest.raises(FlowError, match="expected"):
+        deck_loads(DECK_TT.replace("load_read_ff = 0.891667\n", ""))
+
+
+def test_deck_with_garbled_load_fails():
+    with pytest.raises(FlowError, match="printed 'nan0'"):
+        deck_loads(DECK_TT.replace("load_a1_ff = 1.78917", "load_a1_ff = nan0"))
+
+
+def test_sdc_without_a_port_fails():
+    text = SDC.read_text().replace("set_load 0.0009 [get_ports READ]\n", "")
+    with pytest.raises(FlowError, match="once each"):
+        sdc_loads(text)
+
+
+def test_sdc_with_a_port_twice_fails():
+    with pytest.raises(FlowError, match="once each"):
+        sdc_loads(SDC.read_text() + "set_load 0.0700 [get_ports CEN]\n")

@@ -224,7 +224,7 @@ The other targets are listed below.
 | `make signoff` | runs `signoff run` on signoff/citar.toml |
 | `make crossings` | runs the cell, offset and row benches at each crossing, about 25 minutes on 8 cores |
 | `make sequencer` | the sequencer testbench around the model and the reset test in Icarus, the check of the synthesised netlist, and the SymbiYosys proof |
-| `make pin-loads` | the load of citar_row on each pin that the sequencer drives, at tt, whose figures flow/constraint.sdc holds by hand |
+| `make pin-loads` | the load of citar_row on each pin that the sequencer drives, at tt; flow/constraint.sdc holds a copy, and the flow bench runs the deck first and stops when the copy differs by more than 0.1 fF |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners with a 5% derate |
 | `make plots` | redraws the datasheet's plots: the layout, one read's waveform, and the '1' ratio and model plots from the runs of the last `make signoff` |
 | `make attack` | the logistic-regression learning curve of the model, with the tt parameters of the last `make signoff` |
