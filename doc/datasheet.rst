@@ -482,7 +482,7 @@ temperature ranges.
 Every figure below comes from the CI run of commit ca7acbf on 2026-12-24
 (``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
 the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations, as did
-the CI run of commit e7510fa with every figure the same. Against the CI run
+the CI runs of commits e7510fa and 0fc6724 with every figure the same. Against the CI run
 of commit 729c5b3 only the sequencer's rows, the flow's, the
 row bench's energy (0.4511 against 0.4513 pJ, after the row decoder's fix of
 Design failures, section 18) and the model's intra-HD (new read indices,
@@ -1144,8 +1144,8 @@ CI prints.
    * - Item
      - Status
    * - Bench CPU time
-     - 13,883 s of CPU and 33 minutes 30 seconds of wall time for the CI
-       run of commit e7510fa on 8 cores, against 12,500 s and 32 minutes.
+     - 13,987 s of CPU and 35 minutes 22 seconds of wall time for the CI
+       run of commit 0fc6724 on 8 cores, against 12,500 s and 32 minutes.
        The cell, flip and row benches take about 11,100 s of it at the
        solver settings that their figures need. On 2 cores the benches of commit
        d178c88 took 2 hours 1 minute 17 seconds, past CI's 120 minutes
