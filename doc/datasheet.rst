@@ -213,8 +213,12 @@ mode, and each read inside it has the four phases of section 2. The time runs
 from the edge that takes the request to the edge that raises the strobe. The
 energy of a majority request is the number of reads times the single read's
 energy, the row bench's B read at tt, since no majority request was
-simulated on transistors. The intra-HD figures are model figures with the
-noise estimate, from the CI run of commit ca7acbf.
+simulated on transistors. That single read is the row ``energy``, which
+signoff labels met on the schematic. The intra-HD figures are model figures
+with the noise estimate, from the CI run of commit ca7acbf and the same in
+that of 0fc6724. The single read's is the stretch row ``intra_hd_model``,
+labelled missed (stretch); the majority figures are printed by the model
+bench and judged by no row.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +302,8 @@ Authentication and masking
 The reliability figures below are model figures with the noise estimate,
 taken by the model bench (benches/model.py, with citar/reliability.py) over
 1,000 model cells and 64 balanced challenges at each corner, in the CI run
-of commit ca7acbf. Each cell and challenge is read 26 times: once without
+of commit ca7acbf and the same in that of 0fc6724. No row of signoff judges
+them, so they carry no label of its own. Each cell and challenge is read 26 times: once without
 noise, 15 times as the enrolment, and 10 more times as the checked reads.
 The single-read intra-HD compares the checked reads with the first
 enrolment read, and the majority figures compare the majorities of checked

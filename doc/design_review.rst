@@ -700,6 +700,16 @@ were built.
        stability leaves the reset instant out and says so
      - SymbiYosys task ch_row_stable outside reset
      - not needed
+   * - flow/constraint.sdc held the pin-load deck's figures as a copy that
+       nothing checked, so a change to a block of the row would leave the
+       flow timing and judging its electrical row on stale loads
+     - low
+     - The flow bench runs the pin-load deck before the flow and stops when
+       a load in the SDC differs from the deck's by more than 0.1 fF, the
+       SDC's rounding
+     - the flow bench; tests of the comparison with a grown CEN load and
+       one CH bit off, on the deck's tt output
+     - yes
    * - The reset pulse of the row bench ended before the first clock edge,
        and the co-simulated sequencer saw no falling edge of a reset held
        from time zero, so it never left reset

@@ -6,29 +6,17 @@ from pathlib import Path
 
 import pytest
 
+from citar.finder import logical_lines
+
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-
-
-def statements(text):
-    """Lines of a netlist with continuations joined and comments removed."""
-    joined = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("*") or not line.strip():
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
 
 
 def case_clashes(text):
     """Nodes that SPICE takes for a port of their subcircuit, written in another case."""
     clashes = []
     ports = None
-    for line in statements(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

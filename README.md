@@ -80,7 +80,7 @@ The sequencer citar_seq is the only block that drives the macro. A request is a 
 
 busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
-The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit ca7acbf. Energy per bit is the row bench's B read at tt times the number of reads. Masking, authentication error rates and the other corners are in the datasheet, section 3.
+The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit ca7acbf, the same in that of 0fc6724. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.451 pJ in both runs), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
 
 | mode | request | reads | time | energy per bit, tt | model intra-HD, tt and ff_hot |
 |---|---|---|---|---|---|
