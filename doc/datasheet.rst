@@ -216,7 +216,7 @@ energy, the row bench's B read at tt, since no majority request was
 simulated on transistors. That single read is the row ``energy``, which
 signoff labels met on the schematic. The intra-HD figures are model figures
 with the noise estimate, from the CI run of commit ca7acbf and the same in
-that of 0fc6724. The single read's is the stretch row ``intra_hd_model``,
+those of 0fc6724 and eadcfad. The single read's is the stretch row ``intra_hd_model``,
 labelled missed (stretch); the majority figures are printed by the model
 bench and judged by no row.
 
@@ -302,9 +302,10 @@ Authentication and masking
 The reliability figures below are model figures with the noise estimate,
 taken by the model bench (benches/model.py, with citar/reliability.py) over
 1,000 model cells and 64 balanced challenges at each corner, in the CI run
-of commit ca7acbf and the same in that of 0fc6724. No row of signoff judges
-them, so they carry no label of its own. Each cell and challenge is read 26 times: once without
-noise, 15 times as the enrolment, and 10 more times as the checked reads.
+of commit ca7acbf and the same in those of 0fc6724 and eadcfad. No row of
+signoff judges them, so they carry no label of its own. Each cell and
+challenge is read 26 times: once without noise, 15 times as the enrolment,
+and 10 more times as the checked reads.
 The single-read intra-HD compares the checked reads with the first
 enrolment read, and the majority figures compare the majorities of checked
 reads 1 to 5 and 6 to 10 with the majority of the first five enrolment
@@ -487,7 +488,7 @@ temperature ranges.
 Every figure below comes from the CI run of commit ca7acbf on 2026-12-24
 (``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
 the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations, as did
-the CI runs of commits e7510fa and 0fc6724 with every figure the same. Against the CI run
+the CI runs of commits e7510fa, 0fc6724 and eadcfad with every figure the same. Against the CI run
 of commit 729c5b3 only the sequencer's rows, the flow's, the
 row bench's energy (0.4511 against 0.4513 pJ, after the row decoder's fix of
 Design failures, section 18) and the model's intra-HD (new read indices,
@@ -1149,8 +1150,8 @@ CI prints.
    * - Item
      - Status
    * - Bench CPU time
-     - 13,987 s of CPU and 35 minutes 22 seconds of wall time for the CI
-       run of commit 0fc6724 on 8 cores, against 12,500 s and 32 minutes.
+     - 14,927 s of CPU and 37 minutes 23 seconds of wall time for the CI
+       run of commit eadcfad on 8 cores, against 12,500 s and 32 minutes.
        The cell, flip and row benches take about 11,100 s of it at the
        solver settings that their figures need. On 2 cores the benches of commit
        d178c88 took 2 hours 1 minute 17 seconds, past CI's 120 minutes

@@ -80,7 +80,7 @@ The sequencer citar_seq is the only block that drives the macro. A request is a 
 
 busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
-The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit ca7acbf, the same in that of 0fc6724. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.451 pJ in both runs), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
+The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit ca7acbf, the same in those of 0fc6724 and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.451 pJ in both runs), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
 
 | mode | request | reads | time | energy per bit, tt | model intra-HD, tt and ff_hot |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The first drawing ran the two node tracks side by side and each input gate wire 
 
 ## 5. Results
 
-The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit ca7acbf (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml, as did the CI runs of e7510fa and 0fc6724 with every figure the same. Against the CI run of 729c5b3 only the sequencer's and the flow's figures, the row bench's energy (0.4511 against 0.4513 pJ, after the fix of Design failures, section 18) and the model's intra-HD (0.088 against 0.089, new read indices) moved. The cell is the extracted layout in every bench. The cell bench's read buffer and the row bench's periphery are still simulated from their SPICE netlists, so signoff labels the figures of those two benches met on the schematic, and the source column says so.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit ca7acbf (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml, as did the CI runs of e7510fa, 0fc6724 and eadcfad with every figure the same. Against the CI run of 729c5b3 only the sequencer's and the flow's figures, the row bench's energy (0.4511 against 0.4513 pJ, after the fix of Design failures, section 18) and the model's intra-HD (0.088 against 0.089, new read indices) moved. The cell is the extracted layout in every bench. The cell bench's read buffer and the row bench's periphery are still simulated from their SPICE netlists, so signoff labels the figures of those two benches met on the schematic, and the source column says so.
 
 | row | limit | figure (worst) | corner | signoff's label; source |
 |---|---|---|---|---|
@@ -183,24 +183,24 @@ signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (
 
 ### 5.1 Bench CPU time
 
-Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The two configurations ran side by side. The CI run of commit 0fc6724 on 2026-12-25 took 13,987 s of CPU (13,833 s user and 154 s system, from `/usr/bin/time` around `.ci/run`) and 35 minutes 22 seconds of wall time for the build, 356 tests and both configurations with their eight faults, and every row and fault figure equals that of the CI run of ca7acbf. The bench times below are the wall times of each run's folder (from its first file to its last, links left out), summed over the runs of 0fc6724, against the budget of the plan. They add up to 14,436 s, more than the CPU time, because up to 16 runs of both configurations shared the 8 processors.
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The two configurations ran side by side. The CI run of commit eadcfad on 2026-12-25 took 14,927 s of CPU (14,762 s user and 165 s system, from `/usr/bin/time` around `.ci/run`) and 37 minutes 23 seconds of wall time for the build, 356 tests and both configurations with their eight faults, and every row and fault figure equals that of the CI run of ca7acbf. The bench times below are the wall times of each run's folder (from its first file to its last, links left out), summed over the runs of eadcfad, against the budget of the plan. They add up to 15,435 s, more than the CPU time, because up to 16 runs of both configurations shared the 8 processors.
 
 | bench | runs | seconds | plan budget, CPU s |
 |---|---|---|---|
-| cell | 1,000 | 6,440 | 5,400 |
-| flip | 200 | 2,424 | 2,100 |
-| row | 10 | 2,350 | 2,300 |
-| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 785 (83 + 134, and 283, 146, 139) | 800 |
-| sign | 5 | 85 | (in the offset budget) |
-| agree | 200 (8.7 s a run) | 1,744 | 600 |
-| known, and fault challenge_swap on it | 5 + 5 | 91 (36 + 55) | 300 |
-| model | 5 | 171 | 300 |
-| flow with the pin-load deck, sequencer with its proof and faults read_with_eval, cen_decoded and request_priority, matching with fault pre_coupling_budget | 1, 1 + 3, 5 + 5 | 346 (245, 73, 28) | 400 with the build and tests |
-| total | | 14,436 (13,987 CPU s by `/usr/bin/time`) | 12,500 |
+| cell | 1,000 | 6,990 | 5,400 |
+| flip | 200 | 2,436 | 2,100 |
+| row | 10 | 2,526 | 2,300 |
+| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 847 (75 + 186, and 259, 153, 174) | 800 |
+| sign | 5 | 89 | (in the offset budget) |
+| agree | 200 (9.5 s a run) | 1,899 | 600 |
+| known, and fault challenge_swap on it | 5 + 5 | 107 (36 + 71) | 300 |
+| model | 5 | 185 | 300 |
+| flow with the pin-load deck, sequencer with its proof and faults read_with_eval, cen_decoded and request_priority, matching with fault pre_coupling_budget | 1, 1 + 3, 5 + 5 | 358 (255, 83, 20) | 400 with the build and tests |
+| total | | 15,435 (14,927 CPU s by `/usr/bin/time`) | 12,500 |
 
-The flow bench now runs the pin-load deck before the flow, about 120 s of CPU more: the deck alone took 119.6 s of user CPU, run by itself at tt on the tree of a5f3730, and in the run of 0fc6724 the flow bench printed 296.8 s of CPU for its children, where the flow took 129 s of folder time in the CI run of e7510fa. The CI run of e7510fa took 13,883 s and 33 minutes 30 seconds, and that of ca7acbf, with the same benches, 15,870 s and 38 minutes 15 seconds, 14% more, its cell, flip and row benches 5 to 23% more folder time than in the run of e7510fa, so the measure moves by up to a seventh between runs on this machine. Against the CI run of commit 729c5b3 (13,915 s, 31 minutes 52 seconds) the work added here (the SymbiYosys proof of about 30 s of CPU in the sequencer bench and in each of its three logic faults, the real proof in the tests, 50 ns more a row-bench run, 26 model reads against 12, and the flow with its heavier loads) is lost in that spread.
+The flow bench now runs the pin-load deck before the flow, about 120 s of CPU more: the deck alone took 119.6 s of user CPU, run by itself at tt on the tree of a5f3730, and in the run of eadcfad the flow bench printed 311.7 s of CPU for its children, where the flow took 129 s of folder time in the CI run of e7510fa. The CI run of 0fc6724, whose benches are those of eadcfad (the two differ in one test's netlist reader and in docs), took 13,987 s and 35 minutes 22 seconds, 6% less than that of eadcfad with every figure the same; the CI run of e7510fa took 13,883 s and 33 minutes 30 seconds, and that of ca7acbf, with the same benches, 15,870 s and 38 minutes 15 seconds, 14% more, its cell, flip and row benches 5 to 23% more folder time than in the run of e7510fa, so the measure moves by up to a seventh between runs on this machine. Against the CI run of commit 729c5b3 (13,915 s, 31 minutes 52 seconds) the work added here (the SymbiYosys proof of about 30 s of CPU in the sequencer bench and in each of its three logic faults, the real proof in the tests, 50 ns more a row-bench run, 26 model reads against 12, and the flow with its heavier loads) is lost in that spread.
 
-The budget of 12,500 CPU s is not met, by 1,487 s (12%), and the wall time of 32 minutes is missed by 3 minutes 22 seconds. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes, and ended SIGNOFF PASS on both configurations. The benches of this commit were not run on 2 cores.
+The budget of 12,500 CPU s is not met, by 2,427 s (19%), and the wall time of 32 minutes is missed by 5 minutes 23 seconds. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes, and ended SIGNOFF PASS on both configurations. The benches of this commit were not run on 2 cores.
 
 ## 6. Use
 
