@@ -12,7 +12,7 @@ XSCHEM  := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memor
 
 CELL_SCHEMATICS := $(wildcard cells/puf_cell/*.sch cells/puf_cell/*.sym)
 
-.PHONY: all netlist layout rtl stimulus plots attack lint test signoff row sequencer flow pin-loads crossings clean
+.PHONY: all netlist layout layout-plots rtl stimulus plots attack lint test signoff row sequencer flow pin-loads crossings crossings-leaves clean
 
 all: netlist layout rtl
 
@@ -28,27 +28,34 @@ build/netlist/puf_cell.spice: $(CELL_SCHEMATICS) cells/xschemrc
 	! grep -q 'IS MISSING' $@ || { rm -f $@; echo 'xschem did not find every symbol' >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
-# layout of the cell, drawn by its Magic script
+# layout of the cell and the periphery leaves, each drawn by its Magic script
 # ------------------------------------------------------------------------------
-layout: build/layout/puf_cell.gds
+DRAWN   := puf_cell read_buffer chal_driver row_gate decoder_row
 
-build/layout/puf_cell.gds: cells/puf_cell/puf_cell.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+.SECONDEXPANSION:
+build/layout/%.gds: cells/$$*/$$*.tcl
 	mkdir -p build/layout
-	$(MAGIC) cells/puf_cell/puf_cell.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	test -s $@
 
 # committed plots of the datasheet, redrawn on request; the ratio and model
 # plots read the runs of the last `make signoff` (build/signoff/citar)
 SPEC_RUNS := build/signoff/citar/spec
 
-plots: all
+plots: all layout-plots
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/puf_cell.gds doc/puf_cell_layout.png
 	rm -rf build/plots
 	signoff sim signoff/plots/plots.toml waveform --corner tt --samples 2 --out build/plots/waveform
 	$(PYTHON) doc/plot_waveform.py build/plots/waveform/spec/waveform/tt_sample_1/waveform.txt doc/read_waveform.png
 	$(PYTHON) doc/plot_ratio.py $(SPEC_RUNS) doc/ratio_by_corner.png
 	$(PYTHON) doc/plot_model.py $(SPEC_RUNS) doc/model_hd.png
+
+layout-plots: layout
+	for cell in $(DRAWN); do \
+	    $(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # CRPs a logistic regression needs, on the model with the parameters of the
 # typical corner from the last `make signoff`
@@ -108,6 +115,7 @@ CROSSINGS := ff_low_hot ff_high_cold ss_high_hot ss_low_hot sf_low_cold sf_high_
 crossings: all
 	rm -rf build/crossings
 	mkdir -p build/crossings
+	$(MAKE) crossings-leaves
 	for bench in cell:40 offset:0 sign:0 row:2; do \
 	    for corner in $(CROSSINGS); do \
 	        signoff sim signoff/crossings/crossings.toml $${bench%:*} --corner $$corner --samples $${bench#*:} \
@@ -116,6 +124,20 @@ crossings: all
 	    wait; \
 	done
 	$(PYTHON) benches/crossings_table.py build/crossings $(CROSSINGS) | tee build/crossings/table.md
+
+# each drawn leaf's bench at every crossing, a few seconds a run
+LEAVES := read_buffer chal_driver row_gate decoder_row
+
+crossings-leaves: layout
+	mkdir -p build/crossings
+	for leaf in $(LEAVES); do \
+	    for corner in $(CROSSINGS); do \
+	        signoff sim signoff/crossings/$$leaf.toml $$leaf --corner $$corner -j 1 \
+	            --out build/crossings/$$corner.$$leaf > build/crossings/$$corner.$$leaf.txt 2>&1 & \
+	    done; \
+	    wait; \
+	done
+	grep -h '^row ' $(foreach leaf,$(LEAVES),$(CROSSINGS:%=build/crossings/%.$(leaf).txt)) | tee build/crossings/leaves.txt
 
 clean:
 	rm -rf build

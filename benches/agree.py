@@ -101,7 +101,7 @@ def main():
             raise ValueError(f"benches/agree.sp must hold {marker} once, on a line of its own")
         lines[lines.index(marker)] = text
     deck = "\n".join([title, f".include {header}", f".include {netlist}",
-                      f".include {ROOT / 'spice/read_buffer.spice'}", *lines, ""])
+                      *lines, ""])
     drawn = [f"{entry[0]}_{parameter}" for entry in entries for parameter in PARAMETERS]
     figures = run_deck(deck, folder, "agree",
                        CELL_FIGURES + drawn + blockrun.run_names(geometry=GEOMETRY, offsets=OFFSETS), timeout=1800)

@@ -93,8 +93,10 @@ XDUT bl blb wl pre c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 * access devices of the 7 unselected cells, their Q held at VDD
 XMBL  bl  0 vdd 0 sg13_lv_nmos w=0.15u l=1.0u ng=1 m=7
 XMBLB blb 0 vdd 0 sg13_lv_nmos w=0.15u l=1.0u ng=1 m=7
-XLBL  bl  0 cparasitic C=8f
-XLBLB blb 0 cparasitic C=8f
+* 7 tiles at 0.651 fF (extraction of the drawn cell) and 216 um of Metal4
+* at 0.06 fF/um across the 8 stacks
+XLBL  bl  0 cparasitic C=17.5f
+XLBLB blb 0 cparasitic C=17.5f
 
 XRB bl blb blpre_b oe resp vdd 0 read_buffer
 XLRESP resp 0 cparasitic C=20f

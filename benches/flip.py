@@ -21,8 +21,7 @@ def flip_deck(body, header, netlist, device):
         raise ValueError("the flip deck has no PROBE_DEVICE to fill in")
     title, rest = body.split("\n", 1)
     rest = rest.replace("$ROOT", str(ROOT)).replace("PROBE_DEVICE", device)
-    return "\n".join([title, f".include {header}", f".include {netlist}",
-                      f".include {ROOT / 'spice/read_buffer.spice'}", rest])
+    return "\n".join([title, f".include {header}", f".include {netlist}", rest])
 
 
 def main():

@@ -98,6 +98,7 @@ AOBS    [ra_d15 ra_d14 ra_d13 ra_d12 ra_d11 ra_d10 ra_d9 ra_d8 ra_d7 ra_d6 ra_d5
 * ------------------------------------------------------------------------------
 * macro row under test
 * ------------------------------------------------------------------------------
+.include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/citar_row.spice
 
 XROW ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12 ch13 ch14 ch15

@@ -398,3 +398,74 @@ the same benches: ss_high_hot read A 0.575 and B 0.535, sf_low_cold read A
 read row held and a worst resolve of 2.43 and 3.52 ns. The other four
 crossings were not rerun over 200 instances. No crossing is a row of
 signoff.
+
+5. Runs of the drawn periphery leaves
+-------------------------------------
+
+Each drawn leaf's bench was run once at the ten crossings by ``make
+crossings-leaves`` (part of ``make crossings``) on the tree of this section's
+commit, before its CI run, on 2026-12-25. Each leaf is its extracted layout on
+the load of its own bench, and the crossings are those of section 1, kept in
+signoff/crossings/corners.toml. All 90 rows were met. The worst figure of each
+row over the ten crossings is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Row
+     - Limit
+     - Worst figure
+     - Crossing
+   * - read_buffer
+     - keeper_hold (% of VDD)
+     - at most 10
+     - 0.647
+     - ss_low_hot
+   * - read_buffer
+     - resp_delay (ns)
+     - at most 5
+     - 1.513
+     - ss_low_hot
+   * - read_buffer
+     - keeper_override (ns)
+     - at most 2
+     - 0.464
+     - ss_low_hot
+   * - chal_driver
+     - cb_edge (ns)
+     - at most 2
+     - 1.281
+     - ss_low_hot
+   * - chal_driver
+     - cg_edge (ns)
+     - at most 2
+     - 1.210
+     - ss_low_hot
+   * - row_gate
+     - c_edge (ns)
+     - at most 2
+     - 0.651
+     - ss_low_hot
+   * - row_gate
+     - c_unselected (% of VDD)
+     - at most 10
+     - 5.45
+     - ff_low_hot
+   * - decoder_row
+     - wl_edge (ns)
+     - at most 0.5
+     - 0.229
+     - ss_low_hot
+   * - decoder_row
+     - wl_unselected (% of VDD)
+     - at most 10
+     - 0.030
+     - ss_low_hot
+
+Among the crossings, ss_low_hot is the slowest for every edge and delay, and
+each of those figures is at or below its figure at ss_cold. keeper_hold reads
+0.647% there, above its 0.612% at ff_hot, and c_unselected reads 5.45% at
+ff_low_hot, below its 5.56% at ff_hot. The leaves were not run at the
+crossings together with the drawn cell in the row bench, whose crossing runs
+of section 4 hold the schematic periphery.

@@ -51,16 +51,20 @@ The blocks are listed in the following table.
      - 16 inverter columns of five stacked minimum devices, 2 pre-charge
        PMOS, 2 access NMOS and 4 dummy columns, 104 devices, drawn in Magic
    * - chal_driver
-     - CG = CH and CEN to the row gates, CB = not CH and CEN across the array
+     - CG = CH and CEN to the row gates, CB = not CH and CEN across the
+       array, drawn in Magic
    * - row_gate
      - C = CG and RSEL for the 16 cells of a row, so the true lines of
-       unselected rows stay low
+       unselected rows stay low, drawn in Magic
    * - pre_tree
      - H-tree of buffers from one root to 16 PRE leaves, equal wire to each
    * - row_decoder
-     - 3 to 8 decode, PRE and WL gated by EVAL and READ, column pre-charge
+     - address and control buffers, the read timing of WL and the column
+       pre-charge, and 8 decoder rows (row select, RSEL, PRE_IN and the WL
+       driver), each decoder row drawn in Magic
    * - read_buffer
-     - bit-line pre-charge and tristate buffer from BL to RESP
+     - bit-line pre-charge, Schmitt input with its dummy, tristate buffer
+       from BL to RESP and a keeper on RESP, drawn in Magic
    * - citar_seq
      - synthesisable four-phase sequencer with response capture and test mode
 
@@ -104,8 +108,10 @@ The digital inputs are full-swing CMOS at VDD.
      - in
      - enables the read buffers onto RESP
    * - RESP[15:0]
-     - out, tristate
-     - response of the addressed row. Bit j is 1 when Q of column j is high
+     - out, tristate, held
+     - response of the addressed row. Bit j is 1 when Q of column j is high.
+       A weak keeper in each read buffer holds the last value while OE is
+       low
 
 One read takes four cycles of the 20 MHz clock, one phase a cycle. The
 sequencer changes CEN, EVAL, READ and OE on the rising clock edge, and CH and
@@ -123,7 +129,7 @@ captured on the edge that ends READ. One read is drawn below.
    EVAL          ________________________/-----------------------\___________
    READ          ____________________________________/-----------\___________
    OE            ____________________________________/-----------\___________
-   RESP          zzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzzz<== valid ==>zzzzzzzzzzz
+   RESP          ==== held ============================<== valid ==>== held ===
    PRE (row)     ________________________/-----------------------\___________
    WL (row)      ____________________________________/-----------\___________
 
@@ -890,6 +896,175 @@ lines run over their strips on Metal3.
 
 The layout is clean in the kit's KLayout DRC deck and matches its schematic
 in Magic and Netgen (104 devices, 38 ports).
+
+7.1 Periphery leaves
+~~~~~~~~~~~~~~~~~~~~
+
+The four leaves that border the array are drawn by one Magic script each and
+pitch-matched to the floorplan. Each address row is a stack of 16 tiles of
+27.0 by 7.2 um, and the 8 stacks stand side by side. Below each stack stand
+its row gate, against the bottom tile, the root of its PRE tree and its
+decoder row, each 27.0 um wide. Below them run the CB and CG buses and the 16
+challenge drivers at 13.5 um. The read buffer of column j stands right of the
+array at the height of tile j. The CB and CG lines pass the row gate and the
+decoder row on free Metal3 tracks at the cell's strip positions, and Metal5
+stays free for PRE and WL. Every leaf has VSS on Metal1 along its bottom edge
+and VDD along its top edge. The leaves are listed below, with the size, area
+and device count of the run of each leaf's configuration on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 10 50
+
+   * - Leaf
+     - Size (um)
+     - Area (um2)
+     - Devices
+     - Ports at the edges
+   * - read_buffer
+     - 20.05 x 7.2
+     - 144.4
+     - 24
+     - BL and BLB on Metal4 at the left edge (y = 3.0 and 4.2), RESP on
+       Metal3 at the right edge, OE and BLPRE_B vertical on Metal2 across
+       the whole height
+   * - chal_driver
+     - 13.5 x 3.76
+     - 50.8
+     - 14
+     - CH on Metal3 at the bottom edge, CEN on Metal2 across the whole
+       width, CG (x = 1.01) and CB (x = 12.5) on Metal3 at the top edge
+   * - row_gate
+     - 27.0 x 8.83
+     - 238.4
+     - 96
+     - CG[i] on Metal3 at the bottom edge and C[i] at the top edge on the
+       cell's true-line tracks, RSEL on Metal4 at the bottom edge
+   * - decoder_row
+     - 27.0 x 4.25
+     - 114.8
+     - 22
+     - A0 to A2, EVAL and WL_EN on Metal2 at the bottom edge, WL on Metal5
+       at the top edge as a pair at x = -1.0 and +1.0, PRE_IN on Metal3 and
+       RSEL on Metal4 at the top edge
+
+.. image:: read_buffer_layout.png
+   :width: 500
+
+.. image:: chal_driver_layout.png
+   :width: 400
+
+.. image:: row_gate_layout.png
+   :width: 700
+
+.. image:: decoder_row_layout.png
+   :width: 700
+
+Each leaf is signed off alone in its own configuration (DRC in the kit's
+KLayout deck, LVS in Magic and Netgen, capacitance-only extraction) with its
+rows at the five corners on its real load. The figures below are from those
+runs on 2026-12-25, each of which ended SIGNOFF PASS. The rows marked as the
+project's own have no limit in the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 12 8 8 8 8 8
+
+   * - Leaf
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - read_buffer
+     - keeper_hold, RESP's departure from its rail over 10 us with OE low,
+       held high and low (% of VDD)
+     - at most 10
+     - 0.549
+     - 0.511
+     - 0.612
+     - 0.583
+     - 0.583
+   * - read_buffer
+     - resp_delay, BL past 50% to RESP past 50%, BL falling at the cell's
+       rate, 20 fF, keeper holding RESP high (ns)
+     - at most 5
+     - 0.817
+     - 1.618
+     - 0.482
+     - 0.775
+     - 0.862
+   * - read_buffer
+     - keeper_override, OE past 50% to RESP past 50% against the keeper,
+       the project's (ns)
+     - at most 2
+     - 0.304
+     - 0.548
+     - 0.187
+     - 0.274
+     - 0.335
+   * - chal_driver
+     - cb_edge, CB 10 to 90% at the far end of its line (ns)
+     - at most 2
+     - 0.799
+     - 1.330
+     - 0.590
+     - 0.870
+     - 0.863
+   * - chal_driver
+     - cg_edge, CG 10 to 90% at the farthest row gate, the project's (ns)
+     - at most 2
+     - 0.749
+     - 1.262
+     - 0.547
+     - 0.825
+     - 0.823
+   * - row_gate
+     - c_edge, C 10 to 90% at the far tile, 16 bits switching (ns)
+     - at most 2
+     - 0.420
+     - 0.675
+     - 0.283
+     - 0.379
+     - 0.462
+   * - row_gate
+     - c_unselected, a held-low C line kicked by its two CB neighbours,
+       the project's (% of VDD)
+     - at most 10
+     - 4.38
+     - 3.86
+     - 5.56
+     - 5.05
+     - 4.57
+   * - decoder_row
+     - wl_edge, WL 10 to 90% at the far end of its line (ns)
+     - at most 0.5
+     - 0.155
+     - 0.229
+     - 0.122
+     - 0.158
+     - 0.153
+   * - decoder_row
+     - wl_unselected, WL of an unselected row while the selected one
+       switches, the project's (% of VDD)
+     - at most 10
+     - 0.020
+     - 0.026
+     - 0.018
+     - 0.020
+     - 0.019
+
+The loads follow the floorplan and the extraction of the drawn cell. A CB
+line carries 128 tiles of 2.45 fF, 128 switch gates, 8 climbs of 30 um and a
+216 um Metal4 bus, about 500 fF, with the driver at one end. A true line
+carries 16 tiles and 16 switch gates, and couples to CB[i] with 1.55 fF and
+to CB[i+1] with 0.52 fF a tile. A word line carries 32 access gates, 16 tiles
+of 0.594 fF and a Metal5 pair of 2 x 115 um. A bit line carries 8 access
+drains and 216 um of Metal4. The keeper's feedback devices are 1.00/3.00 um
+(PMOS) and 0.50/3.00 um (NMOS). A keeper drawn at the minimum length holds
+RESP against the output stage, which the fault keeper_strong shows.
 
 8. Noise estimate
 -----------------

@@ -593,7 +593,8 @@ calculations and no simulation.
      - medium
      - Each address row drawn as a vertical stack of 16 tiles
      - the floorplan and the drawn leaves' pitches
-     - no, the periphery is not drawn yet
+     - partly: the four periphery leaves are drawn at the stack's pitches
+       (section 13), the tile and the assembly are not drawn yet
    * - Uneven stubs over the nodes break the 40 aF node match
      - medium
      - Every wire across a tile on its centre line, across its whole width
@@ -719,3 +720,111 @@ were built.
      - the row bench's rows
      - yes
 
+
+13. Review of the plan for the drawn periphery
+----------------------------------------------
+
+The changed plan (the order of the leaves below each stack, their pins and
+keep-outs, the keeper on RESP, the larger challenge driver, one row on each
+leaf, the keeper fault and the leaves' use in the macro's configuration) was
+read by one reviewer who had no part in it, with short ngspice runs on the
+kit's models. The figures in the last column come from runs of the leaves'
+configurations and of the row bench at tt and ss_cold on the tree that
+fixed them, and are repeated by the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - A keeper NMOS of 1.0/2.0 um leaves a held 0 at 0.41 V against the
+       output PMOS stack at ss_cold, below the forward inverter's trip of
+       0.54 V, so RESP never flips; the same at fs, 1.08 V, -20 C
+     - medium
+     - The feedback NMOS is 0.50/3.00 um, half the PMOS's width, and the
+       override is a row at every corner
+     - row ``keeper_override`` (at most 2 ns): 0.548 ns at ss_cold, and
+       0.444 ns at fs, 1.08 V, -20 C in a run outside CI
+     - yes
+   * - The row gate's bench loaded each true line with grounded tile
+       capacitance, so it could not see the complement lines beside it
+       (1.55 and 0.52 fF a tile) kick a held-low line at each CEN rise,
+       10.9% of VDD at ff_hot once in the bench
+     - medium
+     - The bench couples each true line to CB[i] and CB[i+1], driven by
+       challenge drivers, and the row gate's output NMOS is 0.8 um
+       (Design failures, section 21)
+     - row ``c_unselected`` (at most 10% of VDD): 5.6% at ff_hot
+     - yes
+   * - The energy budget took 300 fF per CB line and no CG bus, and took
+       all 16 bits changed as the worst case. Every read pulses the CB line
+       of each disabled bit, so a weight-2 challenge costs most, and the
+       floorplan's lines (about 500 fF of CB, 190 fF of CG) put it near
+       the 1 pJ limit
+     - medium
+     - The row bench's estimates follow the floorplan and the extraction of
+       the drawn cell (Design failures, section 22), and a project row holds
+       the 0x0101 read. Gating CB per row, so that unselected stacks keep
+       their CB lines low, would remove 7/8 of the tile load. It changes
+       the array and its periphery, so it is left to the assembly with a
+       review of its own
+     - rows ``energy`` (B) and ``energy_worst`` (0x0101), at most 1 pJ
+       at tt: 0.844 and 0.981 pJ
+     - yes, with 2% of margin on 0x0101; the plan's targets of 0.6 and
+       0.95 pJ are missed
+   * - The challenge driver's CB pin at x = 9.91 um lands 0.17 um from the
+       CB and CG feed-throughs in even drivers and on one in odd drivers;
+       the decoder row's inputs sit too near the feed-throughs for a via2;
+       the PRE tree root has no pins, and RSEL and PRE_IN pass its centre
+     - low
+     - The CB pin is at x = 12.5 um, in the band from 12.34 to 13.5 um that
+       clears every feed-through. The decoder inputs meet Metal1 buses
+       through via1 only. The root's stack to Metal5 stands beside the
+       centre line and turns onto it on Metal5
+     - the drawn leaves; the assembly
+     - partly: the root and the assembly are not drawn
+   * - The keeper's four devices add about 3% to every cell, flip and agree
+       run and 64 devices to the row bench, about 340 CPU s that the budget
+       does not hold
+     - low
+     - None in the budget. The bench CPU record of the README gives the
+       measured times
+     - README, bench CPU time
+     - yes, measured
+
+Findings while the leaves were drawn are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered now
+   * - The challenge driver, sized for 300 fF and 100 um, gave CB edges of
+       3.52 ns and CG edges of 3.65 ns at ss_cold on the floorplan's lines
+     - medium
+     - CB stage 4.8/2.4 um and CG stage 1.8/0.9 um (Design failures,
+       section 19)
+     - rows ``cb_edge`` and ``cg_edge``: 1.33 and 1.26 ns at ss_cold
+     - yes
+   * - The cell fixture and the row bench gave each bit line 8 or 9 fF of
+       wire, where 7 tiles and 216 um of Metal4 across the stacks give
+       17.5 fF. The low node rose 8.5 mV more at fs with 17.5 fF
+     - low
+     - Both at 17.5 fF
+     - row ``low_node``
+     - yes
+   * - The flip and agree benches read the read buffer's netlist through a
+       plain include, so signoff labelled their figures met while the
+       buffer was simulated as a schematic
+     - low
+     - Both benches list read_buffer as a cell, and simulate it extracted
+     - rows ``flips`` and ``agreement``
+     - yes

@@ -565,3 +565,55 @@ in the energy figure. The buffered copies are now named eval_buf and
 read_buf. The row bench at tt read the same three words and test mode in both
 instances, and the energy per bit moved from 0.451331 to 0.451076 pJ
 (instance 2).
+
+19. The challenge driver was sized for a lighter line
+-----------------------------------------------------
+
+The challenge driver's output stages were sized for the plan's estimates,
+300 fF on CB and 100 um of trunk on CG. On the lines of the floorplan, 128
+tiles of 2.45 fF from the extraction of the drawn cell, 8 climbs and a
+216 um Metal4 bus (about 500 fF and 128 switch gates on CB, and 190 fF with 8
+row-gate inputs on CG), the schematic gave CB edges of 2.23 ns at tt and
+3.52 ns at ss_cold, and CG edges of 2.16 and 3.65 ns, against 2 ns. The CB
+stage is now 4.8/2.4 um and the CG stage 1.8/0.9 um, and the drawn driver
+gives 1.33 and 1.26 ns at ss_cold. The NAND stages before them are
+unchanged, so the load on CH and CEN stays as it was.
+
+20. The decoder row's word-line fingers did not match
+-----------------------------------------------------
+
+The first drawing of the decoder row split the WL inverter into fingers of
+0.425 um. The kit's device generator snapped them to 0.43 um, so LVS found
+3.44/1.72 um against the netlist's 3.4/1.7 um. The inverter is now drawn as
+10 and 5 fingers of 0.34 um, which match exactly.
+
+21. A held-low true line was kicked by its complement neighbours
+----------------------------------------------------------------
+
+The row gate's bench first loaded each true line with grounded tile
+capacitance, and read 0.1% of VDD on the lines that it holds low. In the
+stack, C[i] runs beside CB[i] (1.55 fF a tile) and CB[i+1] (0.52 fF a tile),
+so 33 of its 45 fF couple to complement lines, and at each CEN rise the CB
+line of every disabled bit rises. With the coupling in the bench and the CB
+lines driven by challenge drivers, a held-low line of an unselected row rose
+to 10.9% of VDD at ff_hot, against 10%. The row gate's output NMOS is now
+0.8 um, drawn as two fingers of 0.4 um in the 1.2 um column, and the same
+lines rise 5.6%. A slower CB stage of 3.2/1.6 um would also have met the row,
+but left only 0.17 ns of the 2 ns CB edge, so the driver keeps 4.8/2.4 um.
+
+22. The row bench's wire estimates followed a horizontal row
+------------------------------------------------------------
+
+The row bench's wire loads were estimated when each address row was to run
+horizontally, 320 um of true line, 100 um of CG trunk and 1.3 mm of CB line
+of 200 fF. In the stack floorplan the true lines are the tiles' own Metal3,
+which the extracted cells hold, while the CB line of the seven other stacks
+carries 460 fF and the CG bus 190 fF. The row bench therefore understated the
+energy of a read, most of all for challenges with few ones, since every read
+pulses the complement line of each disabled bit. The estimates now follow the
+floorplan and the extraction of the drawn cell, and a project row holds the
+0x0101 read, with 14 complement lines, to 1 pJ per bit at tt. The bit line
+was also light: 8 fF against 7 tiles and 216 um of Metal4, 17.5 fF. With
+17.5 fF and the drawn read buffer, the low node of the cell bench rose 8.5 mV
+more at fs in the first 8 instances (99.8 to 106.5 mV, against 91.4 to
+98.0 mV in the CI run of eadcfad).

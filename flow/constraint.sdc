@@ -50,7 +50,7 @@ set_load 0.020 [get_ports {busy refused response[*] response_valid test_fail[*] 
 # The flow bench runs the deck first and stops when a figure here differs from
 # the deck's by more than 0.1 fF; `make pin-loads` prints the figures to copy.
 set_load 0.0673 [get_ports CEN]
-set_load 0.0531 [get_ports OE]
+set_load 0.0484 [get_ports OE]
 set_load 0.0018 [get_ports {ROW[*]}]
 set_load 0.0016 [get_ports {CH[*]}]
 set_load 0.0009 [get_ports EVAL]

@@ -17,8 +17,8 @@ XMP_NA   cn    CH   VDD   VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1  m=1   $ one
 XMP_NB   cn    CEN  VDD   VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1  m=1   $ one output gate
 XMN_NA   cn    CH   cs    VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1  m=1   $ two in series
 XMN_NB   cs    CEN  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1  m=1   $ two in series
-XMP_C    CG    cn   VDD   VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1  m=1   $ 8 row gates and 100 um
-XMN_C    CG    cn   VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1  m=1   $ 8 row gates and 100 um
+XMP_C    CG    cn   VDD   VDD  sg13_lv_pmos  w=1.80u  l=0.13u  ng=1  m=1   $ 8 row gates and 190 fF of bus, 1.3 ns at ss_cold
+XMN_C    CG    cn   VSS   VSS  sg13_lv_nmos  w=0.90u  l=0.13u  ng=1  m=1   $ 8 row gates and 190 fF of bus, 1.3 ns at ss_cold
 
 * ------------------------------------------------------------------------------
 * Complement line, whole array
@@ -29,7 +29,7 @@ XMP_NC   cbn   chb  VDD   VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1  m=1   $ one
 XMP_ND   cbn   CEN  VDD   VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1  m=1   $ one output gate
 XMN_NC   cbn   chb  cbs   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1  m=1   $ two in series
 XMN_ND   cbs   CEN  VSS   VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1  m=1   $ two in series
-XMP_CB   CB    cbn  VDD   VDD  sg13_lv_pmos  w=1.60u  l=0.13u  ng=1  m=1   $ 2 ns on 300 fF at ss_cold
-XMN_CB   CB    cbn  VSS   VSS  sg13_lv_nmos  w=0.80u  l=0.13u  ng=1  m=1   $ 2 ns on 300 fF at ss_cold
+XMP_CB   CB    cbn  VDD   VDD  sg13_lv_pmos  w=4.80u  l=0.13u  ng=1  m=1   $ 128 switch gates and 500 fF of line, 1.3 ns at ss_cold
+XMN_CB   CB    cbn  VSS   VSS  sg13_lv_nmos  w=2.40u  l=0.13u  ng=1  m=1   $ 128 switch gates and 500 fF of line, 1.3 ns at ss_cold
 
 .ends chal_driver

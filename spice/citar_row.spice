@@ -65,7 +65,7 @@ XCRSEL6     RSEL6     VSS  cparasitic  C=50f
 XCRSEL7     RSEL7     VSS  cparasitic  C=50f
 
 * control wires of row 0
-XCWL0       WL0       VSS  cparasitic  C=85f    $ wire, 120 fF with the cells' access gates
+XCWL0       WL0       VSS  cparasitic  C=27f    $ Metal5 pair along the stack and its climb, 270 um at 0.1 fF/um
 XCBLPRE_B   BLPRE_B   VSS  cparasitic  C=40f    $ wire, 60 fF with the pre-charge gates
 XCOE        OE        VSS  cparasitic  C=32f    $ 320 um across the columns
 
@@ -87,23 +87,10 @@ XGATE0    CG0 CG1 CG2 CG3 CG4 CG5 CG6 CG7 CG8 CG9 CG10 CG11 CG12 CG13 CG14 CG15
 +         C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
 +         VDD VSS row_gate
 
-XCRSEL0     RSEL0     VSS  cparasitic  C=35f    $ 320 um along the gates
-XCWC0       C0        VSS  cparasitic  C=32f    $ 320 um of row line
-XCWC1       C1        VSS  cparasitic  C=32f
-XCWC2       C2        VSS  cparasitic  C=32f
-XCWC3       C3        VSS  cparasitic  C=32f
-XCWC4       C4        VSS  cparasitic  C=32f
-XCWC5       C5        VSS  cparasitic  C=32f
-XCWC6       C6        VSS  cparasitic  C=32f
-XCWC7       C7        VSS  cparasitic  C=32f
-XCWC8       C8        VSS  cparasitic  C=32f
-XCWC9       C9        VSS  cparasitic  C=32f
-XCWC10      C10       VSS  cparasitic  C=32f
-XCWC11      C11       VSS  cparasitic  C=32f
-XCWC12      C12       VSS  cparasitic  C=32f
-XCWC13      C13       VSS  cparasitic  C=32f
-XCWC14      C14       VSS  cparasitic  C=32f
-XCWC15      C15       VSS  cparasitic  C=32f
+* The row gate abuts the stack, so each true line is the Metal3 of its 16
+* tiles, which the extracted cells hold, and RSEL runs inside the drawn row
+* gate. Only the climb past the PRE tree root is added.
+XCRSEL0     RSEL0     VSS  cparasitic  C=6f     $ 30 um of Metal4 at 0.2 fF/um
 
 * ------------------------------------------------------------------------------
 * Cells of row 0

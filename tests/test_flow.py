@@ -104,18 +104,23 @@ def test_sdc_matches_deck_at_tt():
     assert load_mismatches(sdc_loads(SDC.read_text()), deck_loads(DECK_TT)) == []
 
 
+def deck_with(line, changed):
+    assert line in DECK_TT
+    return deck_loads(DECK_TT.replace(line, changed))
+
+
 def test_grown_load_is_a_mismatch():
-    deck = deck_loads(DECK_TT.replace("load_cen_ff = 67.25", "load_cen_ff = 80.0"))
+    deck = deck_with("load_cen_ff = 67.25", "load_cen_ff = 80.0")
     assert load_mismatches(sdc_loads(SDC.read_text()), deck) == ["CEN is 67.300 fF in the SDC, cen draws 80.000 fF"]
 
 
 def test_one_bit_of_a_bus_is_a_mismatch():
-    deck = deck_loads(DECK_TT.replace("load_ch9_ff = 1.565", "load_ch9_ff = 1.8"))
+    deck = deck_with("load_ch9_ff = 1.56583", "load_ch9_ff = 1.8")
     assert load_mismatches(sdc_loads(SDC.read_text()), deck) == ["CH is 1.600 fF in the SDC, ch9 draws 1.800 fF"]
 
 
 def test_rounding_of_the_sdc_is_no_mismatch():
-    deck = deck_loads(DECK_TT.replace("load_oe_ff = 53.05", "load_oe_ff = 53.19"))
+    deck = deck_with("load_oe_ff = 48.3917", "load_oe_ff = 48.49")
     assert load_mismatches(sdc_loads(SDC.read_text()), deck) == []
 
 

@@ -24,19 +24,68 @@ The macro and the sequencer that runs it are shown below.
 | block | file | contents |
 |---|---|---|
 | puf_cell | cells/puf_cell/*.sch (xschem), cells/puf_cell/puf_cell.tcl (Magic) | 16 inverter columns, 2 pre-charge PMOS, 2 access NMOS, 4 dummy columns, 104 devices, drawn and extracted |
-| chal_driver | spice/chal_driver.spice | CG = CH and CEN to the row gates, CB = not CH and CEN across the array (about 300 fF) |
-| row_gate | spice/row_gate.spice | C = CG and RSEL for the 16 cells of one row, so the true lines of unselected rows stay low |
+| chal_driver | spice/chal_driver.spice, cells/chal_driver/chal_driver.tcl | CG = CH and CEN to the row gates, CB = not CH and CEN across the array (about 500 fF), drawn and extracted |
+| row_gate | spice/row_gate.spice, cells/row_gate/row_gate.tcl | C = CG and RSEL for the 16 cells of one row, so the true lines of unselected rows stay low, drawn and extracted |
 | pre_tree | spice/pre_tree.spice | H-tree of buffers, one root to 16 PRE leaves, equal wire to each |
-| row_decoder | spice/row_decoder.spice | 3 to 8 decode, row selects for the row gates, PRE_IN and WL gated by EVAL and READ, column pre-charge control |
-| read_buffer | spice/read_buffer.spice | bit-line pre-charge and tristate buffer from BL to RESP |
+| row_decoder | spice/row_decoder.spice | address and control buffers, the read timing of WL and the column pre-charge, and 8 decoder rows |
+| decoder_row | spice/decoder_row.spice, cells/decoder_row/decoder_row.tcl | one row of the decoder: row select, RSEL, PRE_IN and the WL driver, drawn and extracted |
+| read_buffer | spice/read_buffer.spice, cells/read_buffer/read_buffer.tcl | bit-line pre-charge, Schmitt input with its dummy, tristate buffer from BL to RESP and a keeper that holds RESP, drawn and extracted |
 | row_load | spice/row_load.spice | the 7 unselected rows as kit devices on the bit and challenge lines |
 | citar_row | spice/citar_row.spice | row 0 with every block above, for the row bench |
 | citar_seq | rtl/citar_seq.sv | four-phase sequencer, response capture and test mode |
 | citar_macro_model | rtl/citar_model.sv | real-number model of the cell and the 8 by 16 macro, on MF = WF dP - (1 - WF) dN |
 
-The periphery netlists are built from a few small gate subcircuits, each in its own file in spice/ (inverter, nand2, nand3, and2, decoder_row, pre_branch, wire, column_load).
+The periphery netlists are built from a few small gate subcircuits, each in its own file in spice/ (inverter, nand2, nand3, and2, pre_branch, wire, column_load). A drawn leaf draws its gates as devices.
 
-## 2. Ports and timing
+## 2. Results
+
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted layout, schematic, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layouts. The table below summarises the rows of the specification from the CI run of commit eadcfad (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml. The cell is the extracted layout in every bench. In that run the read buffer and the row bench's periphery were still simulated from their SPICE netlists, so signoff labelled the figures of the cell and row benches met on the schematic.
+
+| row | limit | figure (worst) | corner | signoff's label; source |
+|---|---|---|---|---|
+| ratio_a, ratio_b | 0.40 to 0.60 | 0.575, 0.540 | ss_cold | met on the schematic; extracted cell, read buffer schematic |
+| ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | A missed on the schematic, B met on the schematic (stretch); extracted cell, read buffer schematic |
+| test_one, test_zero | every instance | 1000 of 1000 | all | met on the schematic; extracted cell, read buffer schematic |
+| offset (both configurations) | at most 0.2 | 0.035 | ff_hot | met; extracted |
+| flips | at most 0.10 | 0.045 | tt | met; extracted |
+| function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | met on the schematic; extracted cell, periphery schematic |
+| energy | at most 1.0 pJ per bit | 0.451 pJ | tt | met on the schematic; extracted cell, periphery schematic |
+| hd_model | 0.40 to 0.60 | 0.511 to 0.515 | all | met; model |
+| agreement | at least 0.90 | 0.978 | tt | met; model and extracted |
+| intra_hd_model (stretch) | below 0.03 | 0.088 missed (0.062 against a noise-free enrolment; 0.047 for a five-read majority against a five-read enrolment) | ff_hot | missed (stretch); model, noise estimate, noisy enrolment |
+| logic_bench, logic_reset | 0 | 0 of 3,700 checks, 0 | | met; logic |
+| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.66 ns, 0.021 ns, 0 | slow | met; logic |
+
+The read buffer, the challenge driver, the row gate and the decoder row are now drawn, and the benches that hold them simulate them extracted. The row bench's wire loads now follow the floorplan (Design failures, section 22). On this tree, before its CI run, the row bench at tt read 16 columns and the test pattern in both instances, with `energy` at 0.844 pJ per bit and the project's `energy_worst`, a 0x0101 read with 14 complement lines pulsed, at 0.981 pJ, against 1 pJ; at ss_cold the same runs read 16 columns, and 0.716 and 0.844 pJ. The leaves' own rows are listed below, from the whole `signoff run` of each leaf's configuration on 2026-12-25, each ended SIGNOFF PASS.
+
+| leaf | row | limit | figure (worst) | corner |
+|---|---|---|---|---|
+| read_buffer | keeper_hold: RESP's departure from its rail over 10 us with OE low | at most 10% of VDD | 0.61% | ff_hot |
+| read_buffer | resp_delay: BL past 50% to RESP past 50%, BL falling at the cell's rate, 20 fF, keeper holding RESP high | at most 5 ns | 1.618 ns | ss_cold |
+| read_buffer | keeper_override: OE past 50% to RESP past 50%, keeper holding the other value (the project's) | at most 2 ns | 0.548 ns | ss_cold |
+| chal_driver | cb_edge: CB 10 to 90% at the far end of its line | at most 2 ns | 1.330 ns | ss_cold |
+| chal_driver | cg_edge: CG 10 to 90% at the farthest row gate (the project's) | at most 2 ns | 1.262 ns | ss_cold |
+| row_gate | c_edge: C 10 to 90% at the far tile, 16 bits switching | at most 2 ns | 0.675 ns | ss_cold |
+| row_gate | c_unselected: a held-low C line kicked by its CB neighbours (the project's) | at most 10% of VDD | 5.56% | ff_hot |
+| decoder_row | wl_edge: WL 10 to 90% at the far end of its line | at most 0.5 ns | 0.229 ns | ss_cold |
+| decoder_row | wl_unselected: WL of an unselected row while the selected one switches (the project's) | at most 10% of VDD | 0.026% | ss_cold |
+
+Every project row was met in the same run. The cell bench's rows are labelled met on the schematic for the reason above: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 119.1 mV, and history, history_rows, history_test and read_ok in 1000 of 1000 instances. Labelled met, on the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0036 of the noise-equivalent offset (sf, 0.017 mV of MF), `footer` at 0.011, and the flip bench's three rows. Labelled met, for the logic: `logic_formal` with all 5 SymbiYosys tasks proved (CH and ROW stable while CEN is high, READ and OE inside EVAL inside CEN, the EVAL pulses and one strobe that votes asks for and none for a refused read, T1 before T0, and a cover that reaches a whole test request and a whole five-read request), and `flow_electrical` with no slew, capacitance or fanout violation at either corner, the macro pins loaded as citar_row loads them (CEN 67.3 fF, OE 53.1 fF, measured by benches/pin_loads.sp). Labelled met, for the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
+
+## 3. Views
+
+The macro ships the views below. The array of 8 by 16 cells and the assembly of the whole macro are not drawn yet, so the macro has no GDS, LEF or extracted netlist of its own.
+
+| view | state |
+|---|---|
+| cell (puf_cell) | xschem schematic, Magic layout, DRC and LVS clean, extracted with every coupling capacitance, signed off alone in signoff/puf_cell.toml |
+| read_buffer, chal_driver, row_gate, decoder_row | hand-written SPICE and a Magic layout each, DRC and LVS clean, extracted (capacitance only), signed off alone in signoff/LEAF.toml and simulated extracted in every bench of signoff/citar.toml |
+| pre_tree, row_decoder's buffers and read timing, row_load, citar_row | hand-written SPICE with estimated wire loads, not drawn |
+| tile, array and assembly | not drawn. The pitches of the leaves follow the floorplan of 27.0 by 7.2 um tiles stacked 16 high, one stack a row |
+| model | real-number SystemVerilog (rtl/citar_model.sv), parameters from block runs at each corner |
+| logic | citar_seq in synthesisable SystemVerilog, through the kit's OpenROAD flow as a separate block |
+
+## 4. Ports and timing
 
 The macro's digital inputs are full-swing CMOS at VDD.
 
@@ -49,7 +98,7 @@ The macro's digital inputs are full-swing CMOS at VDD.
 | EVAL | in | high in EVALUATE and READ. Raises PRE of the addressed row |
 | READ | in | high in READ. Raises WL of the addressed row and releases the column pre-charge |
 | OE | in | enables the read buffers onto RESP |
-| RESP[15:0] | out, tristate | response of the addressed row. Bit j is 1 when node Q of column j is high |
+| RESP[15:0] | out, tristate, held | response of the addressed row. Bit j is 1 when node Q of column j is high. A weak keeper in each read buffer holds the last value while OE is low |
 
 The sequencer changes CEN, EVAL, READ and OE on the rising clock edge, and CH and ROW on the falling edge in the middle of PRECHARGE, after CEN has fallen. No true line can then pulse when the challenge or the row changes. The phases of one read are listed below.
 
@@ -80,17 +129,17 @@ The sequencer citar_seq is the only block that drives the macro. A request is a 
 
 busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
-The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit ca7acbf, the same in those of 0fc6724 and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.451 pJ in both runs), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
+The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit ca7acbf, the same in those of 0fc6724 and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.844 pJ on the floorplan's wire loads, in the run of this tree named in section 2), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
 
 | mode | request | reads | time | energy per bit, tt | model intra-HD, tt and ff_hot |
 |---|---|---|---|---|---|
-| single read | start_read, votes 0 or 1 | 1 | 200 ns | 0.451 pJ | 0.054, 0.088 against one noisy enrolment read |
-| majority of three | start_read, votes 2 | 3 | 600 ns | 1.35 pJ | not computed |
-| majority of five | start_read, votes 3 | 5 | 1,000 ns | 2.26 pJ | 0.030, 0.047 against a five-read enrolment |
+| single read | start_read, votes 0 or 1 | 1 | 200 ns | 0.844 pJ | 0.054, 0.088 against one noisy enrolment read |
+| majority of three | start_read, votes 2 | 3 | 600 ns | 2.53 pJ | not computed |
+| majority of five | start_read, votes 3 | 5 | 1,000 ns | 4.22 pJ | 0.030, 0.047 against a five-read enrolment |
 | test mode | start_test | 2 (T1, T0) | 400 ns | not measured | |
 | refused read | start_read, unbalanced challenge | 0 | refused after one edge | none in the macro | |
 
-## 3. Operating conditions and corners
+## 5. Operating conditions and corners
 
 The macro is specified over the following operating conditions.
 
@@ -126,13 +175,13 @@ The shortest bench of each block was also run once at the crossings of the range
 | ss_passives_fast | ss | 1.20 | 27 | bcs |
 | ff_passives_slow | ff | 1.20 | 27 | wcs |
 
-## 4. Layout
+## 6. Layout
 
 The cell is drawn by one Magic script, cells/puf_cell/puf_cell.tcl, which `make` runs into build/layout/puf_cell.gds. The strips run from two dummies over L7 to L0, a centre strip with the pre-charge and access devices, R0 to R7 and two more dummies, each Ri the mirror image of Li. Q and QB swap tracks at the centre line, VG is one shared track, and PRE comes down the centre line on Metal5. The inverter gates take no Metal1 wire along the strip: the PMOS gates sit on an upper IN track and the NMOS gates on a lower one, tied on Metal3 past the last strip at each end. The challenge lines run over their strips on Metal3.
 
 ![puf_cell layout](doc/puf_cell_layout.png)
 
-The drawn cell gives the following figures, all from its extraction (capacitance only, every coupling kept) in the CI run named in section 5.
+The drawn cell gives the following figures, all from its extraction (capacitance only, every coupling kept) in the CI run named in section 2.
 
 | figure | value | budget |
 |---|---|---|
@@ -145,26 +194,28 @@ The drawn cell gives the following figures, all from its extraction (capacitance
 
 The first drawing ran the two node tracks side by side and each input gate wire beside its column's output stack, which put 18.6 fF on each node, 7.7 fF of it from Q to QB, and slowed a one-branch read at ss_cold to 24 ns (Design failures, section 6).
 
-## 5. Results
+### 6.1 Periphery leaves
 
-The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted cell, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layout. The table below summarises the rows of the specification from the CI run of commit ca7acbf (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml, as did the CI runs of e7510fa, 0fc6724 and eadcfad with every figure the same. Against the CI run of 729c5b3 only the sequencer's and the flow's figures, the row bench's energy (0.4511 against 0.4513 pJ, after the fix of Design failures, section 18) and the model's intra-HD (0.088 against 0.089, new read indices) moved. The cell is the extracted layout in every bench. The cell bench's read buffer and the row bench's periphery are still simulated from their SPICE netlists, so signoff labels the figures of those two benches met on the schematic, and the source column says so.
+The four leaves that border the array are drawn by one short Magic script each (cells/LEAF/LEAF.tcl), pitch-matched to the floorplan, with their ports labelled on metal at the edges where the assembly will meet them. Below each stack stand its row gate, against the bottom tile, the root of its PRE tree and its decoder row, each 27.0 um wide. Below them run the CB and CG buses and the 16 challenge drivers at 13.5 um. The read buffer of column j stands right of the array at the height of tile j. The CB and CG lines pass through the row gate and the decoder row on free Metal3 tracks at the cell's strip positions, and Metal5 stays free for PRE and WL.
 
-| row | limit | figure (worst) | corner | signoff's label; source |
+| leaf | size (um) | area (um2) | devices | ports |
 |---|---|---|---|---|
-| ratio_a, ratio_b | 0.40 to 0.60 | 0.575, 0.540 | ss_cold | met on the schematic; extracted cell, read buffer schematic |
-| ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | A missed on the schematic, B met on the schematic (stretch); extracted cell, read buffer schematic |
-| test_one, test_zero | every instance | 1000 of 1000 | all | met on the schematic; extracted cell, read buffer schematic |
-| offset (both configurations) | at most 0.2 | 0.035 | ff_hot | met; extracted |
-| flips | at most 0.10 | 0.045 | tt | met; extracted |
-| function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | met on the schematic; extracted cell, periphery schematic |
-| energy | at most 1.0 pJ per bit | 0.451 pJ | tt | met on the schematic; extracted cell, periphery schematic |
-| hd_model | 0.40 to 0.60 | 0.511 to 0.515 | all | met; model |
-| agreement | at least 0.90 | 0.978 | tt | met; model and extracted |
-| intra_hd_model (stretch) | below 0.03 | 0.088 missed (0.062 against a noise-free enrolment; 0.047 for a five-read majority against a five-read enrolment) | ff_hot | missed (stretch); model, noise estimate, noisy enrolment |
-| logic_bench, logic_reset | 0 | 0 of 3,700 checks, 0 | | met; logic |
-| flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.66 ns, 0.021 ns, 0 | slow | met; logic |
+| read_buffer | 20.05 x 7.2 | 144.4 | 24 | BL, BLB on Metal4 at the left edge (y = 3.0 and 4.2), RESP on Metal3 at the right edge, OE and BLPRE_B vertical on Metal2 across the whole height |
+| chal_driver | 13.5 x 3.76 | 50.8 | 14 | CH on Metal3 at the bottom edge, CEN on Metal2 across the whole width, CG (x = 1.01) and CB (x = 12.5) on Metal3 at the top edge |
+| row_gate | 27.0 x 8.83 | 238.4 | 96 | CG[i] on Metal3 at the bottom edge and C[i] at the top edge on the cell's true-line tracks, RSEL on Metal4 at the bottom edge on the centre line |
+| decoder_row | 27.0 x 4.25 | 114.8 | 22 | A0 to A2, EVAL and WL_EN on Metal2 at the bottom edge, WL on Metal5 at the top edge as a pair at x = -1.0 and +1.0, PRE_IN on Metal3 and RSEL on Metal4 at the top edge on the centre line |
 
-Every project row was met in the same run. The cell bench's rows are labelled met on the schematic for the reason above: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 119.1 mV, and history, history_rows, history_test and read_ok in 1000 of 1000 instances. Labelled met, on the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0036 of the noise-equivalent offset (sf, 0.017 mV of MF), `footer` at 0.011, and the flip bench's three rows. Labelled met, for the logic: `logic_formal` with all 5 SymbiYosys tasks proved (CH and ROW stable while CEN is high, READ and OE inside EVAL inside CEN, the EVAL pulses and one strobe that votes asks for and none for a refused read, T1 before T0, and a cover that reaches a whole test request and a whole five-read request), and `flow_electrical` with no slew, capacitance or fanout violation at either corner, the macro pins loaded as citar_row loads them (CEN 67.3 fF, OE 53.1 fF, measured by benches/pin_loads.sp). Labelled met, for the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
+Every leaf has VSS on Metal1 along its bottom edge and VDD along its top edge. The pictures are drawn by `make plots`.
+
+![read_buffer layout](doc/read_buffer_layout.png)
+
+![chal_driver layout](doc/chal_driver_layout.png)
+
+![row_gate layout](doc/row_gate_layout.png)
+
+![decoder_row layout](doc/decoder_row_layout.png)
+
+## 7. Faults
 
 The planted faults and what they did are listed below. The fault's own share of a layout fault is its faulty trip current less the clean one, over sigma, from the same run.
 
@@ -178,10 +229,11 @@ The planted faults and what they did are listed below. The fault's own share of 
 | q_detour: the Q wire takes a Metal4 detour, 0.72 fF more on Q | puf_cell | offset | caught, 0.52 to 1.00; own share 0.545 (ss_cold, B) to 0.984 (ff_hot, A) |
 | pre_coupling: a PRE stub 1 um down the Q side, across the Q cross link, 120 aF more PRE-to-Q | puf_cell | offset | caught at every corner, 0.36 to 0.51; own share 0.360 (ss_cold, B) to 0.478 (ff_hot, A) |
 | pre_coupling_budget: the same patch | puf_cell | pre_coupling_match | caught, 120.2 aF |
+| keeper_strong: the keeper's feedback devices at the minimum length of 0.13 um in place of 3 um, netlist and layout | read_buffer | resp_delay | caught at every corner in the run of signoff/read_buffer.toml named in section 2: RESP never falls in the read of 0 (0.915 to 1.025 V at its end), and at ff_hot it stayed low from the read of 1 before |
 
 signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (0.035 worst), `pre_coupling_match` (-0.8 aF), `vg_coupling_match` (3.0 aF), `node_match` (-4.3 aF) and its three faults.
 
-### 5.1 Bench CPU time
+## 8. Bench CPU time
 
 Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The two configurations ran side by side. The CI run of commit eadcfad on 2026-12-25 took 14,927 s of CPU (14,762 s user and 165 s system, from `/usr/bin/time` around `.ci/run`) and 37 minutes 23 seconds of wall time for the build, 356 tests and both configurations with their eight faults, and every row and fault figure equals that of the CI run of ca7acbf. The bench times below are the wall times of each run's folder (from its first file to its last, links left out), summed over the runs of eadcfad, against the budget of the plan. They add up to 15,435 s, more than the CPU time, because up to 16 runs of both configurations shared the 8 processors.
 
@@ -202,13 +254,13 @@ The flow bench now runs the pin-load deck before the flow, about 120 s of CPU mo
 
 The budget of 12,500 CPU s is not met, by 2,427 s (19%), and the wall time of 32 minutes is missed by 5 minutes 23 seconds. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes, and ended SIGNOFF PASS on both configurations. The benches of this commit were not run on 2 cores.
 
-## 6. Use
+## 9. Use
 
 The project needs the `signoff` command, which is installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
 
 The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Verilator, SymbiYosys with Yices, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and pytest runs the measurements and tests. The layout picture is drawn with the klayout module of `$PYTHON_EXE`, and the other plots with matplotlib, which `make plots` installs.
 
-`make` builds the cell's netlist from its schematic, its layout from the Magic script and the sequencer for the row bench. Run the whole row at typical, with the sequencer acting, and print the captured responses to A, B and 0x0101 of both instances:
+`make` builds the cell's netlist from its schematic, the layouts of the cell and the four leaves from their Magic scripts, and the sequencer for the row bench. Run the whole row at typical, with the sequencer acting, and print the captured responses to A, B and 0x0101 of both instances:
 
 ```
 make row
@@ -226,8 +278,8 @@ The other targets are listed below.
 | `make sequencer` | the sequencer testbench around the model and the reset test in Icarus, the check of the synthesised netlist, and the SymbiYosys proof |
 | `make pin-loads` | the load of citar_row on each pin that the sequencer drives, at tt; flow/constraint.sdc holds a copy, and the flow bench runs the deck first and stops when the copy differs by more than 0.1 fF |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners with a 5% derate |
-| `make plots` | redraws the datasheet's plots: the layout, one read's waveform, and the '1' ratio and model plots from the runs of the last `make signoff` |
+| `make plots` | redraws the datasheet's plots: the layouts of the cell and the four leaves (also `make layout-plots` alone), one read's waveform, and the '1' ratio and model plots from the runs of the last `make signoff` |
 | `make attack` | the logistic-regression learning curve of the model, with the tt parameters of the last `make signoff` |
 | `make lint` | Verilator and Yosys checks of the sequencer |
 
-`.ci/run` is what CI runs. It also runs `signoff run signoff/puf_cell.toml`, the drawn cell alone with DRC, LVS, extraction, the offset row and the layout faults.
+`.ci/run` is what CI runs. It runs `signoff run` on every configuration in signoff/ side by side: the macro (citar.toml), the drawn cell alone with DRC, LVS, extraction, the offset row and the layout faults (puf_cell.toml), and each drawn periphery leaf alone with DRC, LVS, extraction and its rows (read_buffer.toml, chal_driver.toml, row_gate.toml, decoder_row.toml). `signoff run signoff/read_buffer.toml` takes about half a minute.
