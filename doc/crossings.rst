@@ -403,8 +403,8 @@ signoff.
 -------------------------------------
 
 Each drawn leaf's bench was run once at the ten crossings by ``make
-crossings-leaves`` (part of ``make crossings``) on the tree of this section's
-commit, before its CI run, on 2026-12-25. Each leaf is its extracted layout on
+crossings-leaves`` (part of ``make crossings``) on the tree of commit 8213bf8,
+before its CI run, on 2026-12-25. Each leaf is its extracted layout on
 the load of its own bench, and the crossings are those of section 1, kept in
 signoff/crossings/corners.toml. All 90 rows were met. The worst figure of each
 row over the ten crossings is listed below.

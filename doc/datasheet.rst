@@ -220,9 +220,9 @@ from the edge that takes the request to the edge that raises the strobe. The
 energy of a majority request is the number of reads times the single read's
 energy, the row bench's B read at tt, since no majority request was
 simulated on transistors. That single read is the row ``energy``, which
-signoff labels met on the schematic. The intra-HD figures are model figures
-with the noise estimate, from the CI run of commit ca7acbf and the same in
-those of 0fc6724 and eadcfad. The single read's is the stretch row ``intra_hd_model``,
+signoff labels met on the schematic, on the floorplan's wire loads. The
+intra-HD figures are model figures with the noise estimate, from the CI run
+of commit 8213bf8 and the same in those of ca7acbf and eadcfad. The single read's is the stretch row ``intra_hd_model``,
 labelled missed (stretch); the majority figures are printed by the model
 bench and judged by no row.
 
@@ -240,19 +240,19 @@ bench and judged by no row.
      - start_read, votes 0 or 1
      - 1
      - 200 ns
-     - 0.451 pJ
+     - 0.844 pJ
      - 0.054 and 0.088 against one noisy enrolment read
    * - Three-read majority
      - start_read, votes 2
      - 3
      - 600 ns
-     - 1.35 pJ
+     - 2.53 pJ
      - not computed
    * - Five-read majority
      - start_read, votes 3
      - 5
      - 1,000 ns
-     - 2.26 pJ
+     - 4.22 pJ
      - 0.030 and 0.047 against a five-read enrolment, 0.043 and 0.070
        against one noisy enrolment read
    * - Test mode
@@ -308,7 +308,7 @@ Authentication and masking
 The reliability figures below are model figures with the noise estimate,
 taken by the model bench (benches/model.py, with citar/reliability.py) over
 1,000 model cells and 64 balanced challenges at each corner, in the CI run
-of commit ca7acbf and the same in those of 0fc6724 and eadcfad. No row of
+of commit 8213bf8 and the same in those of ca7acbf and eadcfad. No row of
 signoff judges them, so they carry no label of its own. Each cell and
 challenge is read 26 times: once without noise, 15 times as the enrolment,
 and 10 more times as the checked reads.
@@ -491,20 +491,22 @@ temperature ranges.
 5. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the CI run of commit ca7acbf on 2026-12-24
+Every figure below comes from the CI run of commit 8213bf8 on 2026-12-25
 (``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
-the IHP SG13G2 kit), which ended SIGNOFF PASS on both configurations, as did
-the CI runs of commits e7510fa, 0fc6724 and eadcfad with every figure the same. Against the CI run
-of commit 729c5b3 only the sequencer's rows, the flow's, the
-row bench's energy (0.4511 against 0.4513 pJ, after the row decoder's fix of
-Design failures, section 18) and the model's intra-HD (new read indices,
-section 8) moved, and every other figure is the same. The
-source column says whether a figure comes from the extracted cell (the drawn
-puf_cell, extracted with every coupling capacitance), from the real-number
-model, or from the logic. Where a bench also holds blocks that are still
-SPICE netlists, the cell bench's read buffer and the row bench's periphery,
-signoff labels the figure met on the schematic, and the source column names
-both parts. The last column gives signoff's own label for each figure
+the IHP SG13G2 kit), which ended SIGNOFF PASS on all six configurations.
+Against the CI run of commit eadcfad, on the schematic read buffer and the
+old wire estimates, every response, history and test bit of the 1,000 cell,
+200 flip and 200 agree runs is the same, sample by sample. The row bench's
+energy moved from 0.451 to 0.844 pJ per bit and the worst low-node rise from
+119.1 to 129.6 mV, with the floorplan's wire loads (Design failures, section
+22). The source column says whether a figure comes from an extracted layout
+(the drawn puf_cell and the four drawn periphery leaves, extracted with every
+coupling capacitance), from the real-number model, or from the logic. The
+cell bench holds the extracted cell and read buffer, so its figures are
+labelled met. The row bench also holds the PRE tree, the row decoder's
+buffers and read timing, the load of the other rows and the wiring of
+citar_row as SPICE netlists, so signoff labels its figures met on the
+schematic, and the source column names both parts. The last column gives signoff's own label for each figure
 (met, met on the schematic, or missed) and then its source. A sampled figure
 is the mean or the worst over fixed-seed mismatch instances, as the
 condition says. The limits are the specification's unless the row is marked
@@ -525,25 +527,25 @@ as the project's own.
      - 0.40 to 0.60
      - 0.575
      - ss_cold, sf
-     - met on the schematic; extracted cell, read buffer schematic
+     - met; extracted cell and read buffer
    * - '1' ratio, challenge B
      - 200 instances a corner
      - 0.40 to 0.60
      - 0.540
      - ss_cold
-     - met on the schematic; extracted cell, read buffer schematic
+     - met; extracted cell and read buffer
    * - '1' ratio, stretch band
      - A and B, 200 instances
      - 0.45 to 0.55
      - A 0.575 (missed), B 0.540
      - 
-     - A missed on the schematic, B met on the schematic (stretch); extracted cell, read buffer schematic
+     - A missed, B met (stretch); extracted cell and read buffer
    * - Test challenge T1 reads 1, T0 reads 0
      - 200 instances a corner
      - every instance
      - 1000 of 1000
      - all
-     - met on the schematic; extracted cell, read buffer schematic
+     - met; extracted cell and read buffer
    * - Systematic offset over mismatch offset sigma
      - mismatch off, worse of A and B
      - at most 0.2
@@ -561,19 +563,19 @@ as the project's own.
      - 16
      - 16 in all 10 runs
      - all
-     - met on the schematic; extracted cell, periphery schematic
+     - met on the schematic; extracted cell and four leaves, rest of the periphery schematic
    * - Test mode reads its pattern, whole row
      - 2 instances
      - pass
      - pass in all 10 runs
      - all
-     - met on the schematic; extracted cell, periphery schematic
+     - met on the schematic; extracted cell and four leaves, rest of the periphery schematic
    * - Energy per response bit, array and drivers
      - B read, from its PRECHARGE edge to the next read's
      - at most 1.0 pJ
-     - 0.451 pJ
+     - 0.844 pJ
      - tt
-     - met on the schematic; extracted cell, periphery schematic
+     - met on the schematic; extracted cell and four leaves, rest of the periphery schematic
    * - Mean HD between responses to 64 balanced challenges
      - 1,000 model cells, pairs at least 8 bits apart
      - 0.40 to 0.60
@@ -635,22 +637,22 @@ The project's own rows hold the following, on the same run.
      - every instance
      - 1000 of 1000 each
      - all
-     - met on the schematic; extracted cell, read buffer schematic
+     - met; extracted cell and read buffer
    * - Bit-line value equals Q before WL, every read
      - every instance
      - 1000 of 1000
      - all
-     - met on the schematic; extracted cell, read buffer schematic
+     - met; extracted cell and read buffer
    * - Rise of the low node when WL opens
      - at most 150 mV
-     - 119.1 mV
+     - 129.6 mV
      - ff_hot
-     - met on the schematic; extracted cell, read buffer schematic
+     - met; extracted cell and read buffer
    * - PRE at 50% to Q and QB split by 0.8 VDD, worst of nine reads
      - at most 20 ns
      - 10.4 ns
      - ss_cold
-     - met on the schematic; extracted cell, read buffer schematic
+     - met; extracted cell and read buffer
    * - VG over VDD in EVALUATE, every branch on
      - at most 0.10
      - 0.011
@@ -846,10 +848,15 @@ gate, which would need per-row test challenges of two against one (section 10).
 
 Energy is integrated over a whole read, from its PRECHARGE edge to the next
 read's, for the array, its drivers, the decoder, the PRE tree and the read
-buffers of one row. The B read changes 8 challenge bits, and the 0x0101 read
-raises 14 complement lines. The specification sets energy at tt, and the
-other corners are listed for information (pJ per response bit, instances 1
-and 2).
+buffers of one row, with the drawn leaves extracted and the wire loads of
+the floorplan. Every read pulses the complement line of each disabled bit
+and the true line of each enabled one, so the cost follows the challenge's
+weight and not the bits that changed. The B read enables 8 bits, and the
+0x0101 read raises 14 complement lines, the most that a balanced challenge
+can. The specification sets energy at tt, where the project's row
+``energy_worst`` also holds the 0x0101 read to 1 pJ. The other corners are
+listed for information (pJ per response bit, instances 1 and 2, CI run of
+commit 8213bf8). At ff_hot both reads pass 1 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -861,17 +868,23 @@ and 2).
      - sf
      - fs
    * - B read
-     - 0.451, 0.451
-     - 0.373, 0.373
-     - 0.581, 0.579
-     - 0.451, 0.452
-     - 0.451, 0.452
+     - 0.839, 0.844
+     - 0.716, 0.715
+     - 1.033, 1.034
+     - 0.843, 0.845
+     - 0.835, 0.844
    * - 0x0101 read
-     - 0.541, 0.537
-     - 0.453, 0.449
-     - 0.678, 0.669
-     - 0.543, 0.537
-     - 0.542, 0.537
+     - 0.981, 0.963
+     - 0.844, 0.826
+     - 1.201, 1.154
+     - 0.989, 0.960
+     - 0.975, 0.963
+
+A complement line carries about 500 fF (128 tiles of 2.45 fF, 8 climbs and a
+216 um bus), so each pulse costs about 0.7 pJ from the supply, and the 14
+lines of the 0x0101 read take about 0.6 pJ per response bit. Gating CB per
+row, so that the seven unselected stacks keep their complement lines low,
+would remove 7/8 of that load. It is not built (section 10).
 
 The drawn cell measures 27.0 by 7.2 um, 194.4 um2, with 104 devices including
 four dummy columns. The array of 8 by 16 cells is therefore about 0.025 mm2
@@ -910,7 +923,7 @@ array at the height of tile j. The CB and CG lines pass the row gate and the
 decoder row on free Metal3 tracks at the cell's strip positions, and Metal5
 stays free for PRE and WL. Every leaf has VSS on Metal1 along its bottom edge
 and VDD along its top edge. The leaves are listed below, with the size, area
-and device count of the run of each leaf's configuration on 2026-12-25.
+and device count of the CI run of commit 8213bf8.
 
 .. list-table::
    :header-rows: 1
@@ -962,8 +975,8 @@ and device count of the run of each leaf's configuration on 2026-12-25.
 
 Each leaf is signed off alone in its own configuration (DRC in the kit's
 KLayout deck, LVS in Magic and Netgen, capacitance-only extraction) with its
-rows at the five corners on its real load. The figures below are from those
-runs on 2026-12-25, each of which ended SIGNOFF PASS. The rows marked as the
+rows at the five corners on its real load. The figures below are from the CI
+run of commit 8213bf8, in which each leaf's configuration ended SIGNOFF PASS. The rows marked as the
 project's own have no limit in the specification.
 
 .. list-table::
@@ -1325,12 +1338,20 @@ CI prints.
    * - Item
      - Status
    * - Bench CPU time
-     - 14,927 s of CPU and 37 minutes 23 seconds of wall time for the CI
-       run of commit eadcfad on 8 cores, against 12,500 s and 32 minutes.
-       The cell, flip and row benches take about 11,100 s of it at the
-       solver settings that their figures need. On 2 cores the benches of commit
-       d178c88 took 2 hours 1 minute 17 seconds, past CI's 120 minutes
-       (README, section 5.1)
+     - 16,429 s of CPU and 41 minutes of wall time for the CI run of commit
+       8213bf8 on 8 cores, against 12,500 s and 32 minutes. The cell, flip
+       and row benches take about 13,500 s of it at the solver settings that
+       their figures need. On 2 cores the benches of commit d178c88 took
+       2 hours 1 minute 17 seconds, past CI's 120 minutes (README, section 8)
+   * - Energy of the complement lines
+     - every read pulses the CB line of each disabled bit through all 8
+       stacks, about 500 fF each. The 0x0101 read takes 0.981 pJ per bit at
+       tt, against the limit of 1 pJ, and 1.201 pJ at ff_hot, where no row
+       judges it. Gating CB per row is not built
+   * - Tile and assembly
+     - the cell as an abutting tile, the PRE tree root and the assembly of
+       the array with the drawn leaves are not drawn, and the row bench keeps
+       estimated wire loads for them
    * - Model intra-HD (stretch)
      - 0.088 at ff_hot and 0.054 at tt against 0.03, from the noise
        estimate, for a single read against a noisy enrolment read. A

@@ -728,9 +728,8 @@ The changed plan (the order of the leaves below each stack, their pins and
 keep-outs, the keeper on RESP, the larger challenge driver, one row on each
 leaf, the keeper fault and the leaves' use in the macro's configuration) was
 read by one reviewer who had no part in it, with short ngspice runs on the
-kit's models. The figures in the last column come from runs of the leaves'
-configurations and of the row bench at tt and ss_cold on the tree that
-fixed them, and are repeated by the CI run that the README names.
+kit's models. The figures in the last two columns come from the CI run of
+commit 8213bf8 unless a run outside CI is named.
 
 .. list-table::
    :header-rows: 1

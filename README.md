@@ -39,24 +39,26 @@ The periphery netlists are built from a few small gate subcircuits, each in its 
 
 ## 2. Results
 
-The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted layout, schematic, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layouts. The table below summarises the rows of the specification from the CI run of commit eadcfad (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on signoff/citar.toml and on signoff/puf_cell.toml. The cell is the extracted layout in every bench. In that run the read buffer and the row bench's periphery were still simulated from their SPICE netlists, so signoff labelled the figures of the cell and row benches met on the schematic.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted layout, schematic, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layouts. The table below summarises the rows of the specification from the CI run of commit 8213bf8 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on all six configurations: signoff/citar.toml, signoff/puf_cell.toml and the four leaves'. The cell and the read buffer are extracted layouts in every bench that holds them, so signoff labels the cell bench's rows met. The row bench also holds the PRE tree, the row decoder's buffers and read timing, the load of the other rows and the wiring of citar_row as SPICE netlists, so its rows stay met on the schematic.
 
 | row | limit | figure (worst) | corner | signoff's label; source |
 |---|---|---|---|---|
-| ratio_a, ratio_b | 0.40 to 0.60 | 0.575, 0.540 | ss_cold | met on the schematic; extracted cell, read buffer schematic |
-| ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | A missed on the schematic, B met on the schematic (stretch); extracted cell, read buffer schematic |
-| test_one, test_zero | every instance | 1000 of 1000 | all | met on the schematic; extracted cell, read buffer schematic |
+| ratio_a, ratio_b | 0.40 to 0.60 | 0.575, 0.540 | ss_cold | met; extracted cell and read buffer |
+| ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | A missed, B met (stretch); extracted cell and read buffer |
+| test_one, test_zero | every instance | 1000 of 1000 | all | met; extracted cell and read buffer |
 | offset (both configurations) | at most 0.2 | 0.035 | ff_hot | met; extracted |
-| flips | at most 0.10 | 0.045 | tt | met; extracted |
-| function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | met on the schematic; extracted cell, periphery schematic |
-| energy | at most 1.0 pJ per bit | 0.451 pJ | tt | met on the schematic; extracted cell, periphery schematic |
+| flips | at most 0.10 | 0.045 | tt | met; extracted cell and read buffer |
+| function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | met on the schematic; extracted cell and four leaves, rest of the periphery schematic |
+| energy | at most 1.0 pJ per bit | 0.844 pJ | tt | met on the schematic; as above, on the floorplan's wire loads |
 | hd_model | 0.40 to 0.60 | 0.511 to 0.515 | all | met; model |
-| agreement | at least 0.90 | 0.978 | tt | met; model and extracted |
+| agreement | at least 0.90 | 0.978 | tt | met; model, extracted cell and read buffer |
 | intra_hd_model (stretch) | below 0.03 | 0.088 missed (0.062 against a noise-free enrolment; 0.047 for a five-read majority against a five-read enrolment) | ff_hot | missed (stretch); model, noise estimate, noisy enrolment |
 | logic_bench, logic_reset | 0 | 0 of 3,700 checks, 0 | | met; logic |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.66 ns, 0.021 ns, 0 | slow | met; logic |
 
-The read buffer, the challenge driver, the row gate and the decoder row are now drawn, and the benches that hold them simulate them extracted. The row bench's wire loads now follow the floorplan (Design failures, section 22). On this tree, before its CI run, the row bench at tt read 16 columns and the test pattern in both instances, with `energy` at 0.844 pJ per bit and the project's `energy_worst`, a 0x0101 read with 14 complement lines pulsed, at 0.981 pJ, against 1 pJ; at ss_cold the same runs read 16 columns, and 0.716 and 0.844 pJ. The leaves' own rows are listed below, from the whole `signoff run` of each leaf's configuration on 2026-12-25, each ended SIGNOFF PASS.
+The project's row `energy_worst`, a 0x0101 read that pulses 14 complement lines, reads 0.981 pJ per bit at tt against 1 pJ, met on the schematic with 2% of margin. The specification sets energy at tt alone. At ff_hot the row bench printed 1.034 pJ for B and 1.201 pJ for 0x0101, above 1 pJ, and no row judges them. The floorplan's complement lines, about 500 fF each and pulsed for every disabled bit in every read, take most of it, and gating them per row is listed in signoff/pending (cb_row_gating). Against the CI run of eadcfad, on the schematic read buffer and the old wire estimates, every ratio, test, offset, flip, agreement, model and logic figure is the same; `energy` moved from 0.451 to 0.844 pJ with the floorplan's loads (Design failures, section 22), and the worst `low_node` from 119.1 to 129.6 mV with the heavier bit line.
+
+The leaves' rows are listed below from the same run, each leaf's configuration ending SIGNOFF PASS.
 
 | leaf | row | limit | figure (worst) | corner |
 |---|---|---|---|---|
@@ -70,7 +72,7 @@ The read buffer, the challenge driver, the row gate and the decoder row are now 
 | decoder_row | wl_edge: WL 10 to 90% at the far end of its line | at most 0.5 ns | 0.229 ns | ss_cold |
 | decoder_row | wl_unselected: WL of an unselected row while the selected one switches (the project's) | at most 10% of VDD | 0.026% | ss_cold |
 
-Every project row was met in the same run. The cell bench's rows are labelled met on the schematic for the reason above: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 119.1 mV, and history, history_rows, history_test and read_ok in 1000 of 1000 instances. Labelled met, on the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0036 of the noise-equivalent offset (sf, 0.017 mV of MF), `footer` at 0.011, and the flip bench's three rows. Labelled met, for the logic: `logic_formal` with all 5 SymbiYosys tasks proved (CH and ROW stable while CEN is high, READ and OE inside EVAL inside CEN, the EVAL pulses and one strobe that votes asks for and none for a refused read, T1 before T0, and a cover that reaches a whole test request and a whole five-read request), and `flow_electrical` with no slew, capacitance or fanout violation at either corner, the macro pins loaded as citar_row loads them (CEN 67.3 fF, OE 53.1 fF, measured by benches/pin_loads.sp). Labelled met, for the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
+Every project row was met in the same run. Labelled met, on the extracted cell and read buffer: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 129.6 mV (ff_hot, limit 150 mV), and history, history_rows, history_test and read_ok in 1000 of 1000 instances, and the flip bench's three rows. Labelled met, on the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0035 of the noise-equivalent offset (sf), and `footer` at 0.011. Labelled met, for the logic: `logic_formal` with all 5 SymbiYosys tasks proved (CH and ROW stable while CEN is high, READ and OE inside EVAL inside CEN, the EVAL pulses and one strobe that votes asks for and none for a refused read, T1 before T0, and a cover that reaches a whole test request and a whole five-read request), and `flow_electrical` with no slew, capacitance or fanout violation at either corner, the macro pins loaded as citar_row loads them (CEN 67.3 fF, OE 48.4 fF with the keeper on RESP, measured by benches/pin_loads.sp). Labelled met, for the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
 
 ## 3. Views
 
@@ -129,7 +131,7 @@ The sequencer citar_seq is the only block that drives the macro. A request is a 
 
 busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
-The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit ca7acbf, the same in those of 0fc6724 and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.844 pJ on the floorplan's wire loads, in the run of this tree named in section 2), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
+The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit 8213bf8, the same as in those of ca7acbf and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.844 pJ on the floorplan's wire loads, in the CI run named in section 2), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
 
 | mode | request | reads | time | energy per bit, tt | model intra-HD, tt and ff_hot |
 |---|---|---|---|---|---|
@@ -229,30 +231,31 @@ The planted faults and what they did are listed below. The fault's own share of 
 | q_detour: the Q wire takes a Metal4 detour, 0.72 fF more on Q | puf_cell | offset | caught, 0.52 to 1.00; own share 0.545 (ss_cold, B) to 0.984 (ff_hot, A) |
 | pre_coupling: a PRE stub 1 um down the Q side, across the Q cross link, 120 aF more PRE-to-Q | puf_cell | offset | caught at every corner, 0.36 to 0.51; own share 0.360 (ss_cold, B) to 0.478 (ff_hot, A) |
 | pre_coupling_budget: the same patch | puf_cell | pre_coupling_match | caught, 120.2 aF |
-| keeper_strong: the keeper's feedback devices at the minimum length of 0.13 um in place of 3 um, netlist and layout | read_buffer | resp_delay | caught at every corner in the run of signoff/read_buffer.toml named in section 2: RESP never falls in the read of 0 (0.915 to 1.025 V at its end), and at ff_hot it stayed low from the read of 1 before |
+| keeper_strong: the keeper's feedback devices at the minimum length of 0.13 um in place of 3 um, netlist and layout | read_buffer | resp_delay | caught at every corner in the CI run named in section 2: RESP never falls in the read of 0 (0.915 to 1.025 V at its end), and at ff_hot it stayed low from the read of 1 before |
 
 signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (0.035 worst), `pre_coupling_match` (-0.8 aF), `vg_coupling_match` (3.0 aF), `node_match` (-4.3 aF) and its three faults.
 
 ## 8. Bench CPU time
 
-Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The two configurations ran side by side. The CI run of commit eadcfad on 2026-12-25 took 14,927 s of CPU (14,762 s user and 165 s system, from `/usr/bin/time` around `.ci/run`) and 37 minutes 23 seconds of wall time for the build, 356 tests and both configurations with their eight faults, and every row and fault figure equals that of the CI run of ca7acbf. The bench times below are the wall times of each run's folder (from its first file to its last, links left out), summed over the runs of eadcfad, against the budget of the plan. They add up to 15,435 s, more than the CPU time, because up to 16 runs of both configurations shared the 8 processors.
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The six configurations ran side by side. The CI run of commit 8213bf8 on 2026-12-25 took 16,429 s of CPU (16,240 s user and 189 s system, from `/usr/bin/time` around `.ci/run`) and 41 minutes of wall time for the build, 356 tests and all six configurations with their nine faults. The bench times below are the wall times of each run's folder (from its first file to its last, links left out), summed over the runs of 8213bf8, against the budget of the plan. They add up to 17,624 s, more than the CPU time, because up to 48 runs of the six configurations shared the 8 processors. The leaves' own simulations took about 2 to 8 s of CPU a corner when rerun alone, so most of their folder time is that sharing. The DRC, LVS and extraction of each leaf are not in the table (the DRC of the challenge driver took 41 s).
 
 | bench | runs | seconds | plan budget, CPU s |
 |---|---|---|---|
-| cell | 1,000 | 6,990 | 5,400 |
-| flip | 200 | 2,436 | 2,100 |
-| row | 10 | 2,526 | 2,300 |
-| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 847 (75 + 186, and 259, 153, 174) | 800 |
-| sign | 5 | 89 | (in the offset budget) |
-| agree | 200 (9.5 s a run) | 1,899 | 600 |
-| known, and fault challenge_swap on it | 5 + 5 | 107 (36 + 71) | 300 |
-| model | 5 | 185 | 300 |
-| flow with the pin-load deck, sequencer with its proof and faults read_with_eval, cen_decoded and request_priority, matching with fault pre_coupling_budget | 1, 1 + 3, 5 + 5 | 358 (255, 83, 20) | 400 with the build and tests |
-| total | | 15,435 (14,927 CPU s by `/usr/bin/time`) | 12,500 |
+| cell | 1,000 | 7,583 | 5,400 |
+| flip | 200 | 2,749 | 2,100 |
+| row | 10 | 3,127 | 2,300 |
+| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 1,022 (86 + 294, and 295, 171, 176) | 800 |
+| sign | 5 | 87 | (in the offset budget) |
+| agree | 200 (9.0 s a run) | 1,795 | 600 |
+| known, and fault challenge_swap on it | 5 + 5 | 114 (39 + 75) | 300 |
+| model | 5 | 188 | 300 |
+| drawn leaves: read_buffer with fault keeper_strong, chal_driver, row_gate, decoder_row | 5 + 5, 5, 5, 5 | 519 (93 + 34, 77, 211, 104) | 300 |
+| flow with the pin-load deck, sequencer with its proof and faults read_with_eval, cen_decoded and request_priority, matching with fault pre_coupling_budget | 1, 1 + 3, 5 + 5 | 440 (261, 90, 89) | 400 with the build and tests |
+| total | | 17,624 (16,429 CPU s by `/usr/bin/time`) | 12,500 |
 
-The flow bench now runs the pin-load deck before the flow, about 120 s of CPU more: the deck alone took 119.6 s of user CPU, run by itself at tt on the tree of a5f3730, and in the run of eadcfad the flow bench printed 311.7 s of CPU for its children, where the flow took 129 s of folder time in the CI run of e7510fa. The CI run of 0fc6724, whose benches are those of eadcfad (the two differ in one test's netlist reader and in docs), took 13,987 s and 35 minutes 22 seconds, 6% less than that of eadcfad with every figure the same; the CI run of e7510fa took 13,883 s and 33 minutes 30 seconds, and that of ca7acbf, with the same benches, 15,870 s and 38 minutes 15 seconds, 14% more, its cell, flip and row benches 5 to 23% more folder time than in the run of e7510fa, so the measure moves by up to a seventh between runs on this machine. Against the CI run of commit 729c5b3 (13,915 s, 31 minutes 52 seconds) the work added here (the SymbiYosys proof of about 30 s of CPU in the sequencer bench and in each of its three logic faults, the real proof in the tests, 50 ns more a row-bench run, 26 model reads against 12, and the flow with its heavier loads) is lost in that spread.
+Against the CI run of eadcfad (14,927 s, 37 minutes 23 seconds), the row bench took 24% more folder time, from the extracted periphery's 16 read buffers with their keepers, the larger challenge drivers and the heavier wire loads (its tt runs took 302 and 311 s against 248 and 251 s), and the cell and flip benches 8 and 13% more, from the keeper and the extracted read buffer in every run and from sharing the processors with four more configurations. The CI runs of eadcfad and 0fc6724, with the same benches, differed by 7%, so part of that is the spread of the measure on this machine.
 
-The budget of 12,500 CPU s is not met, by 2,427 s (19%), and the wall time of 32 minutes is missed by 5 minutes 23 seconds. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes, and ended SIGNOFF PASS on both configurations. The benches of this commit were not run on 2 cores.
+The budget of 12,500 CPU s is not met, by 3,929 s (31%), and the wall time of 32 minutes is missed by 9 minutes. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes. At 16,429 s this commit would take about 2 hours 20 minutes on 2 cores, past CI's 120 minutes; it was not run there.
 
 ## 9. Use
 
