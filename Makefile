@@ -30,12 +30,13 @@ build/netlist/puf_cell.spice: $(CELL_SCHEMATICS) cells/xschemrc
 # ------------------------------------------------------------------------------
 # layout of the cell and the periphery leaves, each drawn by its Magic script
 # ------------------------------------------------------------------------------
-DRAWN   := puf_cell read_buffer chal_driver row_gate decoder_row
+LEAVES  := read_buffer chal_driver row_gate decoder_row
+DRAWN   := puf_cell $(LEAVES)
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
 .SECONDEXPANSION:
-build/layout/%.gds: cells/$$*/$$*.tcl
+build/layout/%.gds: cells/$$*/$$*.tcl cells/paint.tcl
 	mkdir -p build/layout
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	test -s $@
@@ -126,8 +127,6 @@ crossings: all
 	$(PYTHON) benches/crossings_table.py build/crossings $(CROSSINGS) | tee build/crossings/table.md
 
 # each drawn leaf's bench at every crossing, a few seconds a run
-LEAVES := read_buffer chal_driver row_gate decoder_row
-
 crossings-leaves: layout
 	mkdir -p build/crossings
 	for leaf in $(LEAVES); do \

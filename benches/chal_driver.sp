@@ -2,6 +2,7 @@
 * ==============================================================================
 * chal_driver.sp   CB and CG edges of one challenge driver
 * ==============================================================================
+.include $ROOT/spice/wire.spice
 .include $ROOT/benches/chal_driver_load.spice
 
 * ------------------------------------------------------------------------------

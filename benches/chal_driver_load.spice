@@ -14,16 +14,13 @@
 * ------------------------------------------------------------------------------
 * Wire sections
 * ------------------------------------------------------------------------------
+* Sections of spice/wire.spice, which the deck includes first
 .subckt bus A B VSS length=27
-XCA   A  VSS  cparasitic  C={length*0.24e-15}
-R1    A  B    {length*0.49}
-XCB   B  VSS  cparasitic  C={length*0.24e-15}
+XW    A  B  VSS  wire  length={length}  cap=0.48e-15  ohms=0.49
 .ends bus
 
 .subckt climb A B VSS length=30 cap=0.34e-15
-XCA   A  VSS  cparasitic  C={length*cap/2}
-R1    A  B    {length*0.49}
-XCB   B  VSS  cparasitic  C={length*cap/2}
+XW    A  B  VSS  wire  length={length}  cap={cap}  ohms=0.49
 .ends climb
 
 * four tiles of one CB line, 28.8 um at 3.5 ohm a tile

@@ -90,7 +90,7 @@ XGATE0    CG0 CG1 CG2 CG3 CG4 CG5 CG6 CG7 CG8 CG9 CG10 CG11 CG12 CG13 CG14 CG15
 * The row gate abuts the stack, so each true line is the Metal3 of its 16
 * tiles, which the extracted cells hold, and RSEL runs inside the drawn row
 * gate. Only the climb past the PRE tree root is added.
-XCRSEL0     RSEL0     VSS  cparasitic  C=6f     $ 30 um of Metal4 at 0.2 fF/um
+XCRSEL0     RSEL0     VSS  cparasitic  C=14f    $ 30 um of Metal4 at 0.48 fF/um, as in the decoder row bench
 
 * ------------------------------------------------------------------------------
 * Cells of row 0

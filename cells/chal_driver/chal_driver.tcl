@@ -35,46 +35,10 @@ set pitch        0.51     ;# contact to contact along a device
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Cut of 0.2 um. Each metal is 0.3 um long along its own direction (x or y).
-proc cut {via lower upper x y lower_dir upper_dir} {
-    foreach {layer dir} [list $lower $lower_dir $upper $upper_dir] {
-        if {$dir eq "x"} {
-            rect $layer [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-        } else {
-            rect $layer [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-        }
-    }
-    rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+source [file join $root cells paint.tcl]
 
 proc via1 {x y {lower x} {upper y}} { cut via1 metal1 metal2 $x $y $lower $upper }
 proc via2 {x y {lower x} {upper y}} { cut via2 metal2 metal3 $x $y $lower $upper }
-
-proc hwire {layer x1 x2 y {width 0.2}} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc tag {name layer x y {port 0}} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    if {$port} {
-        port make
-    }
-}
 
 # ------------------------------------------------------------------------------
 # Devices

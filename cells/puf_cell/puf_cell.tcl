@@ -49,51 +49,17 @@ set nwell_bottom 4.0
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc um {value} {
-    return [format "%.3fum" $value]
+source [file join $root cells paint.tcl]
+
+# Each cut's upper metal runs across its lower one.
+proc across {dir} {
+    return [expr {$dir eq "y" ? "x" : "y"}]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Cut of 0.2 um with its lower metal run along y and its upper metal along x,
-# or the reverse, as the two routing directions need.
-proc cut {via lower upper x y {lower_dir y}} {
-    set long  0.15
-    set short 0.105
-    if {$lower_dir eq "y"} {
-        rect $lower [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
-        rect $upper [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
-    } else {
-        rect $lower [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
-        rect $upper [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
-    }
-    rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via1 {x y {dir y}} { cut via1 metal1 metal2 $x $y $dir }
-proc via2 {x y {dir x}} { cut via2 metal2 metal3 $x $y $dir }
-proc via3 {x y {dir y}} { cut via3 metal3 metal4 $x $y $dir }
-proc via4 {x y {dir x}} { cut via4 metal4 metal5 $x $y $dir }
-
-proc hwire {layer x1 x2 y {width 0.2}} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc tag {name layer x y {port 0}} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    if {$port} {
-        port make
-    }
-}
+proc via1 {x y {dir y}} { cut via1 metal1 metal2 $x $y $dir [across $dir] }
+proc via2 {x y {dir x}} { cut via2 metal2 metal3 $x $y $dir [across $dir] }
+proc via3 {x y {dir y}} { cut via3 metal3 metal4 $x $y $dir [across $dir] }
+proc via4 {x y {dir x}} { cut via4 metal4 metal5 $x $y $dir [across $dir] }
 
 # ------------------------------------------------------------------------------
 # Devices

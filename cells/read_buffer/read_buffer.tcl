@@ -54,51 +54,12 @@ set cell_x       20.05
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Cut of 0.2 um, each metal run along x or y with its end caps on that axis
-proc pad {layer x y dir} {
-    if {$dir eq "x"} {
-        rect $layer [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    } else {
-        rect $layer [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    }
-}
-
-proc cut {via lower upper x y lower_dir upper_dir} {
-    pad $lower $x $y $lower_dir
-    pad $upper $x $y $upper_dir
-    rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+source [file join $root cells paint.tcl]
 
 # Metal2 always runs along y here, Metal3 and Metal4 along x
 proc via1 {x y {dir y}} { cut via1 metal1 metal2 $x $y $dir y }
 proc via2 {x y} { cut via2 metal2 metal3 $x $y y x }
 proc via3 {x y} { cut via3 metal3 metal4 $x $y x x }
-
-proc hwire {layer x1 x2 y {width 0.2}} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc tag {name layer x y {port 0}} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    if {$port} {
-        port make
-    }
-}
 
 # ------------------------------------------------------------------------------
 # Devices

@@ -198,7 +198,7 @@ The first drawing ran the two node tracks side by side and each input gate wire 
 
 ### 6.1 Periphery leaves
 
-The four leaves that border the array are drawn by one short Magic script each (cells/LEAF/LEAF.tcl), pitch-matched to the floorplan, with their ports labelled on metal at the edges where the assembly will meet them. Below each stack stand its row gate, against the bottom tile, the root of its PRE tree and its decoder row, each 27.0 um wide. Below them run the CB and CG buses and the 16 challenge drivers at 13.5 um. The read buffer of column j stands right of the array at the height of tile j. The CB and CG lines pass through the row gate and the decoder row on free Metal3 tracks at the cell's strip positions, and Metal5 stays free for PRE and WL.
+The four leaves that border the array are drawn by one short Magic script each (cells/LEAF/LEAF.tcl), pitch-matched to the floorplan. The cell's script and the four leaves' share their shape helpers (rectangles, wires, cuts and port labels) from cells/paint.tcl. Each leaf has its ports labelled on metal at the edges where the assembly will meet them. Below each stack stand its row gate, against the bottom tile, the root of its PRE tree and its decoder row, each 27.0 um wide. Below them run the CB and CG buses and the 16 challenge drivers at 13.5 um. The read buffer of column j stands right of the array at the height of tile j. The CB and CG lines pass through the row gate and the decoder row on free Metal3 tracks at the cell's strip positions, and Metal5 stays free for PRE and WL.
 
 | leaf | size (um) | area (um2) | devices | ports |
 |---|---|---|---|---|
