@@ -222,7 +222,7 @@ energy, the row bench's B read at tt, since no majority request was
 simulated on transistors. That single read is the row ``energy``, which
 signoff labels met on the schematic, on the floorplan's wire loads. The
 intra-HD figures are model figures with the noise estimate, from the CI run
-of commit 8213bf8 and the same in those of ca7acbf and eadcfad. The single read's is the stretch row ``intra_hd_model``,
+of commit 5041958 and the same in those of 8213bf8, ca7acbf and eadcfad. The single read's is the stretch row ``intra_hd_model``,
 labelled missed (stretch); the majority figures are printed by the model
 bench and judged by no row.
 
@@ -308,7 +308,7 @@ Authentication and masking
 The reliability figures below are model figures with the noise estimate,
 taken by the model bench (benches/model.py, with citar/reliability.py) over
 1,000 model cells and 64 balanced challenges at each corner, in the CI run
-of commit 8213bf8 and the same in those of ca7acbf and eadcfad. No row of
+of commit 5041958 and the same in those of 8213bf8, ca7acbf and eadcfad. No row of
 signoff judges them, so they carry no label of its own. Each cell and
 challenge is read 26 times: once without noise, 15 times as the enrolment,
 and 10 more times as the checked reads.
@@ -491,12 +491,18 @@ temperature ranges.
 5. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the CI run of commit 8213bf8 on 2026-12-25
+Every figure below comes from the CI run of commit 5041958 on 2026-12-25
 (``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
-the IHP SG13G2 kit), which ended SIGNOFF PASS on all six configurations.
+the IHP SG13G2 kit), which ended SIGNOFF PASS on all six configurations, as
+did that of commit 8213bf8 with every row's figure the same.
 Against the CI run of commit eadcfad, on the schematic read buffer and the
 old wire estimates, every response, history and test bit of the 1,000 cell,
 200 flip and 200 agree runs is the same, sample by sample. The row bench's
+captured words differ from those of eadcfad at every corner, while every
+column returns its resolved state and test mode passes. Its mismatch
+instances follow the order of the devices in its netlist, which the
+extracted periphery changed, so the words are likely those of other
+instances. This was not checked further. The row bench's
 energy moved from 0.451 to 0.844 pJ per bit and the worst low-node rise from
 119.1 to 129.6 mV, with the floorplan's wire loads (Design failures, section
 22). The source column says whether a figure comes from an extracted layout
@@ -856,7 +862,7 @@ weight and not the bits that changed. The B read enables 8 bits, and the
 can. The specification sets energy at tt, where the project's row
 ``energy_worst`` also holds the 0x0101 read to 1 pJ. The other corners are
 listed for information (pJ per response bit, instances 1 and 2, CI run of
-commit 8213bf8). At ff_hot both reads pass 1 pJ.
+commit 5041958). At ff_hot both reads pass 1 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -923,7 +929,7 @@ array at the height of tile j. The CB and CG lines pass the row gate and the
 decoder row on free Metal3 tracks at the cell's strip positions, and Metal5
 stays free for PRE and WL. Every leaf has VSS on Metal1 along its bottom edge
 and VDD along its top edge. The leaves are listed below, with the size, area
-and device count of the CI run of commit 8213bf8.
+and device count of the CI run of commit 5041958.
 
 .. list-table::
    :header-rows: 1
@@ -976,7 +982,7 @@ and device count of the CI run of commit 8213bf8.
 Each leaf is signed off alone in its own configuration (DRC in the kit's
 KLayout deck, LVS in Magic and Netgen, capacitance-only extraction) with its
 rows at the five corners on its real load. The figures below are from the CI
-run of commit 8213bf8, in which each leaf's configuration ended SIGNOFF PASS. The rows marked as the
+run of commit 5041958, in which each leaf's configuration ended SIGNOFF PASS. The rows marked as the
 project's own have no limit in the specification.
 
 .. list-table::
@@ -1338,11 +1344,13 @@ CI prints.
    * - Item
      - Status
    * - Bench CPU time
-     - 16,429 s of CPU and 41 minutes of wall time for the CI run of commit
-       8213bf8 on 8 cores, against 12,500 s and 32 minutes. The cell, flip
-       and row benches take about 13,500 s of it at the solver settings that
-       their figures need. On 2 cores the benches of commit d178c88 took
-       2 hours 1 minute 17 seconds, past CI's 120 minutes (README, section 8)
+     - 14,569 s of CPU and 35 minutes 49 seconds of wall time for the CI run
+       of commit 5041958 on 8 cores (16,429 s and 41 minutes for the same
+       benches in the run of 8213bf8), against 12,500 s and 32 minutes. The
+       cell, flip and row benches take about 12,100 s of it at the solver
+       settings that their figures need. On 2 cores the benches of commit
+       d178c88 took 2 hours 1 minute 17 seconds, past CI's 120 minutes
+       (README, section 8)
    * - Energy of the complement lines
      - every read pulses the CB line of each disabled bit through all 8
        stacks, about 500 fF each. The 0x0101 read takes 0.981 pJ per bit at

@@ -729,7 +729,7 @@ keep-outs, the keeper on RESP, the larger challenge driver, one row on each
 leaf, the keeper fault and the leaves' use in the macro's configuration) was
 read by one reviewer who had no part in it, with short ngspice runs on the
 kit's models. The figures in the last two columns come from the CI run of
-commit 8213bf8 unless a run outside CI is named.
+commit 5041958 unless a run outside CI is named.
 
 .. list-table::
    :header-rows: 1

@@ -617,3 +617,41 @@ was also light: 8 fF against 7 tiles and 216 um of Metal4, 17.5 fF. With
 17.5 fF and the drawn read buffer, the low node of the cell bench rose 8.5 mV
 more at fs in the first 8 instances (99.8 to 106.5 mV, against 91.4 to
 98.0 mV in the CI run of eadcfad).
+
+23. The first keeper NMOS could not be overridden
+-------------------------------------------------
+
+At ss_cold on the schematic, a keeper feedback NMOS of 1.00/2.00 um held a 0
+on RESP against the output PMOS stack (two devices of 1.0/0.13 um in series),
+so RESP never rose in a read of 1, and 1.00/3.00 um took 1.42 ns to give way.
+The feedback NMOS is now 0.50/3.00 um, half the width of the feedback PMOS,
+since the PMOS stack is the weaker side of the output stage. It gives way in
+0.50 ns on the schematic and 0.548 ns drawn (keeper_override, ss_cold).
+
+24. The first drawings of the leaves broke the kit's rules
+----------------------------------------------------------
+
+The first build of the read buffer had 65 Magic DRC errors, and each other
+leaf had a few. They were Metal1, Metal2 and Metal3 minimum area at pads that
+carry only a via, notches between via pads and short bars (M1.b, M2.b),
+spacing from gate-contact rows and tracks to contact pads and to the wide
+rails, a PMOS too near its well tap, an n-tap too near the edge of its well
+(NW.e), and small holes in the pSD that each PMOS cell writes, between the
+row gate's strips (pSD.l in the kit's KLayout deck). The pads were grown away
+from the devices, the tracks moved, the taps moved inward, and one pSD band
+now covers the row gate's PMOS row. Two 0.3 um fingers for the row gate's
+0.6 um output NMOS left 0.16 um of Metal1 to the middle VSS tap against
+0.18 um, so the NMOS is drawn as two fingers of 0.4 um, which set it to
+0.8 um (section 21). Every leaf now has no Magic DRC error and no violation in
+the kit's deck.
+
+25. The read buffer's bench rounded its delays
+----------------------------------------------
+
+The read buffer's bench first took each delay as the difference of two
+absolute crossing times near 20 us. ngspice stores a measure to 7 digits, so
+the delays came out in steps of 10 ps. The bench now measures each delay with
+one trig and targ measure from its own edge. A maximum step of 0.5 ns over the
+whole 20 us run gave resp_delay 0.787 ns at tt, against 0.817 ns with 0.1 ns
+steps through the read, so the holds keep a 10 ns step and a pace source puts
+breakpoints every 0.1 ns through the last read.

@@ -39,7 +39,7 @@ The periphery netlists are built from a few small gate subcircuits, each in its 
 
 ## 2. Results
 
-The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted layout, schematic, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layouts. The table below summarises the rows of the specification from the CI run of commit 8213bf8 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on all six configurations: signoff/citar.toml, signoff/puf_cell.toml and the four leaves'. The cell and the read buffer are extracted layouts in every bench that holds them, so signoff labels the cell bench's rows met. The row bench also holds the PRE tree, the row decoder's buffers and read timing, the load of the other rows and the wiring of citar_row as SPICE netlists, so its rows stay met on the schematic.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted layout, schematic, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layouts. The table below summarises the rows of the specification from the CI run of commit 5041958 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on all six configurations, as did that of 8213bf8 with every row's figure the same: signoff/citar.toml, signoff/puf_cell.toml and the four leaves'. The cell and the read buffer are extracted layouts in every bench that holds them, so signoff labels the cell bench's rows met. The row bench also holds the PRE tree, the row decoder's buffers and read timing, the load of the other rows and the wiring of citar_row as SPICE netlists, so its rows stay met on the schematic.
 
 | row | limit | figure (worst) | corner | signoff's label; source |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The datasheet (doc/datasheet.rst) holds the electrical characteristics, each wit
 | logic_bench, logic_reset | 0 | 0 of 3,700 checks, 0 | | met; logic |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.66 ns, 0.021 ns, 0 | slow | met; logic |
 
-The project's row `energy_worst`, a 0x0101 read that pulses 14 complement lines, reads 0.981 pJ per bit at tt against 1 pJ, met on the schematic with 2% of margin. The specification sets energy at tt alone. At ff_hot the row bench printed 1.034 pJ for B and 1.201 pJ for 0x0101, above 1 pJ, and no row judges them. The floorplan's complement lines, about 500 fF each and pulsed for every disabled bit in every read, take most of it, and gating them per row is listed in signoff/pending (cb_row_gating). Against the CI run of eadcfad, on the schematic read buffer and the old wire estimates, every ratio, test, offset, flip, agreement, model and logic figure is the same; `energy` moved from 0.451 to 0.844 pJ with the floorplan's loads (Design failures, section 22), and the worst `low_node` from 119.1 to 129.6 mV with the heavier bit line.
+The project's row `energy_worst`, a 0x0101 read that pulses 14 complement lines, reads 0.981 pJ per bit at tt against 1 pJ, met on the schematic with 2% of margin. The specification sets energy at tt alone. At ff_hot the row bench printed 1.034 pJ for B and 1.201 pJ for 0x0101, above 1 pJ, and no row judges them. The floorplan's complement lines, about 500 fF each and pulsed for every disabled bit in every read, take most of it, and gating them per row is listed in signoff/pending (cb_row_gating). Against the CI run of eadcfad, on the schematic read buffer and the old wire estimates, every ratio, test, offset, flip, agreement, model and logic figure is the same; `energy` moved from 0.451 to 0.844 pJ with the floorplan's loads (Design failures, section 22), and the worst `low_node` from 119.1 to 129.6 mV with the heavier bit line. The row bench's captured words differ from those of eadcfad at every corner, while every column still returns its resolved state and test mode passes. Its mismatch instances follow the order of the devices in its netlist, which the extracted periphery changed, so the words are likely those of other instances; this was not checked further.
 
 The leaves' rows are listed below from the same run, each leaf's configuration ending SIGNOFF PASS.
 
@@ -131,7 +131,7 @@ The sequencer citar_seq is the only block that drives the macro. A request is a 
 
 busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
-The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit 8213bf8, the same as in those of ca7acbf and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.844 pJ on the floorplan's wire loads, in the CI run named in section 2), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
+The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit 5041958, the same as in those of 8213bf8, ca7acbf and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.844 pJ on the floorplan's wire loads, in the CI run named in section 2), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
 
 | mode | request | reads | time | energy per bit, tt | model intra-HD, tt and ff_hot |
 |---|---|---|---|---|---|
@@ -237,25 +237,25 @@ signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (
 
 ## 8. Bench CPU time
 
-Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The six configurations ran side by side. The CI run of commit 8213bf8 on 2026-12-25 took 16,429 s of CPU (16,240 s user and 189 s system, from `/usr/bin/time` around `.ci/run`) and 41 minutes of wall time for the build, 356 tests and all six configurations with their nine faults. The bench times below are the wall times of each run's folder (from its first file to its last, links left out), summed over the runs of 8213bf8, against the budget of the plan. They add up to 17,624 s, more than the CPU time, because up to 48 runs of the six configurations shared the 8 processors. The leaves' own simulations took about 2 to 8 s of CPU a corner when rerun alone, so most of their folder time is that sharing. The DRC, LVS and extraction of each leaf are not in the table (the DRC of the challenge driver took 41 s).
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The six configurations ran side by side. The CI run of commit 5041958 on 2026-12-25 took 14,569 s of CPU (14,410 s user and 159 s system, from `/usr/bin/time` around `.ci/run`) and 35 minutes 49 seconds of wall time for the build, 356 tests and all six configurations with their nine faults. The bench times below are the wall times of each run's folder (from its first file to its last, links left out), summed over the runs of 5041958, against the budget of the plan. They add up to 15,509 s, more than the CPU time, because up to 48 runs of the six configurations shared the 8 processors. The leaves' own simulations took about 2 to 8 s of CPU a corner when rerun alone, so most of their folder time is that sharing. The DRC, LVS and extraction of each leaf are not in the table (the DRC of the challenge driver took 41 s in the CI run of 8213bf8).
 
 | bench | runs | seconds | plan budget, CPU s |
 |---|---|---|---|
-| cell | 1,000 | 7,583 | 5,400 |
-| flip | 200 | 2,749 | 2,100 |
-| row | 10 | 3,127 | 2,300 |
-| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 1,022 (86 + 294, and 295, 171, 176) | 800 |
+| cell | 1,000 | 6,856 | 5,400 |
+| flip | 200 | 2,529 | 2,100 |
+| row | 10 | 2,725 | 2,300 |
+| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 830 (78 + 233, and 238, 140, 141) | 800 |
 | sign | 5 | 87 | (in the offset budget) |
-| agree | 200 (9.0 s a run) | 1,795 | 600 |
-| known, and fault challenge_swap on it | 5 + 5 | 114 (39 + 75) | 300 |
-| model | 5 | 188 | 300 |
-| drawn leaves: read_buffer with fault keeper_strong, chal_driver, row_gate, decoder_row | 5 + 5, 5, 5, 5 | 519 (93 + 34, 77, 211, 104) | 300 |
-| flow with the pin-load deck, sequencer with its proof and faults read_with_eval, cen_decoded and request_priority, matching with fault pre_coupling_budget | 1, 1 + 3, 5 + 5 | 440 (261, 90, 89) | 400 with the build and tests |
-| total | | 17,624 (16,429 CPU s by `/usr/bin/time`) | 12,500 |
+| agree | 200 (7.4 s a run) | 1,478 | 600 |
+| known, and fault challenge_swap on it | 5 + 5 | 86 (32 + 54) | 300 |
+| model | 5 | 150 | 300 |
+| drawn leaves: read_buffer with fault keeper_strong, chal_driver, row_gate, decoder_row | 5 + 5, 5, 5, 5 | 420 (72 + 29, 58, 179, 82) | 300 |
+| flow with the pin-load deck, sequencer with its proof and faults read_with_eval, cen_decoded and request_priority, matching with fault pre_coupling_budget | 1, 1 + 3, 5 + 5 | 348 (218, 71, 59) | 400 with the build and tests |
+| total | | 15,509 (14,569 CPU s by `/usr/bin/time`) | 12,500 |
 
-Against the CI run of eadcfad (14,927 s, 37 minutes 23 seconds), the row bench took 24% more folder time, from the extracted periphery's 16 read buffers with their keepers, the larger challenge drivers and the heavier wire loads (its tt runs took 302 and 311 s against 248 and 251 s), and the cell and flip benches 8 and 13% more, from the keeper and the extracted read buffer in every run and from sharing the processors with four more configurations. The CI runs of eadcfad and 0fc6724, with the same benches, differed by 7%, so part of that is the spread of the measure on this machine.
+The CI run of 8213bf8, whose benches differ from these only in the RSEL0 wire of the row and in how the challenge driver's bench writes its wire sections, took 16,429 s and 41 minutes with every row's figure the same, 13% more, so the measure moves by up to an eighth between runs on this machine. Against the CI run of eadcfad (14,927 s, 37 minutes 23 seconds), before the drawn periphery, the row bench took 8% more folder time in this run (its runs hold 16 read buffers with keepers, the larger challenge drivers and the heavier wire loads), the flip bench 4% more and the cell bench 2% less.
 
-The budget of 12,500 CPU s is not met, by 3,929 s (31%), and the wall time of 32 minutes is missed by 9 minutes. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes. At 16,429 s this commit would take about 2 hours 20 minutes on 2 cores, past CI's 120 minutes; it was not run there.
+The budget of 12,500 CPU s is not met, by 2,069 s (17%), and the wall time of 32 minutes is missed by 3 minutes 49 seconds. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes. This commit, at 14,569 to 16,429 s, would also end past CI's 120 minutes on 2 cores; it was not run there.
 
 ## 9. Use
 
