@@ -32,13 +32,17 @@ XLRST rst      0  cparasitic C=5f
 * The corners of the pace source are breakpoints, one every 1 ns for 12 ns
 * from each EVAL edge of the sequencer's schedule (reset released at 21 ns,
 * 20 MHz clock), so the solver takes no long step while a cell sits balanced.
+* The requests are A, B, a test (T1, T0), 0x0180, a test and 0x0101.
 * The measurement checks each EVAL edge against the start of its window.
 VPACE pace 0 PWL(0 0
 + 325n 0 326n 0 327n 0 328n 0 329n 0 330n 0 331n 0 332n 0 333n 0 334n 0 335n 0 336n 0 337n 0
 + 675n 0 676n 0 677n 0 678n 0 679n 0 680n 0 681n 0 682n 0 683n 0 684n 0 685n 0 686n 0 687n 0
 + 1025n 0 1026n 0 1027n 0 1028n 0 1029n 0 1030n 0 1031n 0 1032n 0 1033n 0 1034n 0 1035n 0 1036n 0 1037n 0
-+ 1375n 0 1376n 0 1377n 0 1378n 0 1379n 0 1380n 0 1381n 0 1382n 0 1383n 0 1384n 0 1385n 0 1386n 0 1387n 0
-+ 1575n 0 1576n 0 1577n 0 1578n 0 1579n 0 1580n 0 1581n 0 1582n 0 1583n 0 1584n 0 1585n 0 1586n 0 1587n 0)
++ 1225n 0 1226n 0 1227n 0 1228n 0 1229n 0 1230n 0 1231n 0 1232n 0 1233n 0 1234n 0 1235n 0 1236n 0 1237n 0
++ 1575n 0 1576n 0 1577n 0 1578n 0 1579n 0 1580n 0 1581n 0 1582n 0 1583n 0 1584n 0 1585n 0 1586n 0 1587n 0
++ 1925n 0 1926n 0 1927n 0 1928n 0 1929n 0 1930n 0 1931n 0 1932n 0 1933n 0 1934n 0 1935n 0 1936n 0 1937n 0
++ 2125n 0 2126n 0 2127n 0 2128n 0 2129n 0 2130n 0 2131n 0 2132n 0 2133n 0 2134n 0 2135n 0 2136n 0 2137n 0
++ 2475n 0 2476n 0 2477n 0 2478n 0 2479n 0 2480n 0 2481n 0 2482n 0 2483n 0 2484n 0 2485n 0 2486n 0 2487n 0)
 
 * ------------------------------------------------------------------------------
 * sequencer
@@ -56,6 +60,7 @@ AHOST   [clk_d rst_d resp_d15 resp_d14 resp_d13 resp_d12 resp_d11 resp_d10 resp_
 +        ra_d15 ra_d14 ra_d13 ra_d12 ra_d11 ra_d10 ra_d9 ra_d8 ra_d7 ra_d6 ra_d5 ra_d4 ra_d3 ra_d2 ra_d1 ra_d0
 +        rb_d15 rb_d14 rb_d13 rb_d12 rb_d11 rb_d10 rb_d9 rb_d8 rb_d7 rb_d6 rb_d5 rb_d4 rb_d3 rb_d2 rb_d1 rb_d0
 +        rc_d15 rc_d14 rc_d13 rc_d12 rc_d11 rc_d10 rc_d9 rc_d8 rc_d7 rc_d6 rc_d5 rc_d4 rc_d3 rc_d2 rc_d1 rc_d0
++        rd_d15 rd_d14 rd_d13 rd_d12 rd_d11 rd_d10 rd_d9 rd_d8 rd_d7 rd_d6 rd_d5 rd_d4 rd_d3 rd_d2 rd_d1 rd_d0
 +        pass_d fail_d15 fail_d14 fail_d13 fail_d12 fail_d11 fail_d10 fail_d9 fail_d8 fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 done_d] host
 
 * macro pins through the sequencer's output impedance
@@ -89,10 +94,12 @@ ROE    oe_s oe 500
 AOBS    [ra_d15 ra_d14 ra_d13 ra_d12 ra_d11 ra_d10 ra_d9 ra_d8 ra_d7 ra_d6 ra_d5 ra_d4 ra_d3 ra_d2 ra_d1 ra_d0
 +        rb_d15 rb_d14 rb_d13 rb_d12 rb_d11 rb_d10 rb_d9 rb_d8 rb_d7 rb_d6 rb_d5 rb_d4 rb_d3 rb_d2 rb_d1 rb_d0
 +        rc_d15 rc_d14 rc_d13 rc_d12 rc_d11 rc_d10 rc_d9 rc_d8 rc_d7 rc_d6 rc_d5 rc_d4 rc_d3 rc_d2 rc_d1 rc_d0
++        rd_d15 rd_d14 rd_d13 rd_d12 rd_d11 rd_d10 rd_d9 rd_d8 rd_d7 rd_d6 rd_d5 rd_d4 rd_d3 rd_d2 rd_d1 rd_d0
 +        pass_d done_d]
 +       [ra15 ra14 ra13 ra12 ra11 ra10 ra9 ra8 ra7 ra6 ra5 ra4 ra3 ra2 ra1 ra0
 +        rb15 rb14 rb13 rb12 rb11 rb10 rb9 rb8 rb7 rb6 rb5 rb4 rb3 rb2 rb1 rb0
 +        rc15 rc14 rc13 rc12 rc11 rc10 rc9 rc8 rc7 rc6 rc5 rc4 rc3 rc2 rc1 rc0
++        rd15 rd14 rd13 rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
 +        pass done] pin_out
 
 * ------------------------------------------------------------------------------
@@ -129,8 +136,8 @@ XLRESP15 resp15  0 cparasitic C=20f
 .control
 set num_threads=1
 save v(xrow.xcell0.q) v(xrow.xcell0.qb) v(xrow.xcell1.q) v(xrow.xcell1.qb) v(xrow.xcell2.q) v(xrow.xcell2.qb) v(xrow.xcell3.q) v(xrow.xcell3.qb) v(xrow.xcell4.q) v(xrow.xcell4.qb) v(xrow.xcell5.q) v(xrow.xcell5.qb) v(xrow.xcell6.q) v(xrow.xcell6.qb) v(xrow.xcell7.q) v(xrow.xcell7.qb) v(xrow.xcell8.q) v(xrow.xcell8.qb) v(xrow.xcell9.q) v(xrow.xcell9.qb) v(xrow.xcell10.q) v(xrow.xcell10.qb) v(xrow.xcell11.q) v(xrow.xcell11.qb) v(xrow.xcell12.q) v(xrow.xcell12.qb) v(xrow.xcell13.q) v(xrow.xcell13.qb) v(xrow.xcell14.q) v(xrow.xcell14.qb) v(xrow.xcell15.q) v(xrow.xcell15.qb)
-save v(eval) v(vdd) i(vdd) v(done) v(pass) v(ra0) v(rb0) v(rc0) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3) v(ra4) v(rb4) v(rc4) v(ra5) v(rb5) v(rc5) v(ra6) v(rb6) v(rc6) v(ra7) v(rb7) v(rc7) v(ra8) v(rb8) v(rc8) v(ra9) v(rb9) v(rc9) v(ra10) v(rb10) v(rc10) v(ra11) v(rb11) v(rc11) v(ra12) v(rb12) v(rc12) v(ra13) v(rb13) v(rc13) v(ra14) v(rb14) v(rc14) v(ra15) v(rb15) v(rc15)
-tran 0.1n 1800n 0 2n uic
+save v(eval) v(vdd) i(vdd) v(done) v(pass) v(ra0) v(rb0) v(rc0) v(rd0) v(ra1) v(rb1) v(rc1) v(rd1) v(ra2) v(rb2) v(rc2) v(rd2) v(ra3) v(rb3) v(rc3) v(rd3) v(ra4) v(rb4) v(rc4) v(rd4) v(ra5) v(rb5) v(rc5) v(rd5) v(ra6) v(rb6) v(rc6) v(rd6) v(ra7) v(rb7) v(rc7) v(rd7) v(ra8) v(rb8) v(rc8) v(rd8) v(ra9) v(rb9) v(rc9) v(rd9) v(ra10) v(rb10) v(rc10) v(rd10) v(ra11) v(rb11) v(rc11) v(rd11) v(ra12) v(rb12) v(rc12) v(rd12) v(ra13) v(rb13) v(rc13) v(rd13) v(ra14) v(rb14) v(rc14) v(rd14) v(ra15) v(rb15) v(rc15) v(rd15)
+tran 0.1n 2750n 0 2n uic
 
 let supply = vecmax(v(vdd))
 let half = supply/2
@@ -143,11 +150,11 @@ if done_at lt 0
 end
 let t_end = done_at + 20n
 
-* the three reads start 100 ns before their EVAL edges
-let t_eval = vector(5)
+* each read and each half of a test starts 100 ns before its EVAL edge
+let t_eval = vector(8)
 let edge = 0
 let k = 0
-while k lt 5
+while k lt 8
   let edge = k + 1
   let t_found = -1
   meas tran t_found when v(eval)=half rise=$&edge
@@ -160,19 +167,22 @@ while k lt 5
 end
 
 * each EVAL edge within 1 ns after the start of its paced window
-compose pace_start values 325e-9 675e-9 1025e-9 1375e-9 1575e-9
+compose pace_start values 325e-9 675e-9 1025e-9 1225e-9 1575e-9 1925e-9 2125e-9 2475e-9
 let late = t_eval - pace_start
 if vecmin(late) lt 0 | vecmax(late) gt 1n
   echo "row bench: an EVAL edge lies outside its paced window"
   quit 1
 end
 
-* columns that captured the state their cell resolved to
-let columns = vector(3)
+* columns that captured the state their cell resolved to, in the reads of
+* A, B, 0x0180 and 0x0101 (EVAL edges 1, 2, 5 and 8)
+compose read_edge values 0 1 4 7
+let columns = vector(4)
 let split_min = 10
 let k = 0
-while k lt 3
-  let t_sample = t_eval[k] + 49n
+while k lt 4
+  let index = read_edge[k]
+  let t_sample = t_eval[index] + 49n
   let good = 0
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran q_now find v(xrow.xcell{$column}.q) at=$&t_sample
@@ -185,6 +195,9 @@ while k lt 3
     end
     if k eq 2
       meas tran captured find v(rc{$column}) at=$&t_end
+    end
+    if k eq 3
+      meas tran captured find v(rd{$column}) at=$&t_end
     end
     let resolved = abs(q_now - qb_now)
     if resolved lt split_min
@@ -204,46 +217,59 @@ end
 let columns_ok = vecmin(columns)
 let columns_a = columns[0]
 let columns_b = columns[1]
-let columns_c = columns[2]
+let columns_0180 = columns[2]
+let columns_0101 = columns[3]
 
 meas tran pass_level find v(pass) at=$&t_end
 let test_ok = pass_level gt half
 
-* energy of a whole read, from its PRECHARGE edge to the next read's; B
-* changes 8 challenge bits, 0x0101 raises 14 complement lines
+* energy of a whole read, from its PRECHARGE edge to the next request's; B
+* changes 8 challenge bits, and 0x0180 and 0x0101 each raise 14 complement
+* lines right after a test request. Nothing follows 0x0101, so its window
+* is as long as the others, 350 ns.
 let t_from = t_eval[1] - 100n
 let t_to = t_eval[2] - 100n
 meas tran energy_b integ power from=$&t_from to=$&t_to
-let t_from = t_eval[2] - 100n
-let t_to = t_eval[3] - 100n
-meas tran energy_c integ power from=$&t_from to=$&t_to
+let t_from = t_eval[4] - 100n
+let t_to = t_eval[5] - 100n
+meas tran energy_0180 integ power from=$&t_from to=$&t_to
+let t_from = t_eval[7] - 100n
+let t_to = t_eval[7] + 250n
+meas tran energy_0101 integ power from=$&t_from to=$&t_to
 let energy_per_bit = energy_b/16*1e12
-let energy_one_branch_pj = energy_c/16*1e12
+let energy_0180_pj = energy_0180/16*1e12
+let energy_0101_pj = energy_0101/16*1e12
 let split_min_v = split_min
 
 * captured responses as 16-bit words, bit j from column j
 let response_a_word = 0
 let response_b_word = 0
-let response_c_word = 0
+let response_0180_word = 0
+let response_0101_word = 0
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran captured find v(ra{$column}) at=$&t_end
   let response_a_word = response_a_word + (captured gt half)*2^{$column}
   meas tran captured find v(rb{$column}) at=$&t_end
   let response_b_word = response_b_word + (captured gt half)*2^{$column}
   meas tran captured find v(rc{$column}) at=$&t_end
-  let response_c_word = response_c_word + (captured gt half)*2^{$column}
+  let response_0180_word = response_0180_word + (captured gt half)*2^{$column}
+  meas tran captured find v(rd{$column}) at=$&t_end
+  let response_0101_word = response_0101_word + (captured gt half)*2^{$column}
 end
 
 echo "columns_ok = $&columns_ok"
 echo "columns_a = $&columns_a"
 echo "columns_b = $&columns_b"
-echo "columns_c = $&columns_c"
+echo "columns_0180 = $&columns_0180"
+echo "columns_0101 = $&columns_0101"
 echo "test_ok = $&test_ok"
 echo "energy_per_bit = $&energy_per_bit"
-echo "energy_one_branch_pj = $&energy_one_branch_pj"
+echo "energy_0180_pj = $&energy_0180_pj"
+echo "energy_0101_pj = $&energy_0101_pj"
 echo "split_min_v = $&split_min_v"
 echo "response_a_word = $&response_a_word"
 echo "response_b_word = $&response_b_word"
-echo "response_0101_word = $&response_c_word"
+echo "response_0180_word = $&response_0180_word"
+echo "response_0101_word = $&response_0101_word"
 .endc
 .end

@@ -21,6 +21,7 @@ module row_host (
     output logic [15:0] response_a,
     output logic [15:0] response_b,
     output logic [15:0] response_c,
+    output logic [15:0] response_d,
     output logic        test_pass,
     output logic [15:0] test_fail,
     output logic        done
@@ -30,16 +31,21 @@ module row_host (
     // Request list
     // ==========================================================================
 
+    // C and D each follow a test request, which leaves RESP at 0x0000, the
+    // history that costs the read buffers the most.
     localparam logic [15:0] CHALLENGE_A = 16'h0F0F;
     localparam logic [15:0] CHALLENGE_B = 16'h0FF0;
-    localparam logic [15:0] CHALLENGE_C = 16'h0101;
+    localparam logic [15:0] CHALLENGE_C = 16'h0180;
+    localparam logic [15:0] CHALLENGE_D = 16'h0101;
     localparam logic [2:0]  BENCH_ROW   = 3'd0;
 
     typedef enum logic [2:0] {
         STEP_READ_A,
         STEP_READ_B,
+        STEP_TEST_FIRST,
         STEP_READ_C,
-        STEP_TEST,
+        STEP_TEST_SECOND,
+        STEP_READ_D,
         STEP_FINISHED
     } step_t;
 
@@ -52,14 +58,22 @@ module row_host (
     logic [15:0] response;
     logic        response_valid;
     logic        test_done;
+    logic        test_request;
+    logic        sequencer_pass;
+    logic [15:0] sequencer_fail;
+    logic [1:0]  tests_passed;
 
     always_comb begin
         case (step)
             STEP_READ_A: request_challenge = CHALLENGE_A;
             STEP_READ_B: request_challenge = CHALLENGE_B;
-            default:     request_challenge = CHALLENGE_C;
+            STEP_READ_C: request_challenge = CHALLENGE_C;
+            default:     request_challenge = CHALLENGE_D;
         endcase
     end
+
+    assign test_request = (step == STEP_TEST_FIRST) || (step == STEP_TEST_SECOND);
+    assign test_pass    = (tests_passed == 2'd2);
 
     // ==========================================================================
     // Sequencer
@@ -84,8 +98,8 @@ module row_host (
         .response          (response),
         .response_valid    (response_valid),
         .refused           (),
-        .test_fail         (test_fail),
-        .test_pass         (test_pass),
+        .test_fail         (sequencer_fail),
+        .test_pass         (sequencer_pass),
         .test_done         (test_done)
     );
 
@@ -94,27 +108,31 @@ module row_host (
     // ==========================================================================
 
     // A test request ends on its one strobe, after T0, with test_done set.
+    // test_pass and test_fail gather both test requests.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step       <= STEP_READ_A;
-            issued     <= 1'b0;
-            start_read <= 1'b0;
-            start_test <= 1'b0;
-            response_a <= 16'h0000;
-            response_b <= 16'h0000;
-            response_c <= 16'h0000;
-            done       <= 1'b0;
+            step         <= STEP_READ_A;
+            issued       <= 1'b0;
+            start_read   <= 1'b0;
+            start_test   <= 1'b0;
+            response_a   <= 16'h0000;
+            response_b   <= 16'h0000;
+            response_c   <= 16'h0000;
+            response_d   <= 16'h0000;
+            tests_passed <= 2'd0;
+            test_fail    <= 16'h0000;
+            done         <= 1'b0;
         end else begin
             start_read <= 1'b0;
             start_test <= 1'b0;
 
             if (step != STEP_FINISHED && !issued && !busy) begin
                 issued <= 1'b1;
-                if (step == STEP_TEST) start_test <= 1'b1;
-                else                   start_read <= 1'b1;
+                if (test_request) start_test <= 1'b1;
+                else              start_read <= 1'b1;
             end
 
-            if (issued && response_valid && (step != STEP_TEST || test_done)) begin
+            if (issued && response_valid && (!test_request || test_done)) begin
                 issued <= 1'b0;
                 case (step)
                     STEP_READ_A: begin
@@ -123,16 +141,28 @@ module row_host (
                     end
                     STEP_READ_B: begin
                         response_b <= response;
-                        step       <= STEP_READ_C;
+                        step       <= STEP_TEST_FIRST;
+                    end
+                    STEP_TEST_FIRST: begin
+                        tests_passed <= tests_passed + {1'b0, sequencer_pass};
+                        test_fail    <= test_fail | sequencer_fail;
+                        step         <= STEP_READ_C;
                     end
                     STEP_READ_C: begin
                         response_c <= response;
-                        step       <= STEP_TEST;
+                        step       <= STEP_TEST_SECOND;
                     end
-                    default: begin
-                        step <= STEP_FINISHED;
-                        done <= 1'b1;
+                    STEP_TEST_SECOND: begin
+                        tests_passed <= tests_passed + {1'b0, sequencer_pass};
+                        test_fail    <= test_fail | sequencer_fail;
+                        step         <= STEP_READ_D;
                     end
+                    STEP_READ_D: begin
+                        response_d <= response;
+                        step       <= STEP_FINISHED;
+                        done       <= 1'b1;
+                    end
+                    default: ;
                 endcase
             end
         end

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 READS = [("response_a_word", "A", 0x0F0F), ("response_b_word", "B", 0x0FF0),
-         ("response_0101_word", "0x0101", 0x0101)]
+         ("response_0180_word", "0x0180", 0x0180), ("response_0101_word", "0x0101", 0x0101)]
 
 
 def words(log_text):
