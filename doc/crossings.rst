@@ -404,10 +404,13 @@ signoff.
 
 Each drawn leaf's bench was run once at the ten crossings by ``make
 crossings-leaves`` (part of ``make crossings``) on the tree of commit 8213bf8,
-before its CI run, on 2026-12-25. Each leaf is its extracted layout on
-the load of its own bench, and the crossings are those of section 1, kept in
-signoff/crossings/corners.toml. All 90 rows were met. The worst figure of each
-row over the ten crossings is listed below.
+before its CI run, on 2026-12-25. The read buffer's bench was run again at
+the ten crossings with the keeper's feedback devices at 0.15/1.00 um, with
+``signoff sim signoff/crossings/read_buffer.toml`` on the tree of the commit
+that narrowed them (Design failures, section 26). Each leaf is its extracted
+layout on the load of its own bench, and the crossings are those of section
+1, kept in signoff/crossings/corners.toml. All 90 rows were met. The worst
+figure of each row over the ten crossings is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -420,17 +423,17 @@ row over the ten crossings is listed below.
    * - read_buffer
      - keeper_hold (% of VDD)
      - at most 10
-     - 0.647
+     - 1.186
      - ss_low_hot
    * - read_buffer
      - resp_delay (ns)
      - at most 5
-     - 1.513
+     - 1.422
      - ss_low_hot
    * - read_buffer
      - keeper_override (ns)
      - at most 2
-     - 0.464
+     - 0.405
      - ss_low_hot
    * - chal_driver
      - cb_edge (ns)
@@ -465,7 +468,7 @@ row over the ten crossings is listed below.
 
 Among the crossings, ss_low_hot is the slowest for every edge and delay, and
 each of those figures is at or below its figure at ss_cold. keeper_hold reads
-0.647% there, above its 0.612% at ff_hot, and c_unselected reads 5.45% at
+1.186% there, above its 1.075% at ff_hot, and c_unselected reads 5.45% at
 ff_low_hot, below its 5.56% at ff_hot. The leaves were not run at the
 crossings together with the drawn cell in the row bench, whose crossing runs
 of section 4 hold the schematic periphery.

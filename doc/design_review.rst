@@ -827,3 +827,9 @@ Findings while the leaves were drawn are listed below.
      - Both benches list read_buffer as a cell, and simulate it extracted
      - rows ``flips`` and ``agreement``
      - yes
+   * - A 0x0180 read right after test mode took 1.043 pJ per bit at tt,
+       since every change of RESP swung 4.5 um2 of keeper gate
+     - medium
+     - Keeper feedback devices 0.15/1.00 um
+     - rows ``energy_0180_after_test`` and ``energy_0101_after_test``
+     - yes

@@ -655,3 +655,64 @@ one trig and targ measure from its own edge. A maximum step of 0.5 ns over the
 whole 20 us run gave resp_delay 0.787 ns at tt, against 0.817 ns with 0.1 ns
 steps through the read, so the holds keep a 10 ns step and a pace source puts
 breakpoints every 0.1 ns through the last read.
+
+26. The read buffers made a read after test mode cost more than 1 pJ a bit
+---------------------------------------------------------------------------
+
+A 0x0180 read right after a test request took 1.043 and 1.038 pJ per
+response bit at tt, and a 0x0101 read 1.057 and 1.039 pJ (row bench, both
+instances, ``signoff sim`` outside CI on the tree of commit 7bcdd54). The same
+0x0101 read right after the B read had passed at 0.981 pJ, so the project's
+row had missed the history that costs the most. OE rises while the bit line
+is still pre-charged, so every read drives RESP to 1 first and a read of 0
+pulls it back. Each change of RESP swings keep_b, and the keeper's feedback
+devices of 1.00/3.00 um and 0.50/3.00 um put 4.5 um2 of gate on it. Test
+mode leaves RESP at 0, so every bit of the next read pays a change or a
+pulse.
+
+A transient of one extracted read buffer on its column, 20 fF on RESP and
+reads 250 ns apart, at tt and outside CI, gave the supply energy of each read
+below (bit-line pre-charge included).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - RESP before
+     - Keeper 1.00/3.00 and 0.50/3.00 um (fJ)
+     - Keeper 0.15/1.00 um (fJ)
+   * - 0
+     - 0
+     - 212
+     - 115
+   * - 1
+     - 0
+     - 155
+     - 98
+   * - 0
+     - 1
+     - 112
+     - 72
+   * - 1
+     - 1
+     - 55
+     - 55
+
+Both feedback devices are now 0.15/1.00 um, 0.3 um2 of gate in all. The
+output stage overrides them faster (keeper_override 0.450 ns at ss_cold
+against 0.548 ns), and they still hold RESP (keeper_hold 1.08% at ff_hot,
+from a kick as OE falls). In the row bench at tt (outside CI) the 0x0180
+read after a test request took 0.976 and 0.974 pJ, the 0x0101 read 0.980 and
+0.975 pJ, and the B read 0.804 and 0.806 pJ, with every captured word
+unchanged. A previous RESP of 0 costs more for either value read, so the
+read right after test mode is the worst history. After power-up every RESP
+also sits at 0 (2 uV at most before the first READ, outside CI), and that
+first read took 0.827 pJ for A.
+
+A pull-up that waits for BLB to fall, so that RESP changes only with the bit,
+was also simulated on the schematic with the narrow keeper. It lowered the
+worst read of one buffer from 96 to 89 fJ, but would delay every read of 1
+until BLB falls. It was not kept. With 0.15 um wide devices, a keeper at the
+minimum length no longer holds RESP against the output stage (all three rows
+met at every corner on the schematic), so the fault keeper_strong now draws
+the feedback devices with width and length swapped, 1.00/0.15 um.

@@ -50,11 +50,13 @@ XMN_OUT      out_n    bl_b     VSS      VSS  sg13_lv_nmos  w=0.50u  l=0.13u  ng=
 * ------------------------------------------------------------------------------
 * Bus keeper
 * ------------------------------------------------------------------------------
-* RESP floats whenever OE is low. The feedback devices have long channels, so
-* that the output stage overrides them at once.
+* RESP floats whenever OE is low. keep_b swings with every change of RESP, so
+* the feedback devices are narrow as well as long: a small gate on keep_b
+* keeps the cost of a changed response bit low, and the output stage still
+* overrides them at once.
 XMP_KEEP_FWD keep_b   RESP     VDD      VDD  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1  m=1   $ small load on RESP
 XMN_KEEP_FWD keep_b   RESP     VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  m=1   $ small load on RESP
-XMP_KEEP     RESP     keep_b   VDD      VDD  sg13_lv_pmos  w=1.00u  l=3.00u  ng=1  m=1   $ long L so the NMOS stack wins, wide against leakage
-XMN_KEEP     RESP     keep_b   VSS      VSS  sg13_lv_nmos  w=0.50u  l=3.00u  ng=1  m=1   $ half of XMP_KEEP, the PMOS stack overrides more slowly
+XMP_KEEP     RESP     keep_b   VDD      VDD  sg13_lv_pmos  w=0.15u  l=1.00u  ng=1  m=1   $ weak, 0.15 um2 of gate
+XMN_KEEP     RESP     keep_b   VSS      VSS  sg13_lv_nmos  w=0.15u  l=1.00u  ng=1  m=1   $ weak, 0.15 um2 of gate
 
 .ends read_buffer

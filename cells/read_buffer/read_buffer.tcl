@@ -72,12 +72,12 @@ foreach {kind type w l} {
     fb_p    sg13_lv_pmos 0.15 1.00
     inv_p   sg13_lv_pmos 0.30 0.13
     out_p   sg13_lv_pmos 1.00 0.13
-    keep_p  sg13_lv_pmos 1.00 3.00
+    keep_p  sg13_lv_pmos 0.15 1.00
     sch_n   sg13_lv_nmos 0.15 0.13
     fb_n    sg13_lv_nmos 0.15 1.00
     inv_n   sg13_lv_nmos 0.15 0.13
     out_n   sg13_lv_nmos 0.50 0.13
-    keep_n  sg13_lv_nmos 0.50 3.00
+    keep_n  sg13_lv_nmos 0.15 1.00
 } {
     set top [expr {$type eq "sg13_lv_nmos"}]
     box 0 0 0 0
@@ -349,13 +349,19 @@ drop XKEEP_N right $vss_top
 drop XFWD_P  left  $vdd_bottom
 drop XFWD_N  left  $vss_top
 
-# RESP: enable drains to the keeper drains, up to Metal3 and out to the edge
-jumper XEN_P right XKEEP_P left
-jumper XEN_N right XKEEP_N left
-set resp_x [expr {$enable_x + 0.6}]
-via1 $resp_x [node_y XEN_P right]
-via1 $resp_x [node_y XEN_N right]
-vwire metal2 $resp_x [node_y XEN_N right] [node_y XEN_P right] 0.21
+# RESP: enable drains to the keeper drains, up to Metal3 and out to the edge.
+# The narrow keepers sit at the outer edge of their rows, so each bar runs at
+# the keeper's height, over the end of the enable strip and clear of the
+# keeper's gate pad.
+foreach {enable keeper} {XEN_P XKEEP_P XEN_N XKEEP_N} {
+    set y [node_y $keeper left]
+    rect metal1 [expr {[node_x $enable right] - 0.13}] [expr {$y - 0.08}] \
+        [expr {[node_x $keeper left] + 0.13}] [expr {$y + 0.08}]
+}
+set resp_x [expr {$enable_x + 0.7}]
+via1 $resp_x [node_y XKEEP_P left]
+via1 $resp_x [node_y XKEEP_N left]
+vwire metal2 $resp_x [node_y XKEEP_N left] [node_y XKEEP_P left] 0.21
 via2 $resp_x $y_resp3
 hwire metal3 [expr {$resp_x - 0.15}] $cell_x $y_resp3 0.21
 tag RESP metal3 [expr {$cell_x - 0.1}] $y_resp3 1

@@ -49,22 +49,22 @@ The datasheet (doc/datasheet.rst) holds the electrical characteristics, each wit
 | offset (both configurations) | at most 0.2 | 0.035 | ff_hot | met; extracted |
 | flips | at most 0.10 | 0.045 | tt | met; extracted cell and read buffer |
 | function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | met on the schematic; extracted cell and four leaves, rest of the periphery schematic |
-| energy | at most 1.0 pJ per bit | 0.844 pJ | tt | met on the schematic; as above, on the floorplan's wire loads |
+| energy | at most 1.0 pJ per bit | 0.806 pJ | tt | met on the schematic; as above, on the floorplan's wire loads |
 | hd_model | 0.40 to 0.60 | 0.511 to 0.515 | all | met; model |
 | agreement | at least 0.90 | 0.978 | tt | met; model, extracted cell and read buffer |
 | intra_hd_model (stretch) | below 0.03 | 0.088 missed (0.062 against a noise-free enrolment; 0.047 for a five-read majority against a five-read enrolment) | ff_hot | missed (stretch); model, noise estimate, noisy enrolment |
 | logic_bench, logic_reset | 0 | 0 of 3,700 checks, 0 | | met; logic |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.66 ns, 0.021 ns, 0 | slow | met; logic |
 
-The project's row `energy_worst`, a 0x0101 read that pulses 14 complement lines, reads 0.981 pJ per bit at tt against 1 pJ, met on the schematic with 2% of margin. The specification sets energy at tt alone. At ff_hot the row bench printed 1.034 pJ for B and 1.201 pJ for 0x0101, above 1 pJ, and no row judges them. The floorplan's complement lines, about 500 fF each and pulsed for every disabled bit in every read, take most of it, and gating them per row is listed in signoff/pending (cb_row_gating). Against the CI run of eadcfad, on the schematic read buffer and the old wire estimates, every ratio, test, offset, flip, agreement, model and logic figure is the same; `energy` moved from 0.451 to 0.844 pJ with the floorplan's loads (Design failures, section 22), and the worst `low_node` from 119.1 to 129.6 mV with the heavier bit line. The row bench's captured words differ from those of eadcfad at every corner, while every column still returns its resolved state and test mode passes. Its mismatch instances follow the order of the devices in its netlist, which the extracted periphery changed, so the words are likely those of other instances; this was not checked further.
+The project's rows `energy_0180_after_test` and `energy_0101_after_test` hold the worst reads measured to 1 pJ per bit at tt: a read of each of those challenges, which raise 14 complement lines, the most that a balanced challenge can, right after a test request. Test mode leaves every RESP at 0, which costs each read buffer the most in the next read (datasheet, section 6). They read 0.976 and 0.980 pJ, met on the schematic with 2% of margin. The specification sets energy at tt alone. The floorplan's complement lines, about 500 fF each and pulsed for every disabled bit in every read, take most of it, and gating them per row is listed in signoff/pending (cb_row_gating). Against the CI run of eadcfad, on the schematic read buffer and the old wire estimates, every ratio, test, offset, flip, agreement, model and logic figure is the same; `energy` moved from 0.451 to 0.844 pJ with the floorplan's loads (Design failures, section 22), and the worst `low_node` from 119.1 to 129.6 mV with the heavier bit line. The row bench's captured words differ from those of eadcfad at every corner, while every column still returns its resolved state and test mode passes. Its mismatch instances follow the order of the devices in its netlist, which the extracted periphery changed, so the words are likely those of other instances; this was not checked further.
 
 The leaves' rows are listed below from the same run, each leaf's configuration ending SIGNOFF PASS.
 
 | leaf | row | limit | figure (worst) | corner |
 |---|---|---|---|---|
-| read_buffer | keeper_hold: RESP's departure from its rail over 10 us with OE low | at most 10% of VDD | 0.61% | ff_hot |
-| read_buffer | resp_delay: BL past 50% to RESP past 50%, BL falling at the cell's rate, 20 fF, keeper holding RESP high | at most 5 ns | 1.618 ns | ss_cold |
-| read_buffer | keeper_override: OE past 50% to RESP past 50%, keeper holding the other value (the project's) | at most 2 ns | 0.548 ns | ss_cold |
+| read_buffer | keeper_hold: RESP's departure from its rail over 10 us with OE low | at most 10% of VDD | 1.08% | ff_hot |
+| read_buffer | resp_delay: BL past 50% to RESP past 50%, BL falling at the cell's rate, 20 fF, keeper holding RESP high | at most 5 ns | 1.525 ns | ss_cold |
+| read_buffer | keeper_override: OE past 50% to RESP past 50%, keeper holding the other value (the project's) | at most 2 ns | 0.450 ns | ss_cold |
 | chal_driver | cb_edge: CB 10 to 90% at the far end of its line | at most 2 ns | 1.330 ns | ss_cold |
 | chal_driver | cg_edge: CG 10 to 90% at the farthest row gate (the project's) | at most 2 ns | 1.262 ns | ss_cold |
 | row_gate | c_edge: C 10 to 90% at the far tile, 16 bits switching | at most 2 ns | 0.675 ns | ss_cold |
@@ -131,13 +131,13 @@ The sequencer citar_seq is the only block that drives the macro. A request is a 
 
 busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
-The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit 5041958, the same as in those of 8213bf8, ca7acbf and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.844 pJ on the floorplan's wire loads, in the CI run named in section 2), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
+The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit 5041958, the same as in those of 8213bf8, ca7acbf and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.806 pJ on the floorplan's wire loads, in the CI run named in section 2), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
 
 | mode | request | reads | time | energy per bit, tt | model intra-HD, tt and ff_hot |
 |---|---|---|---|---|---|
-| single read | start_read, votes 0 or 1 | 1 | 200 ns | 0.844 pJ | 0.054, 0.088 against one noisy enrolment read |
-| majority of three | start_read, votes 2 | 3 | 600 ns | 2.53 pJ | not computed |
-| majority of five | start_read, votes 3 | 5 | 1,000 ns | 4.22 pJ | 0.030, 0.047 against a five-read enrolment |
+| single read | start_read, votes 0 or 1 | 1 | 200 ns | 0.806 pJ | 0.054, 0.088 against one noisy enrolment read |
+| majority of three | start_read, votes 2 | 3 | 600 ns | 2.42 pJ | not computed |
+| majority of five | start_read, votes 3 | 5 | 1,000 ns | 4.03 pJ | 0.030, 0.047 against a five-read enrolment |
 | test mode | start_test | 2 (T1, T0) | 400 ns | not measured | |
 | refused read | start_read, unbalanced challenge | 0 | refused after one edge | none in the macro | |
 
@@ -231,7 +231,7 @@ The planted faults and what they did are listed below. The fault's own share of 
 | q_detour: the Q wire takes a Metal4 detour, 0.72 fF more on Q | puf_cell | offset | caught, 0.52 to 1.00; own share 0.545 (ss_cold, B) to 0.984 (ff_hot, A) |
 | pre_coupling: a PRE stub 1 um down the Q side, across the Q cross link, 120 aF more PRE-to-Q | puf_cell | offset | caught at every corner, 0.36 to 0.51; own share 0.360 (ss_cold, B) to 0.478 (ff_hot, A) |
 | pre_coupling_budget: the same patch | puf_cell | pre_coupling_match | caught, 120.2 aF |
-| keeper_strong: the keeper's feedback devices at the minimum length of 0.13 um in place of 3 um, netlist and layout | read_buffer | resp_delay | caught at every corner in the CI run named in section 2: RESP never falls in the read of 0 (0.915 to 1.025 V at its end), and at ff_hot it stayed low from the read of 1 before |
+| keeper_strong: the keeper's feedback devices drawn with width and length swapped, 1.00/0.15 um in place of 0.15/1.00 um, netlist and layout | read_buffer | resp_delay | caught at every corner in the CI run named in section 2: RESP stays low in the read of 1, and the bench finds no fall of RESP in the read of 0 |
 
 signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (0.035 worst), `pre_coupling_match` (-0.8 aF), `vg_coupling_match` (3.0 aF), `node_match` (-4.3 aF) and its three faults.
 
@@ -263,7 +263,7 @@ The project needs the `signoff` command, which is installed on the design machin
 
 The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Verilator, SymbiYosys with Yices, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and pytest runs the measurements and tests. The layout picture is drawn with the klayout module of `$PYTHON_EXE`, and the other plots with matplotlib, which `make plots` installs.
 
-`make` builds the cell's netlist from its schematic, the layouts of the cell and the four leaves from their Magic scripts, and the sequencer for the row bench. Run the whole row at typical, with the sequencer acting, and print the captured responses to A, B and 0x0101 of both instances:
+`make` builds the cell's netlist from its schematic, the layouts of the cell and the four leaves from their Magic scripts, and the sequencer for the row bench. Run the whole row at typical, with the sequencer acting, and print the captured responses to A, B, 0x0180 and 0x0101 of both instances:
 
 ```
 make row
