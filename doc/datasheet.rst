@@ -559,7 +559,9 @@ as the project's own.
      - ff_hot
      - met; extracted
    * - Responses that flip over supply and temperature
-     - 1.2 V and 27 C against 1.08 to 1.32 V and -20 to 85 C, 200 instances
+     - 1.2 V and 27 C against 1.08 to 1.32 V and -20 to 85 C, 200 instances,
+       noiseless transient. The evaluation noise of section 8 adds to this on
+       a chip
      - at most 0.10
      - 0.045
      - tt
@@ -577,13 +579,17 @@ as the project's own.
      - all
      - met on the schematic; extracted cell and four leaves, rest of the periphery schematic
    * - Energy per response bit, array and drivers
-     - B read after A, from its PRECHARGE edge to the next request's
+     - B read after A, from its PRECHARGE edge to the next request's, drawn
+       from the macro's VDD alone. The charge that the sequencer's outputs
+       put into the macro's input pins is the sequencer's, and is not
+       included
      - at most 1.0 pJ
      - 0.806 pJ
      - tt
      - met on the schematic; extracted cell and four leaves, rest of the periphery schematic
    * - Energy per response bit, worst read, the project's
-     - 0x0180 and 0x0101 reads, each right after a test request
+     - 0x0180 and 0x0101 reads, each right after a test request, from the
+       macro's VDD alone
      - at most 1.0 pJ
      - 0.980 pJ (0x0101)
      - tt
@@ -862,17 +868,19 @@ against one (section 10).
 Energy is integrated over a whole read, from its PRECHARGE edge to the next
 request's, for the array, its drivers, the decoder, the PRE tree and the read
 buffers of one row, with the drawn leaves extracted and the wire loads of
-the floorplan. It depends on the challenge and on the response bits held on
-RESP before the read. Every read pulses the complement line of each disabled
-bit and the true line of each enabled one, so a balanced challenge with one
-bit a side, which raises 14 complement lines, costs the most. OE rises while
-the bit lines are still pre-charged, so each read buffer drives RESP to 1 at
-the start of every read. One extracted read buffer on its column, with 20 fF
-on RESP, takes 55 fJ a read at tt, 43 fJ more when RESP held 0 before the
-read and 17 fJ more when it reads 0 (a transient outside CI, Design
-failures, section 26). Test mode leaves every RESP at 0, as does power-up
-in the row bench, so the read right after either is the worst for its
-challenge.
+the floorplan. It is drawn from the macro's VDD alone. The charge that the
+sequencer's outputs put into the macro's input pins is the sequencer's, and
+is not included. A read's energy depends on the challenge and on the
+response bits held on RESP before the read. Every read pulses the complement
+line of each disabled bit and the true line of each enabled one, so a
+balanced challenge with one bit a side, which raises 14 complement lines,
+costs the most. OE rises while the bit lines are still pre-charged, so each
+read buffer drives RESP to 1 at the start of every read. One extracted read
+buffer on its column, with 20 fF on RESP, takes 55 fJ a read at tt, 43 fJ
+more when RESP held 0 before the read and 17 fJ more when it reads 0 (a
+transient outside CI, Design failures, section 26). Test mode leaves every
+RESP at 0, as does power-up in the row bench, so the read right after either
+is the worst for its challenge.
 
 The worst read measured is 0x0101 right after a test request, 0.980 pJ per
 response bit at tt (project row ``energy_0101_after_test``). Its word in

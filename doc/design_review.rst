@@ -833,3 +833,10 @@ Findings while the leaves were drawn are listed below.
      - Keeper feedback devices 0.15/1.00 um
      - rows ``energy_0180_after_test`` and ``energy_0101_after_test``
      - yes
+   * - The energy and flip figures did not say what they leave out: the
+       charge that the sequencer puts into the input pins, and evaluation
+       noise
+     - low
+     - Their conditions name the macro's VDD alone and a noiseless transient
+     - datasheet, sections 5 and 6; README, section 2
+     - yes

@@ -47,9 +47,9 @@ The datasheet (doc/datasheet.rst) holds the electrical characteristics, each wit
 | ratio_a_tight, ratio_b_tight (stretch) | 0.45 to 0.55 | 0.575 missed, 0.540 met | ss_cold | A missed, B met (stretch); extracted cell and read buffer |
 | test_one, test_zero | every instance | 1000 of 1000 | all | met; extracted cell and read buffer |
 | offset (both configurations) | at most 0.2 | 0.035 | ff_hot | met; extracted |
-| flips | at most 0.10 | 0.045 | tt | met; extracted cell and read buffer |
+| flips, noiseless transient. The evaluation noise of the datasheet's section 8 adds to this on a chip | at most 0.10 | 0.045 | tt | met; extracted cell and read buffer |
 | function_tt, function, test_mode | 16 columns, pass | 16, pass in all 10 runs | all | met on the schematic; extracted cell and four leaves, rest of the periphery schematic |
-| energy | at most 1.0 pJ per bit | 0.806 pJ | tt | met on the schematic; as above, on the floorplan's wire loads |
+| energy, drawn from the macro's VDD alone. The charge that the sequencer's outputs put into the macro's input pins is the sequencer's, and is not included | at most 1.0 pJ per bit | 0.806 pJ | tt | met on the schematic; as above, on the floorplan's wire loads |
 | hd_model | 0.40 to 0.60 | 0.511 to 0.515 | all | met; model |
 | agreement | at least 0.90 | 0.978 | tt | met; model, extracted cell and read buffer |
 | intra_hd_model (stretch) | below 0.03 | 0.088 missed (0.062 against a noise-free enrolment; 0.047 for a five-read majority against a five-read enrolment) | ff_hot | missed (stretch); model, noise estimate, noisy enrolment |
