@@ -406,8 +406,8 @@ Each drawn leaf's bench was run once at the ten crossings by ``make
 crossings-leaves`` (part of ``make crossings``) on the tree of commit 8213bf8,
 before its CI run, on 2026-12-25. The read buffer's bench was run again at
 the ten crossings with the keeper's feedback devices at 0.15/1.00 um, with
-``signoff sim signoff/crossings/read_buffer.toml`` on the tree of the commit
-that narrowed them (Design failures, section 26). Each leaf is its extracted
+``signoff sim signoff/crossings/read_buffer.toml`` on the tree of commit
+f9dc145 (Design failures, section 26). Each leaf is its extracted
 layout on the load of its own bench, and the crossings are those of section
 1, kept in signoff/crossings/corners.toml. All 90 rows were met. The worst
 figure of each row over the ten crossings is listed below.

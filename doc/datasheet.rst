@@ -222,7 +222,7 @@ energy, the row bench's B read at tt, since no majority request was
 simulated on transistors. That single read is the row ``energy``, which
 signoff labels met on the schematic, on the floorplan's wire loads. The
 intra-HD figures are model figures with the noise estimate, from the CI run
-of commit 5041958 and the same in those of 8213bf8, ca7acbf and eadcfad. The single read's is the stretch row ``intra_hd_model``,
+of commit f9dc145 and the same in those of 5041958, 8213bf8, ca7acbf and eadcfad. The single read's is the stretch row ``intra_hd_model``,
 labelled missed (stretch); the majority figures are printed by the model
 bench and judged by no row.
 
@@ -308,7 +308,7 @@ Authentication and masking
 The reliability figures below are model figures with the noise estimate,
 taken by the model bench (benches/model.py, with citar/reliability.py) over
 1,000 model cells and 64 balanced challenges at each corner, in the CI run
-of commit 5041958 and the same in those of 8213bf8, ca7acbf and eadcfad. No row of
+of commit f9dc145 and the same in those of 5041958, 8213bf8, ca7acbf and eadcfad. No row of
 signoff judges them, so they carry no label of its own. Each cell and
 challenge is read 26 times: once without noise, 15 times as the enrolment,
 and 10 more times as the checked reads.
@@ -491,21 +491,15 @@ temperature ranges.
 5. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the CI run of commit 5041958 on 2026-12-25
+Every figure below comes from the CI run of commit f9dc145 on 2026-12-25
 (``.ci/run`` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45,
-the IHP SG13G2 kit), which ended SIGNOFF PASS on all six configurations, as
-did that of commit 8213bf8 with every row's figure the same.
-Against the CI run of commit eadcfad, on the schematic read buffer and the
-old wire estimates, every response, history and test bit of the 1,000 cell,
-200 flip and 200 agree runs is the same, sample by sample. The row bench's
-captured words differ from those of eadcfad at every corner, while every
-column returns its resolved state and test mode passes. Its mismatch
-instances follow the order of the devices in its netlist, which the
-extracted periphery changed, so the words are likely those of other
-instances. This was not checked further. The row bench's
-energy moved from 0.451 to 0.844 pJ per bit and the worst low-node rise from
-119.1 to 129.6 mV, with the floorplan's wire loads (Design failures, section
-22). The source column says whether a figure comes from an extracted layout
+the IHP SG13G2 kit), which ended SIGNOFF PASS on all six configurations.
+Every row's figure equals that of the CI run of commit 5041958 except the
+energy rows, the read buffer's rows and the history shift (0.0034 against
+0.0035 at sf, since its deck holds the read buffer's netlist), which follow
+the read buffer's narrower keeper (Design failures, section 26). The folders
+of that run were not kept, so the two were compared by their printed
+figures and not sample by sample. The source column says whether a figure comes from an extracted layout
 (the drawn puf_cell and the four drawn periphery leaves, extracted with every
 coupling capacitance), from the real-number model, or from the logic. The
 cell bench holds the extracted cell and read buffer, so its figures are
@@ -597,7 +591,7 @@ as the project's own.
    * - Mean HD between responses to 64 balanced challenges
      - 1,000 model cells, pairs at least 8 bits apart
      - 0.40 to 0.60
-     - 0.511 to 0.513
+     - 0.511 to 0.515
      - all
      - met; model
    * - Model against transistors
@@ -690,7 +684,7 @@ The project's own rows hold the following, on the same run.
    * - Shift of B's trip point after A and after T0 against after B, over
        the noise-equivalent offset (estimate), mismatch off
      - at most 0.1
-     - 0.0036 (0.017 mV of MF)
+     - 0.0034 (0.016 mV of MF)
      - sf
      - met; extracted
    * - Known-answer cases at A and B where the model and the transistors
@@ -836,11 +830,11 @@ section 8).
      - sf
      - fs
    * - shift after A, after T0 (uV of MF)
-     - 0.1, -2.2
-     - 0.7, -0.7
-     - -0.4, -0.4
-     - 17.2, 16.4
-     - 0.0, -3.1
+     - -0.1, -2.6
+     - 0.5, -0.8
+     - -0.4, -0.3
+     - 16.4, 15.9
+     - -0.4, -3.5
    * - noise-equivalent offset of the B read (mV of MF)
      - 5.96
      - 1.21
@@ -851,7 +845,7 @@ section 8).
      - 0.0004
      - 0.0006
      - 0.00004
-     - 0.0036
+     - 0.0034
      - 0.0005
 
 6. Test mode, energy and area
@@ -888,21 +882,38 @@ instance 1 held eight 0s, and at 17 fJ for each 0 a word of sixteen would
 add about 0.009 pJ per bit, an estimate that no bench reads. The
 specification sets energy at tt, where the B read after A is the row
 ``energy`` and the reads of 0x0180 and 0x0101 right after a test request are
-the project's rows. Their figures are listed below (pJ per response bit,
-instances 1 and 2, row bench at tt outside CI on the tree of the commit that
-narrowed the keeper).
+the project's rows. The other corners are listed for information (pJ per
+response bit, instances 1 and 2, CI run of commit f9dc145). At ff_hot both
+reads after a test request pass 1 pJ, and at sf and fs the 0x0101 read after
+a test request takes 0.980 and 0.981 pJ.
 
 .. list-table::
    :header-rows: 1
 
    * - Read
      - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
    * - B read after A
      - 0.804, 0.806
+     - 0.684, 0.685
+     - 0.984, 0.986
+     - 0.805, 0.806
+     - 0.803, 0.806
    * - 0x0180 read after a test request
      - 0.976, 0.974
+     - 0.839, 0.838
+     - 1.170, 1.168
+     - 0.977, 0.976
+     - 0.977, 0.975
    * - 0x0101 read after a test request
      - 0.980, 0.975
+     - 0.841, 0.836
+     - 1.179, 1.166
+     - 0.980, 0.974
+     - 0.981, 0.975
 
 A complement line carries about 500 fF (128 tiles of 2.45 fF, 8 climbs and a
 216 um bus), so each pulse costs about 0.7 pJ from the supply, and the 14
@@ -947,7 +958,7 @@ array at the height of tile j. The CB and CG lines pass the row gate and the
 decoder row on free Metal3 tracks at the cell's strip positions, and Metal5
 stays free for PRE and WL. Every leaf has VSS on Metal1 along its bottom edge
 and VDD along its top edge. The leaves are listed below, with the size, area
-and device count of the CI run of commit 5041958.
+and device count of the CI run of commit f9dc145.
 
 .. list-table::
    :header-rows: 1
@@ -1000,7 +1011,7 @@ and device count of the CI run of commit 5041958.
 Each leaf is signed off alone in its own configuration (DRC in the kit's
 KLayout deck, LVS in Magic and Netgen, capacitance-only extraction) with its
 rows at the five corners on its real load. The figures below are from the CI
-run of commit 5041958, in which each leaf's configuration ended SIGNOFF PASS. The rows marked as the
+run of commit f9dc145, in which each leaf's configuration ended SIGNOFF PASS. The rows marked as the
 project's own have no limit in the specification.
 
 .. list-table::
@@ -1363,18 +1374,20 @@ CI prints.
    * - Item
      - Status
    * - Bench CPU time
-     - 14,569 s of CPU and 35 minutes 49 seconds of wall time for the CI run
-       of commit 5041958 on 8 cores (16,429 s and 41 minutes for the same
-       benches in the run of 8213bf8), against 12,500 s and 32 minutes. The
-       cell, flip and row benches take about 12,100 s of it at the solver
-       settings that their figures need. On 2 cores the benches of commit
-       d178c88 took 2 hours 1 minute 17 seconds, past CI's 120 minutes
-       (README, section 8)
+     - 13,440 s of CPU and 33 minutes 16 seconds of wall time for the CI run
+       of commit f9dc145 on 8 cores, against 12,500 s and 32 minutes. The
+       CI runs of 5041958 and 8213bf8, whose row bench made one read and one
+       test request fewer, took 14,569 and 16,429 s, so the measure moves
+       by more than that change. The cell, flip and row benches take about
+       11,200 s of folder time at the solver settings that their figures
+       need. On 2 cores the benches of commit d178c88 took 2 hours 1 minute
+       17 seconds, past CI's 120 minutes (README, section 8)
    * - Energy of the complement lines
      - every read pulses the CB line of each disabled bit through all 8
        stacks, about 500 fF each. The 0x0101 read right after a test
-       request takes 0.980 pJ per bit at tt, against the limit of 1 pJ.
-       Gating CB per row is not built
+       request takes 0.980 pJ per bit at tt, against the limit of 1 pJ, and
+       1.179 pJ at ff_hot, where no row judges it. Gating CB per row is not
+       built
    * - Tile and assembly
      - the cell as an abutting tile, the PRE tree root and the assembly of
        the array with the drawn leaves are not drawn, and the row bench keeps

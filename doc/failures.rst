@@ -704,7 +704,7 @@ against 0.548 ns), and they still hold RESP (keeper_hold 1.08% at ff_hot,
 from a kick as OE falls). In the row bench at tt (outside CI) the 0x0180
 read after a test request took 0.976 and 0.974 pJ, the 0x0101 read 0.980 and
 0.975 pJ, and the B read 0.804 and 0.806 pJ, with every captured word
-unchanged. A previous RESP of 0 costs more for either value read, so the
+unchanged, and the CI run of commit f9dc145 gave the same figures. A previous RESP of 0 costs more for either value read, so the
 read right after test mode is the worst history. After power-up every RESP
 also sits at 0 (2 uV at most before the first READ, outside CI), and that
 first read took 0.827 pJ for A.

@@ -39,7 +39,7 @@ The periphery netlists are built from a few small gate subcircuits, each in its 
 
 ## 2. Results
 
-The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted layout, schematic, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layouts. The table below summarises the rows of the specification from the CI run of commit 5041958 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on all six configurations, as did that of 8213bf8 with every row's figure the same: signoff/citar.toml, signoff/puf_cell.toml and the four leaves'. The cell and the read buffer are extracted layouts in every bench that holds them, so signoff labels the cell bench's rows met. The row bench also holds the PRE tree, the row decoder's buffers and read timing, the load of the other rows and the wiring of citar_row as SPICE netlists, so its rows stay met on the schematic.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics, each with its corner, its source (extracted layout, schematic, model or logic) and the run that made it, with the plots of the '1' ratio by corner, one read's waveform, the model's HD and the layouts. The table below summarises the rows of the specification from the CI run of commit f9dc145 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, signoff 1.6c, ngspice 45), which ended SIGNOFF PASS on all six configurations: signoff/citar.toml, signoff/puf_cell.toml and the four leaves'. The cell and the read buffer are extracted layouts in every bench that holds them, so signoff labels the cell bench's rows met. The row bench also holds the PRE tree, the row decoder's buffers and read timing, the load of the other rows and the wiring of citar_row as SPICE netlists, so its rows stay met on the schematic.
 
 | row | limit | figure (worst) | corner | signoff's label; source |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The datasheet (doc/datasheet.rst) holds the electrical characteristics, each wit
 | logic_bench, logic_reset | 0 | 0 of 3,700 checks, 0 | | met; logic |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 | 13.66 ns, 0.021 ns, 0 | slow | met; logic |
 
-The project's rows `energy_0180_after_test` and `energy_0101_after_test` hold the worst reads measured to 1 pJ per bit at tt: a read of each of those challenges, which raise 14 complement lines, the most that a balanced challenge can, right after a test request. Test mode leaves every RESP at 0, which costs each read buffer the most in the next read (datasheet, section 6). They read 0.976 and 0.980 pJ, met on the schematic with 2% of margin. The specification sets energy at tt alone. The floorplan's complement lines, about 500 fF each and pulsed for every disabled bit in every read, take most of it, and gating them per row is listed in signoff/pending (cb_row_gating). Against the CI run of eadcfad, on the schematic read buffer and the old wire estimates, every ratio, test, offset, flip, agreement, model and logic figure is the same; `energy` moved from 0.451 to 0.844 pJ with the floorplan's loads (Design failures, section 22), and the worst `low_node` from 119.1 to 129.6 mV with the heavier bit line. The row bench's captured words differ from those of eadcfad at every corner, while every column still returns its resolved state and test mode passes. Its mismatch instances follow the order of the devices in its netlist, which the extracted periphery changed, so the words are likely those of other instances; this was not checked further.
+The project's rows `energy_0180_after_test` and `energy_0101_after_test` hold the worst reads measured to 1 pJ per bit at tt: a read of each of those challenges, which raise 14 complement lines, the most that a balanced challenge can, right after a test request. Test mode leaves every RESP at 0, which costs each read buffer the most in the next read (datasheet, section 6). They read 0.976 and 0.980 pJ, met on the schematic with 2% of margin. The specification sets energy at tt alone. At ff_hot the row bench printed 0.986 pJ for B and 1.179 pJ for 0x0101 after a test request, and no row judges them. The floorplan's complement lines, about 500 fF each and pulsed for every disabled bit in every read, take most of it, and gating them per row is listed in signoff/pending (cb_row_gating). Against the CI run of 5041958, every figure of the ratio, test, offset, flip, cell-bench, agreement, model and logic rows is the same. The energy rows, the read buffer's rows and `history_shift` (0.0034 against 0.0035 at sf, since its deck holds the read buffer's netlist) moved with the narrower keeper (Design failures, section 26). That run's folders were not kept, so the two runs were compared by their printed figures and not sample by sample. At tt the row bench captured the same four words and passed both tests before and after the keeper changed (runs outside CI).
 
 The leaves' rows are listed below from the same run, each leaf's configuration ending SIGNOFF PASS.
 
@@ -72,7 +72,7 @@ The leaves' rows are listed below from the same run, each leaf's configuration e
 | decoder_row | wl_edge: WL 10 to 90% at the far end of its line | at most 0.5 ns | 0.229 ns | ss_cold |
 | decoder_row | wl_unselected: WL of an unselected row while the selected one switches (the project's) | at most 10% of VDD | 0.026% | ss_cold |
 
-Every project row was met in the same run. Labelled met, on the extracted cell and read buffer: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 129.6 mV (ff_hot, limit 150 mV), and history, history_rows, history_test and read_ok in 1000 of 1000 instances, and the flip bench's three rows. Labelled met, on the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0035 of the noise-equivalent offset (sf), and `footer` at 0.011. Labelled met, for the logic: `logic_formal` with all 5 SymbiYosys tasks proved (CH and ROW stable while CEN is high, READ and OE inside EVAL inside CEN, the EVAL pulses and one strobe that votes asks for and none for a refused read, T1 before T0, and a cover that reaches a whole test request and a whole five-read request), and `flow_electrical` with no slew, capacitance or fanout violation at either corner, the macro pins loaded as citar_row loads them (CEN 67.3 fF, OE 48.4 fF with the keeper on RESP, measured by benches/pin_loads.sp). Labelled met, for the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
+Every project row was met in the same run. Labelled met, on the extracted cell and read buffer: `resolve` at 10.4 ns (ss_cold, limit 20 ns), `low_node` at 129.6 mV (ff_hot, limit 150 mV), and history, history_rows, history_test and read_ok in 1000 of 1000 instances, and the flip bench's three rows. Labelled met, on the extracted cell alone: the sign rows at every corner (one left inverter NMOS 30 mV high reads 1, a PMOS 30 mV high reads 0, an NMOS with factuo 1.10 reads 0, a PMOS with factuo 12 reads 1, an NMOS 10 nm wider reads 1), `history_shift` at 0.0034 of the noise-equivalent offset (sf), and `footer` at 0.011. Labelled met, for the logic: `logic_formal` with all 5 SymbiYosys tasks proved (CH and ROW stable while CEN is high, READ and OE inside EVAL inside CEN, the EVAL pulses and one strobe that votes asks for and none for a refused read, T1 before T0, and a cover that reaches a whole test request and a whole five-read request), and `flow_electrical` with no slew, capacitance or fanout violation at either corner, the macro pins loaded as citar_row loads them (CEN 67.3 fF, OE 48.4 fF, measured by benches/pin_loads.sp). Labelled met, for the model: `model_known` with 0 of 10 cases differing at every corner, the HD at distances 2, 4 and 6 within 0.014 of arccos(1 - d/8)/pi, and `ab_distance` at +0.005.
 
 ## 3. Views
 
@@ -131,7 +131,7 @@ The sequencer citar_seq is the only block that drives the macro. A request is a 
 
 busy falls on the edge that raises response_valid, so the next request can be raised in the strobe cycle and a single read repeats every five cycles (250 ns). After reset, busy falls on the third rising edge after rst_n rises.
 
-The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit 5041958, the same as in those of 8213bf8, ca7acbf and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.806 pJ on the floorplan's wire loads, in the CI run named in section 2), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
+The modes are listed below, with the model's intra-HD (noise estimate) from the CI run of commit f9dc145, the same as in those of 5041958, 8213bf8, ca7acbf and eadcfad. The single read's intra-HD is the stretch row `intra_hd_model`, which signoff labels missed (stretch); the majority figures are printed by the model bench and judged by no row. Energy per bit is the row bench's B read at tt, the `energy` row that signoff labels met on the schematic (0.806 pJ on the floorplan's wire loads, in the CI run named in section 2), times the number of reads; no majority request was simulated on transistors. Masking, authentication error rates and the other corners are in the datasheet, section 3.
 
 | mode | request | reads | time | energy per bit, tt | model intra-HD, tt and ff_hot |
 |---|---|---|---|---|---|
@@ -237,25 +237,25 @@ signoff/puf_cell.toml ended SIGNOFF PASS: DRC, LVS, extraction, the offset row (
 
 ## 8. Bench CPU time
 
-Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The six configurations ran side by side. The CI run of commit 5041958 on 2026-12-25 took 14,569 s of CPU (14,410 s user and 159 s system, from `/usr/bin/time` around `.ci/run`) and 35 minutes 49 seconds of wall time for the build, 356 tests and all six configurations with their nine faults. The bench times below are the wall times of each run's folder (from its first file to its last, links left out), summed over the runs of 5041958, against the budget of the plan. They add up to 15,509 s, more than the CPU time, because up to 48 runs of the six configurations shared the 8 processors. The leaves' own simulations took about 2 to 8 s of CPU a corner when rerun alone, so most of their folder time is that sharing. The DRC, LVS and extraction of each leaf are not in the table (the DRC of the challenge driver took 41 s in the CI run of 8213bf8).
+Each bench run is one single-threaded process, and signoff ran as many at once as the machine has processors (8). The six configurations ran side by side. The CI run of commit f9dc145 on 2026-12-25 took 13,440 s of CPU (13,278 s user and 162 s system, from `/usr/bin/time` around `.ci/run`) and 33 minutes 16 seconds of wall time for the build, 356 tests and all six configurations with their nine faults. The bench times below are the wall times of each run's folder (from its first file to its last, links left out), summed over the runs of f9dc145, against the budget of the plan. They add up to 14,239 s, more than the CPU time, because up to 48 runs of the six configurations shared the 8 processors. The leaves' own simulations took about 2 to 8 s of CPU a corner when rerun alone, so most of their folder time is that sharing. The DRC, LVS and extraction of each leaf are not in the table (the DRC of the challenge driver took 41 s in the CI run of 8213bf8).
 
 | bench | runs | seconds | plan budget, CPU s |
 |---|---|---|---|
-| cell | 1,000 | 6,856 | 5,400 |
-| flip | 200 | 2,529 | 2,100 |
-| row | 10 | 2,725 | 2,300 |
-| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 830 (78 + 233, and 238, 140, 141) | 800 |
-| sign | 5 | 87 | (in the offset budget) |
-| agree | 200 (7.4 s a run) | 1,478 | 600 |
-| known, and fault challenge_swap on it | 5 + 5 | 86 (32 + 54) | 300 |
-| model | 5 | 150 | 300 |
-| drawn leaves: read_buffer with fault keeper_strong, chal_driver, row_gate, decoder_row | 5 + 5, 5, 5, 5 | 420 (72 + 29, 58, 179, 82) | 300 |
-| flow with the pin-load deck, sequencer with its proof and faults read_with_eval, cen_decoded and request_priority, matching with fault pre_coupling_budget | 1, 1 + 3, 5 + 5 | 348 (218, 71, 59) | 400 with the build and tests |
-| total | | 15,509 (14,569 CPU s by `/usr/bin/time`) | 12,500 |
+| cell | 1,000 | 5,358 | 5,400 |
+| flip | 200 | 2,008 | 2,100 |
+| row | 10 | 3,871 | 2,300 |
+| offset, both configurations, with faults precharge_buffer, q_detour and pre_coupling | 5 + 5 and 3 x 5 | 726 (71 + 212, and 224, 109, 110) | 800 |
+| sign | 5 | 70 | (in the offset budget) |
+| agree | 200 (6.5 s a run) | 1,300 | 600 |
+| known, and fault challenge_swap on it | 5 + 5 | 79 (28 + 51) | 300 |
+| model | 5 | 133 | 300 |
+| drawn leaves: read_buffer with fault keeper_strong, chal_driver, row_gate, decoder_row | 5 + 5, 5, 5, 5 | 332 (54 + 22, 42, 156, 58) | 300 |
+| flow with the pin-load deck, sequencer with its proof and faults read_with_eval, cen_decoded and request_priority, matching with fault pre_coupling_budget | 1, 1 + 3, 5 + 5 | 362 (232, 76, 54) | 400 with the build and tests |
+| total | | 14,239 (13,440 CPU s by `/usr/bin/time`) | 12,500 |
 
-The CI run of 8213bf8, whose benches differ from these only in the RSEL0 wire of the row and in how the challenge driver's bench writes its wire sections, took 16,429 s and 41 minutes with every row's figure the same, 13% more, so the measure moves by up to an eighth between runs on this machine. Against the CI run of eadcfad (14,927 s, 37 minutes 23 seconds), before the drawn periphery, the row bench took 8% more folder time in this run (its runs hold 16 read buffers with keepers, the larger challenge drivers and the heavier wire loads), the flip bench 4% more and the cell bench 2% less.
+The row bench makes two test requests and reads 0x0180 and 0x0101 right after them, besides A and B, so it took 42% more folder time than in the CI run of 5041958 (2,725 s), and one of its runs alone at tt took 420 s of CPU against 264 s before (outside CI). The cell and flip benches, which changed only in the read buffer's keeper, took 22% and 21% less folder time than in that run, and the whole run 8% less CPU (14,569 s then, and 16,429 s for the same benches in the CI run of 8213bf8), so the measure moves by up to a fifth between runs on this machine.
 
-The budget of 12,500 CPU s is not met, by 2,069 s (17%), and the wall time of 32 minutes is missed by 3 minutes 49 seconds. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes. This commit, at 14,569 to 16,429 s, would also end past CI's 120 minutes on 2 cores; it was not run there.
+The budget of 12,500 CPU s is not met, by 940 s (8%), and the wall time of 32 minutes is missed by 1 minute 16 seconds. The row two_core_budget stays in signoff/pending with this figure (Design failures, sections 7, 10 and 16). Two solver settings for the cell and flip benches (a charge tolerance of 2e-14 or 5e-14 C with trtol 10) cut their iterations by 12 to 23%, but changed the responses or history rows of 3 and 6 of the 40 most balanced instances of the run of ac5273a, so neither was kept. A clean clone of commit d178c88 run on 2 cores (`taskset -c 6,7 bash .ci/run`, empty HOME) took 14,295 s of CPU and 2 hours 1 minute 17 seconds, 77 seconds past CI's 120 minutes. This commit was not run on 2 cores.
 
 ## 9. Use
 
